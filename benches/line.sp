@@ -1,0 +1,16 @@
+orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter on transistors
+* Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5; steps of at most 0.5 ns.
+.param iload=5e-4 line_step=0.12 t_up=10.5u t_down=14u
+.include $ROOT/benches/sources.spice
+.include $ROOT/spice/orange_lift.spice
+.include sg13g2_stdcell.spice
+.model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp"]
+.options reltol=1e-3 abstol=1e-10 vntol=1e-5 method=gear
+.save v(vin) v(vout) v(vin_src) i(vvin) v(clk_src) i(vclk) v(vref_src) i(vref) i(vload)
+.control
+set num_threads=1
+tran 0.2n 17.5u 0 0.5n
+set filetype=binary
+write line.raw
+.endc
+.end

@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------------------------------
+# startup.py  figures of the startup bench
+# ------------------------------------------------------------------------------------------
+"""Mean output, ripple, settling, device stress and input current from enable to 11 us."""
+
+import numpy as np
+
+from orange_lift import bench, measure
+from orange_lift.nodes import devices
+
+WINDOW = (9e-6, 11e-6)
+
+
+def figures():
+    waves = bench.load("startup.raw")
+    t = waves["time"]
+    vout = bench.wave(waves, "v(vout)")
+    vin = bench.wave(waves, "v(vin)")
+    vdd = float(np.median(vin))
+
+    mean = measure.mean_between(t, vout, *WINDOW)
+    starts, means = bench.cycles(waves, "v(vout)", bench.EN_RISE, WINDOW[1])
+    settle, settled = measure.settle_time(starts, means, bench.PERIOD, mean, 0.02, bench.EN_RISE)
+    stress, device, pair = measure.device_stress(devices(), waves)
+    print(f"note: highest device voltage {stress:.3f} V on {device} between {pair[0]} and {pair[1]}")
+    if not settled:
+        print("note: the output had not settled within 2% by the end of the run")
+
+    hold_end = bench.rising_edges(t, -bench.wave(waves, "v(xdut.hold)"), -vdd / 2, 0, t[-1])
+    ph1 = bench.rising_edges(t, bench.wave(waves, "v(xdut.ph1)"), vdd / 2, *WINDOW)
+    vboot = bench.wave(waves, "v(xdut.xcore.vboot)")
+    inside = (t >= WINDOW[0]) & (t <= WINDOW[1])
+    iin = -measure.mean_between(t, bench.wave(waves, "i(vvin)"), *WINDOW)
+
+    result = {
+        "vout_mean_v": mean,
+        "ripple_mvpp": 1e3 * measure.ripple_pp(t, vout, *WINDOW),
+        "t_settle_us": 1e6 * settle,
+        "vmax_dev_v": stress,
+        "iin_ma": 1e3 * iin,
+        "vboot_min_v": float(vboot[inside].min()),
+        "phi1_pulses": len(ph1),
+        "code": bench.code(waves, WINDOW[1], vdd),
+    }
+    if len(hold_end):
+        result["hold_end_us"] = 1e6 * hold_end[0]
+        result["vout_hold_end_v"] = float(np.interp(hold_end[0], t, vout))
+    return result
+
+
+if __name__ == "__main__":
+    raise SystemExit(bench.main(figures))

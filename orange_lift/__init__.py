@@ -1,0 +1,1 @@
+"""orange-lift measurement code."""

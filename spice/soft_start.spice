@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------
+* soft_start.spice  4 uA into VFB, linear ramp to zero
+* ----------------------------------------------------------------
+.subckt soft_start VFB SS_GO IB VIN GND
+
+* SS_GO inverter
+XI1 SSB SS_GO VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XI2 SSB SS_GO GND GND sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* IB diode, degenerated
+* 100 kohm: 0.1 V at 1 uA, linearises the ramp
+XRD VIN SD GND rppd w=0.5u l=192u
+XMD IB IB SD VIN sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output mirror, 4 x, degenerated
+* 25 kohm: 0.1 V at 4 uA, keeps 4:1 with the diode
+XRO VIN SO GND rppd w=0.5u l=48u
+XMO VFB VC SO VIN sg13_lv_pmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u
+
+* hold: VC on the diode while SS_GO low
+XSH1 IB SSB VC GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSH2 IB SS_GO VC VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ramp: 1/8 of IB charges CSS toward VIN
+* about 125 nA
+XMK DK IB SD VIN sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSK VC SSB DK VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 1 pF: VC moves 0.3 V in 2.5 us
+XCSS VIN VC cap_cmim w=26u l=26u
+
+* wire loads
+XCW1 VC GND cparasitic c=10f
+XCW2 SD GND cparasitic c=5f
+XCW3 SO GND cparasitic c=5f
+XCW4 DK GND cparasitic c=2f
+.ends soft_start

@@ -1,0 +1,220 @@
+# ------------------------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the waveform measurements
+# ------------------------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from orange_lift import measure
+from orange_lift.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 50e-9
+
+
+def pwm_wave(duty, cycles=10, high=1.0, edge=1e-9):
+    """0/high pulses with linear edges, starting low; the mean of a cycle is duty*high."""
+    t, v = [], []
+    for cycle in range(cycles):
+        start = cycle * PERIOD
+        rise = start + 5e-9
+        fall = rise + duty * PERIOD
+        t += [start, rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        v += [0.0, 0.0, high, high, 0.0]
+    t.append(cycles * PERIOD)
+    v.append(0.0)
+    return np.array(t), np.array(v)
+
+
+# ---- Files -----------------------------------------------------------------------------------
+
+def test_read_raw_ascii_columns():
+    waves = measure.read_raw(CASES / "raw_ok.raw")
+    assert list(waves) == ["time", "v(a)", "v(b)"]
+    assert waves["v(b)"].tolist() == [1.0, 1.0, 3.0, 3.0]
+
+
+def test_read_raw_binary(tmp_path):
+    values = np.array([[0.0, 0.5, 2.5], [1e-9, 0.7, 2.4], [2e-9, 0.9, 2.6]])
+    header = ("Title: binary case\nPlotname: Transient Analysis\nFlags: real\n"
+              "No. Variables: 3\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n"
+              "\t1\tv(x.n1)\tvoltage\n\t2\tv(vout)\tvoltage\nBinary:\n")
+    path = tmp_path / "case.raw"
+    path.write_bytes(header.encode() + values.astype("<f8").tobytes())
+    waves = measure.read_raw(path)
+    assert waves["v(x.n1)"].tolist() == [0.5, 0.7, 0.9]
+    assert waves["v(vout)"].tolist() == [2.5, 2.4, 2.6]
+    path.write_bytes(header.encode() + values.astype("<f8").tobytes()[:-8])
+    with pytest.raises(MeasureError):
+        measure.read_raw(path)
+
+
+@pytest.mark.parametrize("name", ["raw_nan.raw", "raw_text.raw", "raw_cut.raw",
+                                  "raw_backwards.raw", "raw_no_count.raw", "raw_complex.raw",
+                                  "missing.raw"])
+def test_read_raw_refuses_bad_files(name):
+    with pytest.raises(MeasureError):
+        measure.read_raw(CASES / name)
+
+
+# ---- Means and ripple --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("duty", [0.1, 0.3, 0.45])
+def test_cycle_means_give_duty(duty):
+    t, v = pwm_wave(duty)
+    starts, means = measure.cycle_means(t, v, PERIOD, 0.0, 10 * PERIOD)
+    assert len(starts) == 10
+    assert np.allclose(means, duty, atol=1e-9)
+
+
+def test_cycle_means_refuse_window_outside_data():
+    t, v = pwm_wave(0.3)
+    with pytest.raises(MeasureError):
+        measure.cycle_means(t, v, PERIOD, 0.0, 12 * PERIOD)
+
+
+def test_ripple_of_triangle():
+    t = np.linspace(0, 1e-6, 2001)
+    v = 2.5 + 0.03 * (2 * np.abs(2 * ((t / 100e-9) % 1) - 1) - 1)
+    assert measure.ripple_pp(t, v, 0.1e-6, 0.9e-6) == pytest.approx(0.060, abs=1e-4)
+
+
+def test_ripple_refuses_nan():
+    t = np.linspace(0, 1e-6, 11)
+    v = np.ones(11)
+    v[4] = np.nan
+    with pytest.raises(MeasureError):
+        measure.ripple_pp(t, v, 0, 1e-6)
+
+
+def test_mean_between_uneven_samples():
+    t = np.array([0.0, 0.1, 0.15, 1.0])
+    v = 2.0 * t
+    assert measure.mean_between(t, v, 0.0, 1.0) == pytest.approx(1.0)
+    assert measure.mean_between(t, v, 0.5, 1.0) == pytest.approx(1.5)
+
+
+# ---- Settling and steps --------------------------------------------------------------------------
+
+def test_settle_time_of_exponential():
+    tau = 1e-6
+    starts = np.arange(0, 10e-6, PERIOD)
+    means = 2.5 * (1 - np.exp(-starts / tau))
+    # ln(50) tau = 3.912 us to reach 2%; the figure is the end of the last cycle outside
+    time, settled = measure.settle_time(starts, means, PERIOD, 2.5, 0.02, 0.0)
+    assert settled
+    assert time == pytest.approx(np.log(50) * tau, abs=PERIOD)
+
+
+def test_settle_time_from_reference():
+    starts = np.arange(0, 4e-6, PERIOD)
+    means = np.where(starts < 1e-6, 1.0, 2.5)
+    time, settled = measure.settle_time(starts, means, PERIOD, 2.5, 0.02, 0.2e-6)
+    assert settled
+    assert time == pytest.approx(0.8e-6, abs=1e-12)
+
+
+def test_settle_time_not_settled():
+    starts = np.arange(0, 2e-6, PERIOD)
+    means = np.full(starts.shape, 2.0)
+    time, settled = measure.settle_time(starts, means, PERIOD, 2.5, 0.02, 0.0)
+    assert not settled
+    assert time == pytest.approx(2e-6)
+
+
+def test_settle_time_counts_overshoot():
+    starts = np.arange(0, 4e-6, PERIOD)
+    means = np.full(starts.shape, 2.5)
+    means[40:50] = 2.6  # cycles starting 2.0 .. 2.45 us
+    time, _ = measure.settle_time(starts, means, PERIOD, 2.5, 0.02, 0.0)
+    assert time == pytest.approx(2.5e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_step_deviation_either_sign(sign):
+    starts = np.arange(0, 4e-6, PERIOD)
+    means = np.full(starts.shape, 2.5)
+    means[starts >= 2e-6] += sign * 0.040 * np.exp(-(starts[starts >= 2e-6] - 2e-6) / 0.5e-6)
+    means[10] = 2.5 + sign * 0.1  # before the step: not counted
+    assert measure.step_deviation(starts, means, PERIOD, 2e-6, 2.5) == pytest.approx(0.040)
+
+
+# ---- Efficiency --------------------------------------------------------------------------------
+
+def test_efficiency_half():
+    t = np.linspace(0, 1e-6, 1001)
+    p_out = np.full(t.shape, 1.25e-3)
+    p_in = 2.5e-3 * (1 + np.sin(2 * np.pi * t / PERIOD))
+    assert measure.efficiency(t, p_out, p_in, 0, 1e-6) == pytest.approx(50.0, abs=0.01)
+    assert measure.efficiency(t, p_in, p_out, 0, 1e-6) == pytest.approx(200.0, abs=0.1)
+
+
+def test_efficiency_refuses_no_input_power():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.efficiency(t, np.ones(11), -np.ones(11), 0, 1e-6)
+
+
+# ---- Device stress -----------------------------------------------------------------------------
+
+BENCH_NODES = {"vin": "vin", "vout": "vout", "gnd": "0", "clk": "clk", "en": "en",
+               "vref": "vref", "ready": "ready"}
+
+
+def stress_devices():
+    return measure.converter_devices(CASES / "stress_top.spice", [CASES / "stress_cells.spice"],
+                                     BENCH_NODES)
+
+
+def test_converter_devices_walk_hierarchy():
+    devices = dict(stress_devices())
+    assert devices["xdut.xcore.xm1"] == ["vin", "xdut.xcore.gate", "xdut.fly", "0"]
+    assert devices["xdut.xcore.xinner.xp1"] == ["xdut.xcore.gate", "xdut.fly", "vout", "vout"]
+    assert devices["xdut.xdiv.xr1"] == ["vout", "xdut.vfb", "0"]
+    assert not any(name.startswith("xdut.xamp") for name in devices)
+    assert measure.stress_nodes(stress_devices()) == [
+        "vin", "vout", "xdut.fly", "xdut.vfb", "xdut.xcore.gate"]
+
+
+def stress_waves(first, second):
+    t = np.linspace(0, 1e-6, 5)
+    flat = np.full(t.shape, 1.2)
+    return {"time": t, "v(vin)": flat, "v(vout)": np.full(t.shape, 2.5),
+            "v(xdut.fly)": np.array([0, 0.6, first, 0.6, 0]),
+            "v(xdut.vfb)": np.full(t.shape, 0.8),
+            "v(xdut.xcore.gate)": np.array([0, 2.4, 0, 0, second])}
+
+
+@pytest.mark.parametrize("first, second, device", [(2.0, 3.1, "xdut.xcore.xm1"),
+                                                   (3.1, 2.0, "xdut.xcore.xm1")])
+def test_device_stress_picks_worst_in_either_order(first, second, device):
+    volts, name, pair = measure.device_stress(stress_devices(), stress_waves(first, second))
+    assert volts == pytest.approx(3.1)
+    assert name == device
+
+
+def test_device_stress_negative_swing():
+    waves = stress_waves(0.6, 0.0)
+    waves["v(xdut.fly)"] = np.array([0, -3.0, 0, 0, 0])
+    volts, _, pair = measure.device_stress(stress_devices(), waves)
+    assert volts == pytest.approx(5.5)
+    assert set(pair) == {"vout", "xdut.fly"}
+
+
+def test_device_stress_refuses_unsaved_node():
+    waves = stress_waves(1.0, 1.0)
+    del waves["v(xdut.vfb)"]
+    with pytest.raises(MeasureError):
+        measure.device_stress(stress_devices(), waves)
+
+
+def test_converter_devices_refuse_ideal_element():
+    with pytest.raises(MeasureError):
+        measure.converter_devices(CASES / "stress_top.spice",
+                                  [CASES / "stress_bad_device.spice"], BENCH_NODES)
+
+
+def test_converter_devices_refuse_missing_netlist():
+    with pytest.raises(MeasureError):
+        measure.converter_devices(CASES / "stress_top.spice", [CASES / "none.spice"], BENCH_NODES)

@@ -1,0 +1,48 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from
+schematic simulations in ngspice at the corner named.
+
+## 1. Error amplifier
+
+| failure | cause | fix |
+|---|---|---|
+| Bias start-up took 0.66 us at slow_hot. | About 0.6 pF of output-mirror gate area on the NMOS bias line, and the start-up sense device released the kick too early. | Output devices 4u/1u instead of 8u/2u; sense device 2u/1u. |
+| The bias start-up circuit leaked into the core at fast (start-up node held at 0.43 V). | The pull-up was too strong. | Pull-up L = 40 um and a sense device of twice the core width. |
+| Bias outputs came out 2.6 times the core current instead of 2. | Strong DIBL of sg13_lv NMOS (+33% from VDS 0.31 to 0.6 V, even at L = 4 um). | Resistor retuned for 1 uA at typical; cascoded outputs are still to come. |
+| OTA DC gain of only 27-43 dB. | sg13_lv NMOS intrinsic gain is 24-35 at these currents. | Cascoded second-stage sink, input pair at L = 1 um. |
+| OTA input pair in triode. | The low NMOS threshold puts the tail near 0.5 V while narrow PMOS loads needed VSG = 0.56 V. | Wide, short PMOS loads (VSG about 0.43 V). |
+| OTA unstable (phase margin below zero). | About 1 pF of pair input capacitance (72 um2 of gate) and a current limiter degenerating the second stage. | 12 um2 pair, 12 uA second stage, limiter removed, Cc 0.42 pF with a 5.2 kohm zero resistor. |
+| Tail and second-stage currents wrong. | They mirrored a diode of another channel length. | The NMOS bias diode uses L = 2 um like them. |
+| Trim LSB of 1.03 mV against 0.8 mV. | DIBL raised the DAC unit current. | 33-unit reference diode: LSB 0.79 mV at typical. |
+| About 10 mV of error in the calibration decision. | The type-II network's current flowed through the switch that ties the inverting input to VREF. | The network is opened as well while CAL is high. |
+
+## 2. Ramp, comparator and dead time
+
+| failure | cause | fix |
+|---|---|---|
+| A classic two-stage comparator (mirror load, then a common-source stage) took 5.8 ns at typical. | The high-impedance first-stage output had to swing about 0.45 V with gm x 10 mV of current. | Diode loads on the input pair and x4 mirrors into one output node. |
+| COMP was pulled up 17 mV while the ramp ran. | With the mirror load the COMP-side input device went into triode and its gate-channel capacitance (about 80 fF) coupled RAMP into COMP. | Diode loads (as above). |
+| Slow output with an inverter that trips near the PMOS threshold. | At 1.08 V and -40 C that inverter trips only near 0.43 V. | The output rests low and trips near the NMOS threshold; the latch was rebuilt in NAND form. |
+| A cross-coupled gain boost made the delay 8.4 ns. | It takes current from the diodes that the mirrors copy. | Removed. |
+| The comparator stopped tripping with a 6 uA limit on its PMOS output mirror. | The limit moved the balance point (a large systematic offset). | Removed; the current near balance is still over budget (see signoff/pending). |
+| Second-stage mirrors at L = 0.5 um were too slow. | The pole at the PMOS mirror node and its Miller capacitance. | L = 0.25 um and a 10 uA tail. |
+
+## 3. Power stage
+
+| failure | cause | fix |
+|---|---|---|
+| VBOOT only 1.77-1.81 V at slow with 20 um doubler devices. | The hv NMOS refill device has a gate drive of only VIN with its body at GND. | Refill NMOS 160 um and pass PMOS 80 um: 1.91-1.99 V at slow. |
+| Output resistance 1.15 kohm at slow with switches sized for 50 ohm from their DC resistance. | Partial charging and VBOOT droop weaken the switches. | Segment B widened 1.8-2.3 times: 0.84 kohm at slow, 0.93 kohm at slow_hot (still over 0.9). |
+| Segment A alone peaks at 2.42 V at 0.5 mA, typical. | A is 20-24% of each switch, not 35%; a longer PH1 then shortens PH2 and lowers the output. | Open: segment B stays on until seg_select is built, at a cost in efficiency. |
+| Switching power with segment A alone 0.22 mW against 0.17 mW. | The widened doubler devices. | Open. |
+| S2b's source-well junction is forward biased by up to 0.24 V open loop at 45% duty. | C1T rises above VBOOT. | Open. |
+| C2T reaches 3.40-3.49 V open loop with too much duty for the load. | Only the loop bounds the duty. | Closed-loop stress is measured by the startup bench (vmax_dev_v). |
+| Open-loop bench: the operating point with `.ic` failed at ss, -40 C, and the fallback transient start ignored it. | Floating high-impedance nodes. | `.options rshunt=1e10` in the deck. |
+
+## 4. Whole converter
+
+| failure | cause | fix |
+|---|---|---|
+| The calibration ran twice as fast as designed in the whole converter (16 clocks took 0.4 us). | The input bridge of d_cosim had two thresholds; a clock edge passing through the band between them reads as 0 -> x -> 1, and Icarus counts both as rising edges. | One threshold at VIN/2. |
+| The output rose to 2.05 V within 0.45 us of HOLD's release, ahead of soft-start. | The type-II network floats during calibration, and COMP leaves it at the comparator's rail: the first cycles run at high duty. | Cf is preset to -0.8 V while CAL is high (NF to VREF, the Rf end to GND). |
