@@ -2,13 +2,15 @@ orange-lift offset: error amplifier offset at code 16 and after calibration, wit
 * Tolerances: reltol 1e-4, abstol 1e-12, vntol 1e-6.
 * Until 1.5 us the bench holds CAL low with the logic in reset (code 16) and reads the raw offset;
 * then EN rises at 1.6 us, the logic calibrates, and the trimmed offset is read at 5.5-6.0 us.
-* The amplifier closes its loop through 1 Mohm to COMP and 1 Mohm to 1.2 V, so COMP rests near
-* 0.4 V, inside its clamp, and VFB - VREF is the input offset.
+* The amplifier closes its loop through 100 kohm to COMP and 100 kohm to 1.2 V, so COMP rests near
+* 0.4 V, inside its clamp, and VFB - VREF is the input offset. 50 kohm against Cf (4 pF)
+* settles the type-II network within the 1.3 us before the first reading.
 .include $ROOT/spice/error_amp.spice
 .include $ROOT/spice/bias.spice
 .include sg13g2_stdcell.spice
 .model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp"]
 .model cal_ctrl_in  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
+.model cal_ctrl_dec adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=50p fall_delay=50p
 .model cal_ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model cal_free     d_and rise_delay=50p fall_delay=50p
 .options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
@@ -35,14 +37,15 @@ XPss   ib_ss  ib_ss  vin vin sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u p
 
 * Amplifier, its feedback and the load of COMP
 Xamp   vref vfb comp cal t4 t3 t2 t1 t0 ib_ea vin 0 error_amp
-Rfb    comp vfb 1meg
-Rfix   vfb fix 1meg
+Rfb    comp vfb 100k
+Rfix   vfb fix 100k
 Vfix   fix 0 1.2
 Ccomp  comp 0 30f
 
 * Logic
 Xdec   decn comp vin 0 sg13g2_inv_1
-Abin   [clk en decn free_src] [d_clk d_en d_dec d_free] cal_ctrl_in
+Abin   [clk en free_src] [d_clk d_en d_free] cal_ctrl_in
+Abdec  [decn] [d_dec] cal_ctrl_dec
 Acal   [d_clk d_en d_dec] [d_hold d_cal d_t4 d_t3 d_t2 d_t1 d_t0 d_ssgo d_ready] cal_ctrl_vlog
 Aand   [d_cal d_free] d_cal_eff cal_free
 About  [d_cal_eff d_t4 d_t3 d_t2 d_t1 d_t0] [a_cal a_t4 a_t3 a_t2 a_t1 a_t0] cal_ctrl_out

@@ -1,18 +1,20 @@
 orange-lift startup: enable to regulation, whole converter on transistors
-* Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5; steps of at most 0.5 ns.
+* Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-10; time steps set by the
+* truncation error alone. gmin 1e-10 and 100 Newton iterations a time point carry the run past
+* time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
 .param iload=5e-4 line_step=0 t_up=1 t_down=2
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
 .include sg13g2_stdcell.spice
 .include $ROOT/build/stress_save.spice
 .model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp"]
-.options reltol=1e-3 abstol=1e-10 vntol=1e-5 method=gear
+.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear
 .save v(vin) v(vout) v(vin_src) i(vvin) v(clk_src) i(vclk) v(vref_src) i(vref) v(en)
 .save v(xdut.hold) v(xdut.cal) v(xdut.ss_go) v(xdut.ph1) v(xdut.comp) v(xdut.xcore.vboot)
 .save v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 .control
 set num_threads=1
-tran 0.2n 11u 0 0.5n
+tran 1n 11u
 set filetype=binary
 write startup.raw
 .endc

@@ -91,15 +91,23 @@ XRZ CZ CS GND rppd w=1u l=20u
 XSC CS CALB COMP GND sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 
 * COMP clamp, off while CAL
-* divider: 0.46 VIN, 0.5 uA
-XRC1 VIN VCL GND rhigh w=0.5u l=380u
-XRC2 VCL GND GND rhigh w=0.5u l=320u
-* replica sets VG one source-gate drop below VCL
-XMR VG VG VCL VIN sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRS VG NU GND GND sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* clamp: 20 x the replica
-XMCL GND VG COMP VIN sg13_lv_pmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
-XMCO VG CALB VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* divider: 0.435 VIN, 0.5 uA, 1.4 Mohm
+XRC1 VIN VCL GND rhigh w=0.5u l=395u
+XRC2 VCL GND GND rhigh w=0.5u l=305u
+* pair: COMP against VCL
+* 2 um x 0.5 um: light load on COMP, keeps PM
+XMKX KX COMP KT GND sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMKR VIN VCL KT GND sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1.5 uA tail, 1.5 x NB
+XMKT KT NB GND GND sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* dead zone: 0.5 uA against the pair, KX at VIN below VCL
+XMKS KX IB VIN VIN sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* mirror of the excess into N1, 20 x: 20 uA turns M6 back
+* hv: its 0.65 V threshold keeps the leak off N1
+XMKD KX KX VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKP N1 KX VIN VIN sg13_hv_pmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+* holds KX at VIN while CAL
+XMKO KX CALB VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * type-II network COMP to the inverting input
 * Rf 430 kohm, Cf 4 pF, Cp 0.1 pF (to be retuned in the loop)
@@ -109,8 +117,9 @@ XCP COMP NF cap_cmim w=8.2u l=8.2u
 * opened while CAL: its current would upset the decision
 XSN1 NF CALB INN GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSN2 NF CAL INN VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Cf preset while CAL: -0.8 V across it, so COMP leaves calibration near the ramp base
-* rather than at the comparator's rail, and the first cycles after HOLD start at low duty
+* Cf preset while CAL: NF on VREF and the Rf end on GND, -0.8 V across Cf. A floating NF
+* would follow COMP past the rails and leak into INN, and COMP would leave calibration at
+* the clamp level; preset, the first cycles after HOLD start near the ramp base.
 XSP1 NF CAL VREF GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSP2 NRF CAL GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -122,7 +131,9 @@ XCW4 INN GND cparasitic c=10f
 XCW5 COMP GND cparasitic c=10f
 XCW6 NB GND cparasitic c=5f
 XCW7 NU GND cparasitic c=10f
-XCW8 VG GND cparasitic c=5f
+XCW8 KX GND cparasitic c=5f
+XCW13 KT GND cparasitic c=5f
+XCW14 VCL GND cparasitic c=5f
 XCW9 CZ GND cparasitic c=5f
 XCW10 NF GND cparasitic c=40f
 XCW11 D7 GND cparasitic c=5f

@@ -13,7 +13,10 @@ Xdiv   VOUT VFB GND divider
 * Control loop
 Xamp   VREF VFB COMP CAL T4 T3 T2 T1 T0 IB_EA VIN GND error_amp
 Xss    VFB SS_GO IB_SS VIN GND soft_start
-Xsaw   CLK RAMP IB_SAW VIN GND sawtooth
+Xsaw   SAW_CLK RAMP IB_SAW VIN GND sawtooth
+* The ramp rests at its base while HOLD: its crossing of COMP would kick the amplifier's
+* output during the calibration decisions, when COMP sits near its trip point.
+Xsawck SAW_CLK HOLD CLK VIN GND sg13g2_nor2b_1
 Xcmp   RAMP COMP CLK PWM IB_CMP VIN GND pwm_comparator
 Xdt    PWM HOLD PH1 PH2 IB_DT VIN GND dead_time
 Xbias  EN IB_EA IB_CMP IB_SAW IB_DT IB_SS VIN GND bias
@@ -26,10 +29,12 @@ Xtie   TIE_HI VIN GND sg13g2_tiehi
 * Calibration logic
 * cal_ctrl runs in Icarus through d_cosim. The bridges carry explicit delays, and every output
 * reaches the analog blocks through a kit buffer on VIN, so no ideal edge touches them.
-* The input bridge has one threshold: a band between two thresholds reads as unknown, and
-* Icarus counts both 0->x and x->1 as rising clock edges.
+* CLK and EN pass a bridge with one threshold: a band between two thresholds reads as
+* unknown, and Icarus counts both 0->x and x->1 as rising clock edges. DECN keeps a band, so
+* a slow decision near the threshold does not toggle the bridge at every time step.
 Xdec   DECN COMP VIN GND sg13g2_inv_1
-Abin   [CLK EN DECN] [d_clk d_en d_dec] cal_ctrl_in
+Abin   [CLK EN] [d_clk d_en] cal_ctrl_in
+Abdec  [DECN] [d_dec] cal_ctrl_dec
 Acal   [d_clk d_en d_dec] [d_hold d_cal d_t4 d_t3 d_t2 d_t1 d_t0 d_ssgo d_ready] cal_ctrl_vlog
 About  [d_hold d_cal d_t4 d_t3 d_t2 d_t1 d_t0 d_ssgo d_ready]
 +      [a_hold a_cal a_t4 a_t3 a_t2 a_t1 a_t0 a_ssgo a_ready] cal_ctrl_out
@@ -44,6 +49,7 @@ Xbss   SS_GO a_ssgo  VIN GND sg13g2_buf_1
 Xbrdy  READY a_ready VIN GND sg13g2_buf_1
 
 .model cal_ctrl_in  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
+.model cal_ctrl_dec adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=50p fall_delay=50p
 .model cal_ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * Wire loads of the control nets

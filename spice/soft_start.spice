@@ -21,11 +21,11 @@ XMO VFB VC SO VIN sg13_lv_pmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36
 XSH1 IB SSB VC GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSH2 IB SS_GO VC VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ramp: 1/8 of IB charges CSS toward VIN
-* about 125 nA
-XMK DK IB SD VIN sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ramp: 1/4 of IB charges CSS toward VIN
+* about 250 nA: the output's subthreshold tail ends 2 us after SS_GO, not 4 us
+XMK DK IB SD VIN sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSK VC SSB DK VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 1 pF: VC moves 0.3 V in 2.5 us
+* 1 pF: VC moves 0.3 V in 1.2 us
 XCSS VIN VC cap_cmim w=26u l=26u
 
 * wire loads

@@ -46,3 +46,5 @@ schematic simulations in ngspice at the corner named.
 |---|---|---|
 | The calibration ran twice as fast as designed in the whole converter (16 clocks took 0.4 us). | The input bridge of d_cosim had two thresholds; a clock edge passing through the band between them reads as 0 -> x -> 1, and Icarus counts both as rising edges. | One threshold at VIN/2. |
 | The output rose to 2.05 V within 0.45 us of HOLD's release, ahead of soft-start. | The type-II network floats during calibration, and COMP leaves it at the comparator's rail: the first cycles run at high duty. | Cf is preset to -0.8 V while CAL is high (NF to VREF, the Rf end to GND). |
+| Whole-converter runs stopped with "timestep too small" at 2.73 us (1.08 V, during the last calibration decision) and at 5.1-5.6 us (0.5 mA, during soft-start). | During calibration COMP sits near its trip point with the Miller capacitor open, and the ramp crossing it in the PWM comparator kicks that node (a real disturbance of the decision, and the collapse in the simulator). The later collapses are at switching edges. | The ramp now rests at its base while HOLD (its clock is gated by HOLD in the top). The whole-converter benches run with gmin 1e-10 and 100 Newton iterations a time point. |
+| The output settled slowly at the end of soft-start: 2.474 V in the 9-11 us window at 1.32 V, 0.1 mA, and t_settle 7.8 us against 8. | The soft-start current has a subthreshold tail; 70 nA into the divider's 218 kohm is still 2% of the output. | The ramp's charging current is doubled (about 250 nA), so the tail ends about 2 us after SS_GO. |
