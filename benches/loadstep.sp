@@ -1,6 +1,7 @@
 orange-lift loadstep: 0.1 to 0.5 mA load step, whole converter on transistors
 * Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-10; time steps set by the
-* truncation error alone. gmin 1e-10 and 100 Newton iterations a time point carry the run past
+* truncation error and 0.2 ns. gmin 1e-10, 100 Newton iterations a time point and the 0.2 ns
+* cap on the step carry the run past
 * time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
 * The base load is 0.1 mA; a second 0.4 mA resistor is switched in at 8.5 us with a 10 ns edge.
 .param iload=1e-4 line_step=0 t_up=1 t_down=2
@@ -16,7 +17,7 @@ Vstep  step_ctl 0 pwl(0 0 8.5u 0 8.51u 1)
 .save v(vin) v(vout)
 .control
 set num_threads=1
-tran 1n 14u
+tran 0.2n 14u
 set filetype=binary
 write loadstep.raw
 .endc

@@ -1,6 +1,7 @@
 orange-lift startup: enable to regulation, whole converter on transistors
 * Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-10; time steps set by the
-* truncation error alone. gmin 1e-10 and 100 Newton iterations a time point carry the run past
+* truncation error and 0.2 ns. gmin 1e-10, 100 Newton iterations a time point and the 0.2 ns
+* cap on the step carry the run past
 * time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
 .param iload=5e-4 line_step=0 t_up=1 t_down=2
 .include $ROOT/benches/sources.spice
@@ -14,7 +15,7 @@ orange-lift startup: enable to regulation, whole converter on transistors
 .save v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 .control
 set num_threads=1
-tran 1n 11u
+tran 0.2n 11u
 set filetype=binary
 write startup.raw
 .endc

@@ -60,4 +60,18 @@ XCW2 NG GND cparasitic c=30f
 XCW3 NS GND cparasitic c=5f
 XCW4 SU GND cparasitic c=2f
 XCW5 ENB GND cparasitic c=2f
+* wire loads of the short internal nets
+* Every net carries some capacitance; a net with none stalls the transient at a fast edge.
+XCS1 PA1 GND cparasitic c=1f
+XCS2 PA2 GND cparasitic c=1f
+XCS3 NA1 GND cparasitic c=1f
+XCS4 NA2 GND cparasitic c=1f
+XCS5 NR1 GND cparasitic c=1f
+XCS6 NR2 GND cparasitic c=1f
+XCS7 NR3 GND cparasitic c=1f
+XCS8 NO1 GND cparasitic c=1f
+XCS9 NO2 GND cparasitic c=1f
+XCS10 NO3 GND cparasitic c=1f
+XCS11 NO4 GND cparasitic c=1f
+XCS12 NO5 GND cparasitic c=1f
 .ends bias

@@ -63,4 +63,14 @@ XP7 D1 GND cparasitic c=2f
 XP8 D2 GND cparasitic c=2f
 XP9 IB GND cparasitic c=5f
 
+* wire loads of the short internal nets
+* Every net carries some capacitance; a net with none stalls the transient at a fast edge.
+XCS1 PWMB GND cparasitic c=1f
+XCS2 EP GND cparasitic c=1f
+XCS3 A1P GND cparasitic c=1f
+XCS4 A2P GND cparasitic c=1f
+XCS5 B1 GND cparasitic c=1f
+XCS6 B2 GND cparasitic c=1f
+XCS7 S1P GND cparasitic c=1f
+XCS8 S2P GND cparasitic c=1f
 .ends dead_time

@@ -138,4 +138,20 @@ XCW9 CZ GND cparasitic c=5f
 XCW10 NF GND cparasitic c=40f
 XCW11 D7 GND cparasitic c=5f
 XCW12 VCN GND cparasitic c=5f
+* wire loads of the short internal nets
+* Every net carries some capacitance; a net with none stalls the transient at a fast edge.
+XCS1 CALB GND cparasitic c=1f
+XCS2 T4B GND cparasitic c=1f
+XCS3 T3B GND cparasitic c=1f
+XCS4 T2B GND cparasitic c=1f
+XCS5 T1B GND cparasitic c=1f
+XCS6 T0B GND cparasitic c=1f
+XCS7 D4 GND cparasitic c=1f
+XCS8 D3 GND cparasitic c=1f
+XCS9 D2 GND cparasitic c=1f
+XCS10 D1 GND cparasitic c=1f
+XCS11 D0 GND cparasitic c=1f
+XCS12 DH GND cparasitic c=1f
+XCS13 CS GND cparasitic c=1f
+XCS14 NRF GND cparasitic c=1f
 .ends error_amp

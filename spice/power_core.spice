@@ -206,6 +206,9 @@ XS2cb VOUT g2cb C2T VOUT sg13_hv_pmos w=200u l=0.4u ng=25 as=35.36p ad=35.36p ps
 * output pre-charge while HOLD
 XF0N g0 d4 GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ static, slow edge is fine
 XF0P g0 d4 VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* S0 gate pull-down from the VIN domain: the VOUT-domain driver has no drive while VOUT is
+* still low (0.5 V at slow before pre-charge), so HOLD pulls the gate down directly
+XF0H g0 hld GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS0 VOUT g0 VIN VOUT sg13_hv_pmos w=48u l=0.4u ng=6 as=10.88p ad=8.16p ps=66.72u pd=50.04u  $ S0: ~300 ohm, VOUT ~ VIN - 70 mV at 0.23 mA
 
 * VBOOT doubler clocks, off while EN low
@@ -239,4 +242,31 @@ XW_PB PB GND cparasitic c=20f
 XCR VBOOT GND cap_cmim w=200u l=200u  $ 60 pF reservoir, bottom plate on GND
 XW_VB VBOOT GND cparasitic c=50f  $ VBOOT rail wiring
 XW_VO VOUT GND cparasitic c=30f  $ VOUT wiring inside the core
+* wire loads of the short internal nets
+* Every net carries some capacitance; a net with none stalls the transient at a fast edge.
+XCS1 g1a_x GND cparasitic c=1f
+XCS2 g1b_x GND cparasitic c=1f
+XCS3 g2a_x GND cparasitic c=1f
+XCS4 g2b_x GND cparasitic c=1f
+XCS5 hldn GND cparasitic c=1f
+XCS6 hld GND cparasitic c=1f
+XCS7 l1a_x1 GND cparasitic c=1f
+XCS8 l1a_x2 GND cparasitic c=1f
+XCS9 l1b_x1 GND cparasitic c=1f
+XCS10 l1b_x2 GND cparasitic c=1f
+XCS11 l2a_x1 GND cparasitic c=1f
+XCS12 l2a_x2 GND cparasitic c=1f
+XCS13 l2b_x1 GND cparasitic c=1f
+XCS14 l2b_x2 GND cparasitic c=1f
+XCS15 l3a_x1 GND cparasitic c=1f
+XCS16 l3a_x2 GND cparasitic c=1f
+XCS17 l3b_x1 GND cparasitic c=1f
+XCS18 l3b_x2 GND cparasitic c=1f
+XCS19 l4_x1 GND cparasitic c=1f
+XCS20 l4_x2 GND cparasitic c=1f
+XCS21 d4 GND cparasitic c=1f
+XCS22 g0 GND cparasitic c=1f
+XCS23 clkb GND cparasitic c=1f
+XCS24 kna_x GND cparasitic c=1f
+XCS25 knb_x GND cparasitic c=1f
 .ends power_core

@@ -68,4 +68,13 @@ XP9 SB GND cparasitic c=2f
 XP10 QN GND cparasitic c=2f
 XP11 Y GND cparasitic c=2f
 
+* wire loads of the short internal nets
+* Every net carries some capacitance; a net with none stalls the transient at a fast edge.
+XCS1 C1 GND cparasitic c=1f
+XCS2 C2 GND cparasitic c=1f
+XCS3 C3 GND cparasitic c=1f
+XCS4 SN GND cparasitic c=1f
+XCS5 Q1 GND cparasitic c=1f
+XCS6 Q2 GND cparasitic c=1f
+XCS7 Y1 GND cparasitic c=1f
 .ends pwm_comparator

@@ -45,4 +45,9 @@ XP6 CLKB GND cparasitic c=3f
 XP7 TAIL GND cparasitic c=3f
 XP8 N1 GND cparasitic c=3f
 
+* wire loads of the short internal nets
+* Every net carries some capacitance; a net with none stalls the transient at a fast edge.
+XCS1 D3 GND cparasitic c=1f
+XCS2 D2 GND cparasitic c=1f
+XCS3 D1 GND cparasitic c=1f
 .ends sawtooth

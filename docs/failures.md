@@ -48,3 +48,5 @@ schematic simulations in ngspice at the corner named.
 | The output rose to 2.05 V within 0.45 us of HOLD's release, ahead of soft-start. | The type-II network floats during calibration, and COMP leaves it at the comparator's rail: the first cycles run at high duty. | Cf is preset to -0.8 V while CAL is high (NF to VREF, the Rf end to GND). |
 | Whole-converter runs stopped with "timestep too small" at 2.73 us (1.08 V, during the last calibration decision) and at 5.1-5.6 us (0.5 mA, during soft-start). | During calibration COMP sits near its trip point with the Miller capacitor open, and the ramp crossing it in the PWM comparator kicks that node (a real disturbance of the decision, and the collapse in the simulator). The later collapses are at switching edges. | The ramp now rests at its base while HOLD (its clock is gated by HOLD in the top). The whole-converter benches run with gmin 1e-10 and 100 Newton iterations a time point. |
 | The output settled slowly at the end of soft-start: 2.474 V in the 9-11 us window at 1.32 V, 0.1 mA, and t_settle 7.8 us against 8. | The soft-start current has a subthreshold tail; 70 nA into the divider's 218 kohm is still 2% of the output. | The ramp's charging current is doubled (about 250 nA), so the tail ends about 2 us after SS_GO. |
+| Every slow-corner run, and typical at 1.08 V and 0.5 mA, stopped with "timestep too small" 8-15 ns after a CLK rise in the first microsecond after HOLD, where the ramp crosses COMP. | Two causes were found. With 4 uA the soft-start aimed the loop below 0 V, so for about 1 us no charge was delivered and the load pulled VOUT 0.2-0.3 V below VIN, forward biasing the junctions of the PMOS switches whose wells sit on VOUT. Many short internal nets (stack nodes, latch nodes) carried no capacitance at all. | The soft-start current is 2 uA, which aims the loop near 1.0-1.15 V from the start. Every internal net carries at least 1 fF of wire load. |
+| VOUT reached only 0.51 V by the end of HOLD at slow, 1.08 V, 0.5 mA, so soft-start began far below VIN. | S0's gate driver runs from VOUT; with VOUT near 0.5 V its pull-down (an hv NMOS driven to VOUT) stays off at -40 C, and S0 never turns on. | An hv NMOS pulls S0's gate down directly from HOLD in the VIN domain. |
