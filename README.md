@@ -44,7 +44,8 @@ outputs reaches the analog blocks through a kit buffer (sg13g2_buf_1) on VIN.
 
 ## 2. Results
 
-RESULTS_TABLE
+<!-- results begin -->
+<!-- results end -->
 
 ## 3. Using it
 
