@@ -50,3 +50,4 @@ schematic simulations in ngspice at the corner named.
 | The output settled slowly at the end of soft-start: 2.474 V in the 9-11 us window at 1.32 V, 0.1 mA, and t_settle 7.8 us against 8. | The soft-start current has a subthreshold tail; 70 nA into the divider's 218 kohm is still 2% of the output. | The ramp's charging current is doubled (about 250 nA), so the tail ends about 2 us after SS_GO. |
 | Every slow-corner run, and typical at 1.08 V and 0.5 mA, stopped with "timestep too small" 8-15 ns after a CLK rise in the first microsecond after HOLD, where the ramp crosses COMP. | Two causes were found. With 4 uA the soft-start aimed the loop below 0 V, so for about 1 us no charge was delivered and the load pulled VOUT 0.2-0.3 V below VIN, forward biasing the junctions of the PMOS switches whose wells sit on VOUT. Many short internal nets (stack nodes, latch nodes) carried no capacitance at all. | The soft-start current is 2 uA, which aims the loop near 1.0-1.15 V from the start. Every internal net carries at least 1 fF of wire load. |
 | VOUT reached only 0.51 V by the end of HOLD at slow, 1.08 V, 0.5 mA, so soft-start began far below VIN. | S0's gate driver runs from VOUT; with VOUT near 0.5 V its pull-down (an hv NMOS driven to VOUT) stays off at -40 C, and S0 never turns on. | An hv NMOS pulls S0's gate down directly from HOLD in the VIN domain. |
+| At fast, 1.08 V, 0.5 mA the startup run still stops with "timestep too small" at 10.38 us, after 3 us of regulation at 2.50-2.51 V. | Not found yet; the stop comes at a switching edge like the others. | Open: listed in signoff/pending. |
