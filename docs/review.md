@@ -2,7 +2,8 @@
 
 Each finding of the reviews of the plan (`doc/design_review.rst`) is listed with the run or
 test that shows how the design handles it, and its status. Runs are schematic simulations in
-ngspice; "CI run" means the `signoff run` of `.ci/run` whose figures are in `docs/results.md`.
+ngspice; "CI run" means the `signoff run` of `.ci/run` on a fresh clone whose figures are in the
+README's results table.
 
 | id | finding | shown by | status |
 |---|---|---|---|
