@@ -79,8 +79,9 @@ before the figure was measured, and a dash a corner where the row was not run.
 | flow_violations | <= 0 |  | - | - | - | - | not run |
 <!-- results end -->
 
-A whole-converter run (startup, 11 us of simulated time) took 16-21 minutes of one core in the
-CI run above, with eight runs in parallel; line (17.5 us) took about twice that. The time step
+Each whole-converter run uses one core. In the CI run above, with up to eight runs in
+parallel, a startup run (11 us of simulated time) took 14-22 minutes, a line run (17.5 us)
+28-33 minutes and the loadstep run (14 us) 23 minutes; the whole signoff run took 68 minutes. The time step
 is capped at 0.2 ns because ngspice otherwise stalls at some switching edges (section 4). The
 plot below shows one start-up from that run: calibration ends at 3.0 us, soft-start follows,
 and the output settles in regulation.

@@ -18,7 +18,7 @@ README's results table.
 | DR9 | calibration can start before the bias is up | bias bench, CI run: t_start_us 0.14-0.43 us over the corners; 16-clock wait in cal_ctrl | handled |
 | DR10 | loop gain spread, no margin at fast | ota_ac, CI run: pm_deg 61.2-76.7 deg over the corners; loop_pm needs the model | open: the model is not built yet |
 | DR11 | line step without margin | line bench, CI run: line_dev 18-29 mV, line_rec 0-2.0 us over the corners | handled |
-| DR12 | simulation cost over the CI aim | CI run: 16-21 CPU-minutes a startup run, 68 minutes for the whole signoff run on 8 cores | open, see signoff/pending |
+| DR12 | simulation cost over the CI aim | CI run: 14-22 CPU-minutes a startup run, 68 minutes for the whole signoff run on 8 cores | open, see signoff/pending |
 | DR13 | ripple near its limit at fast | startup bench, CI run: 113 mVpp at fast, 1.32 V, 0.5 mA | open: the loop skips PH1 pulses there, see signoff/pending |
 | SR1 | segment B's on and off levels overlap | not built yet | open: seg_select is not built; its rule is in signoff/pending |
 | SR2 | search cannot reach the nearest code | offset bench, CI run, 30 seeds at typical: vos_cal at most 0.48 mV (0.6 LSB of 0.79 mV) | handled: the half-LSB leg is on only while CAL is low |
