@@ -88,6 +88,9 @@ and the output settles in regulation.
 
 ![Start-up at typical, 1.32 V, 0.5 mA](docs/plots/startup_typical_1v32_0m5.png)
 
+The plot was made by `python3 -m orange_lift.plots` from that run's startup.raw (schematic,
+typical, 1.32 V, 0.5 mA).
+
 ## 3. Using it
 
 Set-up, from a clone with the kit in `$PDK_ROOT`:
