@@ -7,10 +7,10 @@ SEEDS   ?= 30
 PYTHON  ?= python3
 IVERILOG ?= iverilog
 
-CELLS := power_core cout divider
+CELLS := power_core boot cout divider
 RTL   := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
 
-.PHONY: all build test sim mc signoff clean
+.PHONY: all build test sim mc tables signoff clean
 
 all: build
 
@@ -32,6 +32,9 @@ sim: build
 
 mc: build
 	signoff sim $(CONFIG) offset --corner typical --samples $(SEEDS)
+
+tables:
+	$(PYTHON) -m orange_lift.tables
 
 signoff: build
 	signoff run $(CONFIG)

@@ -3,7 +3,7 @@ orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter 
 * truncation error and 0.2 ns. gmin 1e-10, 100 Newton iterations a time point and the 0.2 ns
 * cap on the step carry the run past
 * time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
-.param iload=5e-4 line_step=0.12 t_up=10.5u t_down=14u
+.param iload=5e-4 line_step=0.12 t_up=10.5u t_down=14u clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
 .include sg13g2_stdcell.spice

@@ -4,7 +4,7 @@ orange-lift loadstep: 0.1 to 0.5 mA load step, whole converter on transistors
 * cap on the step carry the run past
 * time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
 * The base load is 0.1 mA; a second 0.4 mA resistor is switched in at 8.5 us with a 10 ns edge.
-.param iload=1e-4 line_step=0 t_up=1 t_down=2
+.param iload=1e-4 line_step=0 t_up=1 t_down=2 clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
 .include sg13g2_stdcell.spice

@@ -7,8 +7,8 @@ Vvin   vin_src 0 pwl(0 {vdd} {t_up} {vdd} {t_up + 100n} {vdd + line_step}
 Rvin   vin_src vin_l 50m
 Lvin   vin_l vin 1n
 
-* 20 MHz clock, 0/VIN, 1 ns edges, 50% duty, through 200 ohm
-Vclk   clk_src 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
+* 20 MHz clock, 0/VIN, 1 ns edges, 50% duty, through 200 ohm; clk_pulses = 0 runs it for good
+Vclk   clk_src 0 pulse(0 {vdd} 20n 1n 1n 24n 50n {clk_pulses})
 Rclk   clk_src clk 200
 
 * Reference 0.8 V through 10 kohm

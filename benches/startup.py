@@ -6,7 +6,7 @@
 import numpy as np
 
 from orange_lift import bench, measure
-from orange_lift.nodes import devices
+from orange_lift.nodes import devices, switches
 
 WINDOW = (9e-6, 11e-6)
 
@@ -28,9 +28,16 @@ def figures():
 
     hold_end = bench.rising_edges(t, -bench.wave(waves, "v(xdut.hold)"), -vdd / 2, 0, t[-1])
     ph1 = bench.rising_edges(t, bench.wave(waves, "v(xdut.ph1)"), vdd / 2, *WINDOW)
-    vboot = bench.wave(waves, "v(xdut.xcore.vboot)")
+    vboot = bench.wave(waves, "v(xdut.vboot)")
     inside = (t >= WINDOW[0]) & (t <= WINDOW[1])
     iin = -measure.mean_between(t, bench.wave(waves, "i(vvin)"), *WINDOW)
+
+    s0, phase1, phase2 = switches()
+    junction = measure.junction_forward(s0 + phase1 + phase2, waves, bench.EN_RISE, t[-1])
+    print(f"note: largest forward junction bias on {junction[1]} at {junction[2]}")
+    overlap = measure.phase_overlap(phase1, phase2, waves, bench.EN_RISE, t[-1])
+    vin_all = vin[t >= bench.EN_RISE]
+    vin_source = bench.wave(waves, "v(vin_src)")
 
     result = {
         "vout_mean_v": mean,
@@ -41,6 +48,12 @@ def figures():
         "vboot_min_v": float(vboot[inside].min()),
         "phi1_pulses": len(ph1),
         "code": bench.code(waves, WINDOW[1], vdd),
+        "vin_pp_mv": 1e3 * measure.ripple_pp(t, vin, *WINDOW),
+        "vin_max_v": float(vin_all.max()),
+        "vin_over_v": float(vin_all.max() - vin_source[0]),
+        "vin_dev_mv": 1e3 * float(np.abs(vin - vin_source)[inside].max()),
+        "well_fwd_v": junction[0],
+        "overlap_ns": 1e9 * overlap,
     }
     if len(hold_end):
         result["hold_end_us"] = 1e6 * hold_end[0]

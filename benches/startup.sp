@@ -3,7 +3,7 @@ orange-lift startup: enable to regulation, whole converter on transistors
 * truncation error and 0.2 ns. gmin 1e-10, 100 Newton iterations a time point and the 0.2 ns
 * cap on the step carry the run past
 * time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
-.param iload=5e-4 line_step=0 t_up=1 t_down=2
+.param iload=5e-4 line_step=0 t_up=1 t_down=2 clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
 .include sg13g2_stdcell.spice
@@ -11,7 +11,7 @@ orange-lift startup: enable to regulation, whole converter on transistors
 .model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp"]
 .options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear
 .save v(vin) v(vout) v(vin_src) i(vvin) v(clk_src) i(vclk) v(vref_src) i(vref) v(en)
-.save v(xdut.hold) v(xdut.cal) v(xdut.ss_go) v(xdut.ph1) v(xdut.comp) v(xdut.xcore.vboot)
+.save v(xdut.hold) v(xdut.cal) v(xdut.ss_go) v(xdut.ph1) v(xdut.comp) v(xdut.vboot)
 .save v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 .control
 set num_threads=1

@@ -219,10 +219,11 @@ def read_subckts(paths):
     return subckts
 
 
-def flatten(subckts, cell, path, port_nodes):
+def flatten(subckts, cell, path, port_nodes, with_model=False):
     """Kit devices of a cell instance: [(device name, [terminal nodes])], ngspice node names.
 
     path is the instance path (e.g. "xdut.xcore"), port_nodes the nodes the ports connect to.
+    With with_model, each entry also carries the kit model: (name, nodes, model).
     """
     if cell not in subckts:
         raise MeasureError(f"no subcircuit {cell}")
@@ -247,9 +248,10 @@ def flatten(subckts, cell, path, port_nodes):
         if model in KIT_DEVICES:
             if len(nodes) != KIT_DEVICES[model]:
                 raise MeasureError(f"{path}.{name}: {model} needs {KIT_DEVICES[model]} nodes")
-            devices.append((f"{path}.{name}", nodes))
+            entry = (f"{path}.{name}", nodes, model) if with_model else (f"{path}.{name}", nodes)
+            devices.append(entry)
         else:
-            devices.extend(flatten(subckts, model, f"{path}.{name}", nodes))
+            devices.extend(flatten(subckts, model, f"{path}.{name}", nodes, with_model))
     return devices
 
 
@@ -285,7 +287,7 @@ def stress_nodes(devices):
 
 
 def converter_devices(top_file, cell_files, bench_nodes, instance="xdut",
-                      cells=("power_core", "cout", "divider")):
+                      cells=("power_core", "cout", "divider"), with_model=False):
     """Kit devices of the listed cells inside the top subcircuit, named as the bench sees them.
 
     bench_nodes maps each port of orange_lift to the bench node it is connected to.
@@ -304,8 +306,81 @@ def converter_devices(top_file, cell_files, bench_nodes, instance="xdut",
             continue
         found.add(plain[-1])
         nodes = [bench_nodes.get(node, f"{instance}.{node}") for node in plain[:-1]]
-        devices.extend(flatten(subckts, plain[-1], f"{instance}.{tokens[0]}", nodes))
+        devices.extend(flatten(subckts, plain[-1], f"{instance}.{tokens[0]}", nodes, with_model))
     missing = set(cells) - found
     if missing:
         raise MeasureError(f"orange_lift has no instance of {sorted(missing)}")
     return devices
+
+
+# ---- Switch junctions and phase overlap ------------------------------------------------------
+
+THRESHOLDS = {"sg13_lv_nmos": 0.5, "sg13_lv_pmos": 0.47, "sg13_hv_nmos": 0.7, "sg13_hv_pmos": 0.65}
+
+
+def _mos(devices):
+    mos = [device for device in devices if device[2] in THRESHOLDS]
+    if not mos:
+        raise MeasureError("no MOS device among the switches")
+    return mos
+
+
+def junction_forward(devices, waves, t_start, t_end):
+    """Largest forward bias of a source or drain junction to its body: (volts, device, node).
+
+    devices are (name, [d, g, s, b], model); an NMOS junction is forward when the body is above
+    the source or drain, a PMOS junction when the source or drain is above the well.
+    """
+    t = waves["time"]
+    inside = (t >= t_start) & (t <= t_end)
+    if not inside.any():
+        raise MeasureError(f"no time point between {t_start} and {t_end}")
+    worst = (-np.inf, None, None)
+    for name, (drain, _, source, body), model in _mos(devices):
+        vb = _node_wave(waves, body)[inside]
+        for node in (drain, source):
+            v = _node_wave(waves, node)[inside]
+            forward = vb - v if model.endswith("nmos") else v - vb
+            value = float(forward.max())
+            if value > worst[0]:
+                worst = (value, name, node)
+    return worst
+
+
+def _conducting(device, waves):
+    _, (drain, gate, source, _), model = device
+    vd, vg, vs = (_node_wave(waves, node) for node in (drain, gate, source))
+    if model.endswith("nmos"):
+        return vg - np.minimum(vd, vs) > THRESHOLDS[model]
+    return np.maximum(vd, vs) - vg > THRESHOLDS[model]
+
+
+def phase_overlap(first, second, waves, t_start, t_end):
+    """Longest time in which a switch of one phase and a switch of the other both conduct.
+
+    A switch conducts while its gate is beyond threshold from the nearer of its source and
+    drain. Returns seconds (0 when the phases never overlap).
+    """
+    t = waves["time"]
+    _check(t, t)
+    inside = (t >= t_start) & (t <= t_end)
+    if not inside.any():
+        raise MeasureError(f"no time point between {t_start} and {t_end}")
+    on_first = np.zeros(t.shape, bool)
+    for device in _mos(first):
+        on_first |= _conducting(device, waves)
+    on_second = np.zeros(t.shape, bool)
+    for device in _mos(second):
+        on_second |= _conducting(device, waves)
+    both = on_first & on_second & inside
+    longest = 0.0
+    edges = np.diff(both.astype(int))
+    starts = list(np.flatnonzero(edges == 1) + 1)
+    ends = list(np.flatnonzero(edges == -1) + 1)
+    if both[0]:
+        starts.insert(0, 0)
+    if both[-1]:
+        ends.append(len(t) - 1)
+    for begin, end in zip(starts, ends):
+        longest = max(longest, float(t[end] - t[begin]))
+    return longest

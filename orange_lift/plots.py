@@ -22,7 +22,7 @@ def startup_plot(raw_file, title, out_file):
     top.plot(t, waves["v(vout)"], lw=0.6, label="VOUT")
     starts, means = bench.cycles(waves, "v(vout)", bench.EN_RISE, waves["time"][-1])
     top.plot((starts + bench.PERIOD / 2) * 1e6, means, lw=1.2, label="cycle mean")
-    top.plot(t, waves["v(xdut.xcore.vboot)"], lw=0.6, label="VBOOT")
+    top.plot(t, waves["v(xdut.vboot)"], lw=0.6, label="VBOOT")
     top.set_ylabel("V")
     top.legend(loc="lower right", fontsize=8)
     top.set_title(title, fontsize=9)

@@ -6,7 +6,7 @@
 * bias mirror
 XMB IB IB VIN VIN sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ 1 uA diode
 
-* enable: E = PWM and not HOLD
+* enable: E = PWM and not HOLD (PH1 off while HOLD)
 XM1 PWMB PWM VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM2 PWMB PWM GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM3 EP PWMB VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -22,9 +22,14 @@ XM10 A1 D2 A1P VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XM11 A1 EB GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM12 A1 D2 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM13 A2P E VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM14 A2 D1 A2P VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM14 A2Q D1 A2P VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM14H A2 HOLD A2Q VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ third series device of the NOR
 XM15 A2 E GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM16 A2 D1 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* HOLD holds PH2 low too: both phases open while HOLD, so C1 and C2 keep no reversed charge
+* (with PH2 on, C1 and C2 sat in series between VIN and VOUT and C1 took -VIN; the first PH1
+* then pulled C1T to -1.05 V, forward biasing the switch junctions at C1T)
+XM16H A2 HOLD GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output drivers
 XM17 B1 A1 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -69,6 +74,7 @@ XCS1 PWMB GND cparasitic c=1f
 XCS2 EP GND cparasitic c=1f
 XCS3 A1P GND cparasitic c=1f
 XCS4 A2P GND cparasitic c=1f
+XCS9 A2Q GND cparasitic c=1f
 XCS5 B1 GND cparasitic c=1f
 XCS6 B2 GND cparasitic c=1f
 XCS7 S1P GND cparasitic c=1f

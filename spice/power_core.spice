@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------
-* power_core.spice  3x series-parallel stage, doubler, shifters, drivers
+* power_core.spice  3x series-parallel stage, shifters, drivers
 * ----------------------------------------------------------------
-.subckt power_core VIN VOUT GND PH1 PH2 HOLD CLK EN SEGB
+.subckt power_core VIN VOUT GND PH1 PH2 HOLD VBOOT SEGB
 
 * flying capacitors: bottom plates on C1B, C2B (least loss)
 XC1 C1T C1B cap_cmim w=365u l=365u  $ 200 pF at 1.5 fF/um2
@@ -108,7 +108,7 @@ XL4X2 l4_x2 l4n VOUT VOUT sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.6
 XL4W1 l4n GND cparasitic c=3f
 XL4W2 l4 GND cparasitic c=3f
 
-* unused shifter outputs: matching load
+* matching load on the unused shifter outputs
 XD_l1an l1an GND cparasitic c=15f
 XD_l1bn l1bn GND cparasitic c=30f
 XD_l2a l2a GND cparasitic c=15f
@@ -117,19 +117,19 @@ XD_l3a l3a GND cparasitic c=8f
 XD_l3b l3b GND cparasitic c=10f
 XD_l4 l4 GND cparasitic c=3f
 
-* pre-drivers
-XD1AN d1a l1a GND GND sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ low while PH1
-XD1AP d1a l1a VBOOT VBOOT sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XD1BN d1b l1b GND GND sg13_hv_nmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XD1BP d1b l1b VBOOT VBOOT sg13_hv_pmos w=24u l=0.4u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XD2AN d2a l2an GND GND sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ high while PH2
-XD2AP d2a l2an VBOOT VBOOT sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XD2BN d2b l2bn GND GND sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XD2BP d2b l2bn VBOOT VBOOT sg13_hv_pmos w=20u l=0.4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* pre-drivers on VBOOT and VOUT
+XD1AN d1a l1a GND GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ low while PH1; drives 39 um of finals
+XD1AP d1a l1a VBOOT VBOOT sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XD1BN d1b l1b GND GND sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ drives 75 um of finals
+XD1BP d1b l1b VBOOT VBOOT sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+XD2AN d2a l2an GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ high while PH2
+XD2AP d2a l2an VBOOT VBOOT sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XD2BN d2b l2bn GND GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XD2BP d2b l2bn VBOOT VBOOT sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XD3AN d3a l3an GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XD3AP d3a l3an VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XD3BN d3b l3bn GND GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XD3BP d3b l3bn VOUT VOUT sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XD3BN d3b l3bn GND GND sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XD3BP d3b l3bn VOUT VOUT sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XD4N d4 l4n GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XD4P d4 l4n VOUT VOUT sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XW_d1a d1a GND cparasitic c=10f
@@ -139,69 +139,85 @@ XW_d2b d2b GND cparasitic c=10f
 XW_d3a d3a GND cparasitic c=10f
 XW_d3b d3b GND cparasitic c=10f
 
-* PH1 switches, segment A: A ~20% of the width
-XF1aaN g1aa d1a GND GND sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ gate 0/VBOOT; W/20, W/10: ~0.5 ns edges
-XF1aaP g1aa d1a VBOOT VBOOT sg13_hv_pmos w=5.5u l=0.4u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u
-XW_g1aa g1aa GND cparasitic c=7f
-XF1caN g1ca d1a GND GND sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XF1caP g1ca d1a VBOOT VBOOT sg13_hv_pmos w=5.5u l=0.4u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u
-XW_g1ca g1ca GND cparasitic c=7f
-XF1baN g1ba d1a GND GND sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XF1baP g1ba d1a VBOOT VBOOT sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XW_g1ba g1ba GND cparasitic c=5f
-XF1daN g1da d1a GND GND sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XF1daP g1da d1a VBOOT VBOOT sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XW_g1da g1da GND cparasitic c=5f
-XS1aa VIN g1aa C1T GND sg13_hv_nmos w=56u l=0.45u ng=7 as=10.88p ad=10.88p ps=66.72u pd=66.72u  $ S1a: 25 ohm A+B, 130 ohm A, ss 105 C; Vgs ~1.2 V
-XS1ca VIN g1ca C2T GND sg13_hv_nmos w=56u l=0.45u ng=7 as=10.88p ad=10.88p ps=66.72u pd=66.72u  $ S1c: as S1a
-XS1ba C1B g1ba GND GND sg13_hv_nmos w=32u l=0.45u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u  $ S1b: 18 ohm A+B, full VBOOT drive
-XS1da C2B g1da GND GND sg13_hv_nmos w=32u l=0.45u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u  $ S1d: as S1b
+* VIN-domain drive of the lv switches S1b, S2a
+* An hv inverter on VIN takes the 0/VBOOT shifter output, so these gates switch from the
+* same edges as the VBOOT finals, one stage later like them.
+XH1BAN n1ba l1a GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ low while PH1
+XH1BAP n1ba l1a VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ Vsg only VIN: 4x wide
+XH1BBN n1bb l1b GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XH1BBP n1bb l1b VIN VIN sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XH2AAN n2aa l2an GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ high while PH2
+XH2AAP n2aa l2an VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XH2ABN n2ab l2bn GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XH2ABP n2ab l2bn VIN VIN sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XW_n1ba n1ba GND cparasitic c=3f
+XW_n1bb n1bb GND cparasitic c=3f
+XW_n2aa n2aa GND cparasitic c=3f
+XW_n2ab n2ab GND cparasitic c=3f
+
+* PH1 switches, segment A (35% of each switch)
+XF1aaN g1aa d1a GND GND sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ gate 0/VBOOT; W/20, W/10: ~0.5 ns edges
+XF1aaP g1aa d1a VBOOT VBOOT sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+XF1caN g1ca d1a GND GND sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XF1caP g1ca d1a VBOOT VBOOT sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+XF1daN g1da d1a GND GND sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XF1daP g1da d1a VBOOT VBOOT sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XF1baN g1ba n1ba GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gate 0/VIN
+XF1baP g1ba n1ba VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XW_g1aa g1aa GND cparasitic c=10f
+XW_g1ca g1ca GND cparasitic c=10f
+XW_g1da g1da GND cparasitic c=6f
+XW_g1ba g1ba GND cparasitic c=3f
+XS1aa VIN g1aa C1T GND sg13_hv_nmos w=104u l=0.45u ng=13 as=19.04p ad=19.04p ps=116.8u pd=116.8u  $ S1a: 25 ohm A+B at ss 105 C, Vgs ~VBOOT-Vc
+XS1ca VIN g1ca C2T GND sg13_hv_nmos w=104u l=0.45u ng=13 as=19.04p ad=19.04p ps=116.8u pd=116.8u  $ S1c: as S1a
+XS1da C2B g1da GND GND sg13_hv_nmos w=56u l=0.45u ng=7 as=10.88p ad=10.88p ps=66.72u pd=66.72u  $ S1d: 21 ohm A+B, full VBOOT drive
+XS1ba C1B g1ba GND GND sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u  $ S1b: lv, 900 ohm*um at 1.08 V, 105 C: 19 ohm A+B
 
 * PH2 switches, segment A
-XF2aaN g2aa d2a GND GND sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ gate VBOOT/0
-XF2aaP g2aa d2a VBOOT VBOOT sg13_hv_pmos w=9.5u l=0.4u ng=2 as=3.23p ad=1.615p ps=20.36u pd=10.18u
-XW_g2aa g2aa GND cparasitic c=12f
-XF2baN g2ba d2a GND GND sg13_hv_nmos w=3.5u l=0.45u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-XF2baP g2ba d2a VBOOT VBOOT sg13_hv_pmos w=7u l=0.4u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XW_g2ba g2ba GND cparasitic c=9f
-XF2caN g2ca d3a GND GND sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ gate VOUT/0
-XF2caP g2ca d3a VOUT VOUT sg13_hv_pmos w=5.5u l=0.4u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u
-XW_g2ca g2ca GND cparasitic c=7f
-XS2aa C1B g2aa VIN VIN sg13_hv_pmos w=96u l=0.4u ng=12 as=19.04p ad=16.32p ps=116.76u pd=100.08u  $ S2a: 53 ohm A+B, only VIN of drive
-XS2ba C2B g2ba C1T VBOOT sg13_hv_pmos w=72u l=0.4u ng=9 as=13.6p ad=13.6p ps=83.4u pd=83.4u  $ S2b: 40 ohm A+B, well on VBOOT
-XS2ca VOUT g2ca C2T VOUT sg13_hv_pmos w=56u l=0.4u ng=7 as=10.88p ad=10.88p ps=66.72u pd=66.72u  $ S2c: 32 ohm A+B, well on VOUT
+XF2baN g2ba d2a GND GND sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ gate VBOOT/0
+XF2baP g2ba d2a VBOOT VBOOT sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+XF2caN g2ca d3a GND GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ gate VOUT/0
+XF2caP g2ca d3a VOUT VOUT sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XF2aaN g2aa n2aa GND GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ gate VIN/0
+XF2aaP g2aa n2aa VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XW_g2ba g2ba GND cparasitic c=10f
+XW_g2ca g2ca GND cparasitic c=8f
+XW_g2aa g2aa GND cparasitic c=5f
+XS2aa C1B g2aa VIN VIN sg13_lv_pmos w=40u l=0.13u ng=10 as=8.16p ad=6.8p ps=52.08u pd=43.4u  $ S2a: lv, well on VIN, 3 kohm*um: 25 ohm A+B
+XS2ba C2B g2ba C1T VBOOT sg13_hv_pmos w=104u l=0.4u ng=13 as=19.04p ad=19.04p ps=116.8u pd=116.8u  $ S2b: 40 ohm A+B, well on VBOOT
+XS2ca VOUT g2ca C2T VOUT sg13_hv_pmos w=88u l=0.4u ng=11 as=16.32p ad=16.32p ps=100.1u pd=100.1u  $ S2c: 32 ohm A+B, well on VOUT
 
-* PH1 switches, segment B
-XF1abN g1ab d1b GND GND sg13_hv_nmos w=12u l=0.45u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u  $ gate 0/VBOOT; W/20, W/10: ~0.5 ns edges
-XF1abP g1ab d1b VBOOT VBOOT sg13_hv_pmos w=24u l=0.4u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u
-XW_g1ab g1ab GND cparasitic c=30f
-XF1cbN g1cb d1b GND GND sg13_hv_nmos w=12u l=0.45u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XF1cbP g1cb d1b VBOOT VBOOT sg13_hv_pmos w=24u l=0.4u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u
-XW_g1cb g1cb GND cparasitic c=30f
-XF1bbN g1bb d1b GND GND sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XF1bbP g1bb d1b VBOOT VBOOT sg13_hv_pmos w=12u l=0.4u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XW_g1bb g1bb GND cparasitic c=15f
-XF1dbN g1db d1b GND GND sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XF1dbP g1db d1b VBOOT VBOOT sg13_hv_pmos w=12u l=0.4u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XW_g1db g1db GND cparasitic c=15f
-XS1ab VIN g1ab C1T GND sg13_hv_nmos w=240u l=0.45u ng=30 as=43.52p ad=40.8p ps=266.88u pd=250.2u
-XS1cb VIN g1cb C2T GND sg13_hv_nmos w=240u l=0.45u ng=30 as=43.52p ad=40.8p ps=266.88u pd=250.2u
-XS1bb C1B g1bb GND GND sg13_hv_nmos w=120u l=0.45u ng=15 as=21.76p ad=21.76p ps=133.44u pd=133.44u
-XS1db C2B g1db GND GND sg13_hv_nmos w=120u l=0.45u ng=15 as=21.76p ad=21.76p ps=133.44u pd=133.44u
+* PH1 switches, segment B (65%)
+XF1abN g1ab d1b GND GND sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+XF1abP g1ab d1b VBOOT VBOOT sg13_hv_pmos w=20u l=0.4u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+XF1cbN g1cb d1b GND GND sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+XF1cbP g1cb d1b VBOOT VBOOT sg13_hv_pmos w=20u l=0.4u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+XF1dbN g1db d1b GND GND sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XF1dbP g1db d1b VBOOT VBOOT sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+XF1bbN g1bb n1bb GND GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XF1bbP g1bb n1bb VIN VIN sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XW_g1ab g1ab GND cparasitic c=20f
+XW_g1cb g1cb GND cparasitic c=20f
+XW_g1db g1db GND cparasitic c=10f
+XW_g1bb g1bb GND cparasitic c=5f
+XS1ab VIN g1ab C1T GND sg13_hv_nmos w=192u l=0.45u ng=24 as=35.36p ad=32.64p ps=216.8u pd=200.2u
+XS1cb VIN g1cb C2T GND sg13_hv_nmos w=192u l=0.45u ng=24 as=35.36p ad=32.64p ps=216.8u pd=200.2u
+XS1db C2B g1db GND GND sg13_hv_nmos w=96u l=0.45u ng=12 as=19.04p ad=16.32p ps=116.8u pd=100.1u
+XS1bb C1B g1bb GND GND sg13_lv_nmos w=32u l=0.13u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.72u
 
 * PH2 switches, segment B
-XF2abN g2ab d2b GND GND sg13_hv_nmos w=16.5u l=0.45u ng=4 as=4.2075p ad=2.805p ps=26.79u pd=17.86u  $ gate VBOOT/0
-XF2abP g2ab d2b VBOOT VBOOT sg13_hv_pmos w=33u l=0.4u ng=8 as=7.0125p ad=5.61p ps=44.65u pd=35.72u
-XW_g2ab g2ab GND cparasitic c=41f
-XF2bbN g2bb d2b GND GND sg13_hv_nmos w=11.5u l=0.45u ng=2 as=3.91p ad=1.955p ps=24.36u pd=12.18u
-XF2bbP g2bb d2b VBOOT VBOOT sg13_hv_pmos w=23u l=0.4u ng=5 as=4.692p ad=4.692p ps=29.64u pd=29.64u
-XW_g2bb g2bb GND cparasitic c=29f
-XF2cbN g2cb d3b GND GND sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u  $ gate VOUT/0
-XF2cbP g2cb d3b VOUT VOUT sg13_hv_pmos w=20u l=0.4u ng=5 as=4.08p ad=4.08p ps=26.04u pd=26.04u
-XW_g2cb g2cb GND cparasitic c=25f
-XS2ab C1B g2ab VIN VIN sg13_hv_pmos w=328u l=0.4u ng=41 as=57.12p ad=57.12p ps=350.28u pd=350.28u
-XS2bb C2B g2bb C1T VBOOT sg13_hv_pmos w=232u l=0.4u ng=29 as=40.8p ad=40.8p ps=250.2u pd=250.2u
-XS2cb VOUT g2cb C2T VOUT sg13_hv_pmos w=200u l=0.4u ng=25 as=35.36p ad=35.36p ps=216.84u pd=216.84u
+XF2bbN g2bb d2b GND GND sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+XF2bbP g2bb d2b VBOOT VBOOT sg13_hv_pmos w=20u l=0.4u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+XF2cbN g2cb d3b GND GND sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XF2cbP g2cb d3b VOUT VOUT sg13_hv_pmos w=16u l=0.4u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+XF2abN g2ab n2ab GND GND sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XF2abP g2ab n2ab VIN VIN sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XW_g2bb g2bb GND cparasitic c=20f
+XW_g2cb g2cb GND cparasitic c=16f
+XW_g2ab g2ab GND cparasitic c=10f
+XS2ab C1B g2ab VIN VIN sg13_lv_pmos w=80u l=0.13u ng=20 as=14.96p ad=13.6p ps=95.48u pd=86.8u
+XS2bb C2B g2bb C1T VBOOT sg13_hv_pmos w=200u l=0.4u ng=25 as=35.36p ad=35.36p ps=216.8u pd=216.8u
+XS2cb VOUT g2cb C2T VOUT sg13_hv_pmos w=168u l=0.4u ng=21 as=29.92p ad=29.92p ps=183.5u pd=183.5u
 
 * output pre-charge while HOLD
 XF0N g0 d4 GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ static, slow edge is fine
@@ -211,37 +227,9 @@ XF0P g0 d4 VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XF0H g0 hld GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS0 VOUT g0 VIN VOUT sg13_hv_pmos w=48u l=0.4u ng=6 as=10.88p ad=8.16p ps=66.72u pd=50.04u  $ S0: ~300 ohm, VOUT ~ VIN - 70 mV at 0.23 mA
 
-* VBOOT doubler clocks, off while EN low
-XK0N clkb CLK GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XK0P clkb CLK VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKNANA kna CLK kna_x GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKNANB kna_x EN GND GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKNAPA kna CLK VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKNAPB kna EN VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKNBNA knb clkb knb_x GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKNBNB knb_x EN GND GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKNBPA knb clkb VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKNBPB knb EN VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XKAN cka kna GND GND sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u  $ 30 pF in ~4 ns tau at ss
-XKAP cka kna VIN VIN sg13_lv_pmos w=15u l=0.13u ng=3 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-XKBN ckb knb GND GND sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
-XKBP ckb knb VIN VIN sg13_lv_pmos w=15u l=0.13u ng=3 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-XW_kna kna GND cparasitic c=5f
-XW_knb knb GND cparasitic c=5f
-* cross-coupled doubler
-XCPA PA cka cap_cmim w=141u l=141u  $ 30 pF pump, bottom plate driven
-XCPB PB ckb cap_cmim w=141u l=141u
-XCPAP cka GND cparasitic c=0.27p  $ bottom plate 0.9%
-XCPBP ckb GND cparasitic c=0.27p
-XMNA PA PB VIN GND sg13_hv_nmos w=160u l=0.45u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u  $ 160 um: Vgs only ~VIN, body at GND
-XMNB PB PA VIN GND sg13_hv_nmos w=160u l=0.45u ng=16 as=30.6p ad=27.2p ps=186.12u pd=165.44u
-XMPA VBOOT PB PA VBOOT sg13_hv_pmos w=80u l=0.4u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u  $ 80 um: pump top to VBOOT
-XMPB VBOOT PA PB VBOOT sg13_hv_pmos w=80u l=0.4u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
-XW_PA PA GND cparasitic c=20f
-XW_PB PB GND cparasitic c=20f
-XCR VBOOT GND cap_cmim w=200u l=200u  $ 60 pF reservoir, bottom plate on GND
-XW_VB VBOOT GND cparasitic c=50f  $ VBOOT rail wiring
+XW_VB VBOOT GND cparasitic c=30f  $ VBOOT rail inside the core
 XW_VO VOUT GND cparasitic c=30f  $ VOUT wiring inside the core
+
 * wire loads of the short internal nets
 * Every net carries some capacitance; a net with none stalls the transient at a fast edge.
 XCS1 g1a_x GND cparasitic c=1f
@@ -266,7 +254,4 @@ XCS19 l4_x1 GND cparasitic c=1f
 XCS20 l4_x2 GND cparasitic c=1f
 XCS21 d4 GND cparasitic c=1f
 XCS22 g0 GND cparasitic c=1f
-XCS23 clkb GND cparasitic c=1f
-XCS24 kna_x GND cparasitic c=1f
-XCS25 knb_x GND cparasitic c=1f
 .ends power_core

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------
 * sawtooth.spice  VIN-proportional ramp, held at base while CLK low
 * ----------------------------------------------------------------
-.subckt sawtooth CLK RAMP IB VIN GND
+.subckt sawtooth CLK RAMP IB VIN GND SEGB
 
 * bias mirror
 XMB IB IB VIN VIN sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ 1 uA diode, long for matching
@@ -26,8 +26,18 @@ XMR X G VIN VIN sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 XRR X GND GND rppd w=0.5u l=230u                                                            $ 120 kohm: 2 uA at 0.24 V
 
 * ramp source and capacitor
-XMS RAMP G VIN VIN sg13_lv_pmos w=6u l=4u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u          $ three units: 6 uA, 20 mV/ns
+* Slope follows the active switch width: segment A (35%) alone gets one unit of three.
+XMSA RAMP G VIN VIN sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ unit A: 2 uA, always on
+XMSB NB G VIN VIN sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u           $ units B: 4 uA, steered
 XCR RAMP GND cap_cmim w=13u l=13u                                                           $ 254 fF plus the comparator gates and wire
+
+* steer B into RAMP (SEGB high) or into BASE (SEGB low)
+* B's current reaches the base resistor either way: the base stays at 6 uA x 16 kohm.
+XMN1 SEGBN SEGB VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN2 SEGBN SEGB GND GND sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMBN NB SEGB RAMP GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ transmission gate: RAMP spans 0.1-0.66 V
+XMBP NB SEGBN RAMP VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBB NB SEGBN BASE GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reset to base while CLK low
 XMI1 CLKB CLK VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -44,6 +54,8 @@ XP5 BASE GND cparasitic c=5f
 XP6 CLKB GND cparasitic c=3f
 XP7 TAIL GND cparasitic c=3f
 XP8 N1 GND cparasitic c=3f
+XP9 NB GND cparasitic c=3f
+XP10 SEGBN GND cparasitic c=2f
 
 * wire loads of the short internal nets
 * Every net carries some capacitance; a net with none stalls the transient at a fast edge.

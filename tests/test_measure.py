@@ -218,3 +218,83 @@ def test_converter_devices_refuse_ideal_element():
 def test_converter_devices_refuse_missing_netlist():
     with pytest.raises(MeasureError):
         measure.converter_devices(CASES / "stress_top.spice", [CASES / "none.spice"], BENCH_NODES)
+
+
+# ---- Switch junctions and phase overlap --------------------------------------------------------
+
+SWITCH_N = ("xs1", ["c1b", "g1", "0", "0"], "sg13_lv_nmos")
+SWITCH_P = ("xs2", ["c2b", "g2", "c1t", "vb"], "sg13_hv_pmos")
+
+
+def junction_waves(c1b_low, c1t_high):
+    t = np.linspace(0, 4e-9, 5)
+    return {"time": t, "v(c1b)": np.array([0.0, c1b_low, 0.0, 0.5, 1.0]),
+            "v(g1)": np.zeros(5), "v(g2)": np.full(5, 2.0), "v(vb)": np.full(5, 2.0),
+            "v(c2b)": np.array([1.0, 1.2, 1.9, 1.0, 0.5]),
+            "v(c1t)": np.array([1.5, 1.8, c1t_high, 1.0, 0.8])}
+
+
+@pytest.mark.parametrize("c1b_low, c1t_high, volts, device, node", [
+    (-0.3, 2.1, 0.3, "xs1", "c1b"),
+    (-0.1, 2.25, 0.25, "xs2", "c1t"),
+])
+def test_junction_forward_picks_worst_of_either_kind(c1b_low, c1t_high, volts, device, node):
+    found = measure.junction_forward([SWITCH_N, SWITCH_P], junction_waves(c1b_low, c1t_high),
+                                     0, 4e-9)
+    assert found[0] == pytest.approx(volts)
+    assert found[1:] == (device, node)
+
+
+def test_junction_forward_reverse_bias_is_negative():
+    waves = junction_waves(0.0, 1.7)
+    volts, _, _ = measure.junction_forward([SWITCH_P], waves, 0, 4e-9)
+    assert volts == pytest.approx(-0.1)
+
+
+def test_junction_forward_window_and_missing_node():
+    waves = junction_waves(-0.3, 1.9)
+    volts, _, _ = measure.junction_forward([SWITCH_N], waves, 2e-9, 4e-9)
+    assert volts == pytest.approx(0.0)
+    del waves["v(vb)"]
+    with pytest.raises(MeasureError):
+        measure.junction_forward([SWITCH_P], waves, 0, 4e-9)
+    with pytest.raises(MeasureError):
+        measure.junction_forward([SWITCH_N], junction_waves(-0.3, 1.9), 5e-9, 6e-9)
+
+
+def overlap_waves(gate_n, gate_p):
+    t = np.arange(11) * 1e-9
+    return {"time": t, "v(c1b)": np.zeros(11), "v(g1)": np.array(gate_n, float),
+            "v(c2b)": np.full(11, 1.0), "v(c1t)": np.full(11, 1.0),
+            "v(g2)": np.array(gate_p, float), "v(vb)": np.full(11, 2.0)}
+
+
+def test_phase_overlap_none_and_some():
+    # NMOS on at samples 0-3; PMOS (on when its gate is below 0.35 V) on at samples 5-10
+    gate_n = [1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0]
+    gate_p = [2, 2, 2, 2, 2, 0, 0, 0, 0, 0, 0]
+    waves = overlap_waves(gate_n, gate_p)
+    assert measure.phase_overlap([SWITCH_N], [SWITCH_P], waves, 0, 10e-9) == 0.0
+    # PMOS on from sample 2: both conduct at samples 2-3, ending at sample 4
+    gate_p = [2, 2, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+    waves = overlap_waves(gate_n, gate_p)
+    assert measure.phase_overlap([SWITCH_N], [SWITCH_P], waves, 0, 10e-9) == pytest.approx(2e-9)
+    assert measure.phase_overlap([SWITCH_P], [SWITCH_N], waves, 0, 10e-9) == pytest.approx(2e-9)
+
+
+def test_phase_overlap_longest_of_two():
+    gate_n = [1, 0, 0, 0, 0, 1, 1, 1, 1, 0, 0]
+    gate_p = [0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+    waves = overlap_waves(gate_n, gate_p)
+    assert measure.phase_overlap([SWITCH_N], [SWITCH_P], waves, 0, 10e-9) == pytest.approx(4e-9)
+
+
+def test_phase_overlap_refuses_garbled():
+    waves = overlap_waves([1] * 11, [0] * 11)
+    waves["time"] = waves["time"].copy()
+    waves["time"][3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.phase_overlap([SWITCH_N], [SWITCH_P], waves, 0, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.phase_overlap([("xr", ["a", "b", "0"], "rppd")], [SWITCH_P],
+                              overlap_waves([1] * 11, [0] * 11), 0, 10e-9)
