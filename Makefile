@@ -10,7 +10,7 @@ IVERILOG ?= iverilog
 CELLS := power_core boot cout divider
 RTL   := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
 
-.PHONY: all build test sim mc tables signoff clean
+.PHONY: all build test sim mc tables size crossings signoff clean
 
 all: build
 
@@ -35,6 +35,12 @@ mc: build
 
 tables:
 	$(PYTHON) -m orange_lift.tables
+
+size: tables
+	$(PYTHON) -m orange_lift.size
+
+crossings:
+	$(PYTHON) -m orange_lift.crossings
 
 signoff: build
 	signoff run $(CONFIG)

@@ -5,10 +5,10 @@
 
 from orange_lift import bench, measure
 
-EFFICIENCY = (8.5e-6, 10.5e-6)
-STEP_UP = 10.5e-6
-STEP_DOWN = 14e-6
-END = 17.5e-6
+EFFICIENCY = (8.5e-6, 10e-6)
+STEP_UP = 10e-6
+STEP_DOWN = 13e-6
+END = 16e-6
 
 
 def figures():

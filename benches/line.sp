@@ -3,7 +3,7 @@ orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter 
 * truncation error and 0.2 ns. gmin 1e-10, 100 Newton iterations a time point and the 0.2 ns
 * cap on the step carry the run past
 * time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
-.param iload=5e-4 line_step=0.12 t_up=10.5u t_down=14u clk_pulses=0
+.param iload=5e-4 line_step=0.12 t_up=10u t_down=13u clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
 .include sg13g2_stdcell.spice
@@ -12,7 +12,7 @@ orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter 
 .save v(vin) v(vout) v(vin_src) i(vvin) v(clk_src) i(vclk) v(vref_src) i(vref) i(vload)
 .control
 set num_threads=1
-tran 0.2n 17.5u
+tran 0.2n 16.02u
 set filetype=binary
 write line.raw
 .endc

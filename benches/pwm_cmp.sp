@@ -52,14 +52,17 @@ let icc_ramp = -1e6 * icc_run
 echo "delay_ns = $&delay"
 echo "ramp_delay_ns = $&ramp_delay"
 echo "icc_ramp_ua = $&icc_ramp"
+* a reset starts a new plot: carry the figure over in a variable
+set icc_ramp_kept = $&icc_ramp
 
 alterparam vcomp = 0.1
 reset
 tran 20p 320n
 meas tran icc_base avg i(VS) from=220n to=320n
 let icc_balance = -1e6 * icc_base
-let icc = icc_ramp
-if icc_balance > icc_ramp
+let icc_r = $icc_ramp_kept
+let icc = icc_r
+if icc_balance > icc_r
   let icc = icc_balance
 end
 echo "icc_balance_ua = $&icc_balance"

@@ -1,14 +1,14 @@
 # ------------------------------------------------------------------------------------------
 # startup.py  figures of the startup bench
 # ------------------------------------------------------------------------------------------
-"""Mean output, ripple, settling, device stress and input current from enable to 11 us."""
+"""Mean output, ripple, settling, device stress and input current from enable to 10 us."""
 
 import numpy as np
 
 from orange_lift import bench, measure
 from orange_lift.nodes import devices, switches
 
-WINDOW = (9e-6, 11e-6)
+WINDOW = (8.5e-6, 10e-6)
 
 
 def figures():

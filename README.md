@@ -9,7 +9,10 @@ moves the right way when the supply steps, before the loop reacts. A start-up ca
 written in SystemVerilog, trims the error amplifier's offset with a 5-bit successive
 approximation before soft-start.
 
-This release is a first cut on transistors, simulated from schematics. The power core is not
+This release is the first cut on transistors with the repairs of its review: input
+decoupling, lv bottom-plate switches driven from VIN, the VBOOT doubler in its own cell, a
+clock-loss monitor, flying capacitors kept from a reversed charge while HOLD, and sizes from
+gm/ID and on-resistance tables. Everything is simulated from schematics; the power core is not
 drawn yet, and the real-number model, the logic's own bench and its OpenROAD flow are still to
 come (section 4).
 
@@ -18,10 +21,12 @@ come (section 4).
 ```
  CLK --> sawtooth --RAMP--> pwm_comparator --PWM--> dead_time --PH1,PH2--> power_core --VOUT--+-- cout
         (slope ~ VIN)         ^ COMP                   ^ HOLD              (S0, S1a-d, S2a-c,  +-- divider --VFB--+
- VREF -------------------> error_amp <-----------------|---------------    C1, C2, VBOOT)                        |
+ VREF -------------------> error_amp <-----------------|---------------    C1, C2)                               |
                           (OTA, trim DAC, CAL, type II) <----------------------------------- VFB ----------------+
                             ^ CAL, T[4:0]  | COMP                                 soft_start --> VFB
- EN --> cal_ctrl (RTL, Icarus via d_cosim) <-- dec            HOLD --> dead_time, power_core; SS_GO --> soft_start
+ EN --> cal_ctrl (RTL, Icarus via d_cosim) <-- dec      HOLD = cal_ctrl's hold OR LOSS --> dead_time, power_core
+ CLK --> clock_monitor --LOSS                           SS_GO --> soft_start
+ CLK, EN --> boot --VBOOT--> power_core's shifters and drivers;   VIN --> cin
  bias --> IB_EA, IB_CMP, IB_SAW, IB_DT, IB_SS (gated by EN)
 ```
 
@@ -32,15 +37,22 @@ outputs reaches the analog blocks through a kit buffer (sg13g2_buf_1) on VIN.
 
 | block | file | function |
 |---|---|---|
-| power_core | spice/power_core.spice | series-parallel stage, hv switches in two segments, level shifters, tapered drivers, VBOOT doubler, S0 pre-charge |
+| power_core | spice/power_core.spice | series-parallel stage: hv switches S1a, S1c, S1d, S2b, S2c and lv S1b, S2a in two segments (A 35%), level shifters, tapered drivers, S0 pre-charge, two 200 pF flying capacitors |
+| boot | spice/boot.spice | VBOOT doubler (about 2 VIN) and its 60 pF reservoir for the shifters and drivers |
+| cin | spice/cin.spice | input decoupling: 1.1 nF of hv MOS capacitance with about 0.9 ohm in series |
 | cout | spice/cout.spice | 500 pF cap_cmim |
 | error_amp | spice/error_amp.spice | two-stage Miller OTA, NMOS input, 5-bit trim DAC, CAL switches, clamp, type-II network |
-| soft_start | spice/soft_start.spice | 4 uA into VFB, ramped to zero after SS_GO |
-| sawtooth | spice/sawtooth.spice | ramp current proportional to VIN (rppd and mirror), runs while CLK is high |
+| soft_start | spice/soft_start.spice | 2 uA into VFB, ramped to zero after SS_GO |
+| sawtooth | spice/sawtooth.spice | ramp current proportional to VIN (rppd and mirror), runs while CLK is high; SEGB input scales it with the active width |
 | pwm_comparator | spice/pwm_comparator.spice | two-stage comparator, reset-dominant latch |
-| dead_time | spice/dead_time.spice | cross-coupled NOR with current-starved delays, HOLD override |
+| dead_time | spice/dead_time.spice | cross-coupled NOR with current-starved delays; HOLD opens both phases |
 | divider | spice/divider.spice | rhigh, ratio 8/25, feed-forward capacitor |
 | bias | spice/bias.spice | self-biased constant-gm reference with start-up, five 1 uA outputs |
+| clock_monitor | spice/clock_monitor.spice | two RC timers reset by CLK high and CLK low; a stopped clock forces HOLD |
+
+`spice/seg_select.spice` (hysteretic segment select) is built as a block but not yet wired into
+the top: SEGB is tied high (section 4). `spice/sizes.spice` holds the sizes that `make size`
+computes; each sized cell carries its own copy of them between marker lines.
 
 ## 2. Results
 
@@ -86,7 +98,7 @@ is capped at 0.2 ns because ngspice otherwise stalls at some switching edges (se
 plot below shows one start-up from that run: calibration ends at 3.0 us, soft-start follows,
 and the output settles in regulation.
 
-![Start-up at typical, 1.32 V, 0.5 mA](docs/plots/startup_typical_1v32_0m5.png)
+![Start-up at typical, 1.32 V, 0.5 mA](doc/plots/startup_typical_1v32_0m5.png)
 
 The plot was made by `python3 -m orange_lift.plots` from that run's startup.raw (schematic,
 typical, 1.32 V, 0.5 mA).
@@ -110,16 +122,23 @@ verdict, and only SIGNOFF PASS means signed off. Rows still open are listed, eac
 reason, in `signoff/pending`. `.ci/run` builds, runs the tests and runs `signoff run` on
 every configuration in `signoff/`.
 
-The specification also names `make tables`, `make size`, `make layout`, `make model-sweeps`
-and `make flow`. None of them is built yet.
+`make tables` sweeps sg13_lv and sg13_hv devices in ngspice at the four corners (gm/ID,
+intrinsic gain, fT, on-resistance, a fan-out-of-4 inverter delay) into `build/tables/`, and
+`make size` computes from them the sizes of the error amplifier, the PWM comparator and the
+power switches into `spice/sizes.spice` and the cells' copies. The specification also names
+`make layout`, `make model-sweeps` and `make flow`; none of them is built yet.
 
 ## 4. Open items
 
-Every unmet row and every part not built yet is in `signoff/pending` with its reason. In the
-CI run, efficiency at typical (43.9% against 50%) and ripple at fast, 1.32 V, 0.5 mA (113 mVpp
-against 75) were missed, and at fast, 1.08 V, 0.5 mA ngspice stopped at 10.38 us with "timestep
-too small", so the start-up rows were not measured at that point. The
-model, the logic's bench and flow, the drawn power core, seg_select and the planted faults are
-not built yet. The
-design review of the plan and its status are in `doc/design_review.rst` and
-`docs/review.md`; design failures met on the way are in `docs/failures.md`.
+Every unmet row and every part not built yet is in `signoff/pending` with its reason, and CI
+prints that list. In short: efficiency at typical (45.9% against 50%) and the ripple at 1.32 V,
+0.5 mA (about 92 mVpp at typical and fast, against 75) wait for seg_select, which is built as
+a block but not yet in the top; the switch junctions at C2T are forward biased for a few
+cycles after HOLD and S1b meets S2c's late turn-off there (rows well_fwd and phase_overlap);
+a whole-converter run costs 19-35 CPU-minutes against 8. The model, the logic's bench and
+flow, the drawn power core, three of the four planted faults, the divider matching bench,
+the crossing runs and the datasheet are not built yet.
+
+The design review (every finding, its fix, the run or test that shows it and its status) is
+`doc/design_review.rst`; design failures met on the way, with cause and fix, are in
+`doc/failures.md`.

@@ -51,3 +51,14 @@ schematic simulations in ngspice at the corner named.
 | Every slow-corner run, and typical at 1.08 V and 0.5 mA, stopped with "timestep too small" 8-15 ns after a CLK rise in the first microsecond after HOLD, where the ramp crosses COMP. | Two causes were found. With 4 uA the soft-start aimed the loop below 0 V, so for about 1 us no charge was delivered and the load pulled VOUT 0.2-0.3 V below VIN, forward biasing the junctions of the PMOS switches whose wells sit on VOUT. Many short internal nets (stack nodes, latch nodes) carried no capacitance at all. | The soft-start current is 2 uA, which aims the loop near 1.0-1.15 V from the start. Every internal net carries at least 1 fF of wire load. |
 | VOUT reached only 0.51 V by the end of HOLD at slow, 1.08 V, 0.5 mA, so soft-start began far below VIN. | S0's gate driver runs from VOUT; with VOUT near 0.5 V its pull-down (an hv NMOS driven to VOUT) stays off at -40 C, and S0 never turns on. | An hv NMOS pulls S0's gate down directly from HOLD in the VIN domain. |
 | At fast, 1.08 V, 0.5 mA the startup run still stops with "timestep too small" at 10.38 us, after 3 us of regulation at 2.50-2.51 V. | Not found yet; the stop comes at a switching edge like the others. | Open: listed in signoff/pending. |
+
+## 5. Repairs of the first cut's review
+
+Runs are named by their `signoff sim --out` folder under `build/` (schematic, one corner).
+
+| failure | cause | fix |
+|---|---|---|
+| After HOLD the first PH1 pulled C1T to -1.05 V: 3.62 V across S2b (VBOOT to C1T), junctions at C1T and C2T forward by 0.76-1.13 V, and both phases counted as conducting for 2.7-3.8 ns (typical, 1.08-1.32 V, 0.5 mA, run s-typ). | HOLD left PH2 on, so C1 and C2 sat in series between VIN and VOUT (both near VIN through S0) and C1 took about -VIN from the operating point. The "overlap" was S1a conducting with its gate off, its source pulled below ground. | The dead-time generator holds PH2 low as well while HOLD: both phases open, C1 and C2 start near 0 V and charge with the right sign. |
+| The input capacitor as 40 MOS instances added 40 model evaluations to every time point of a whole-converter run. | One instance per unit. | One instance with m=40; AC at typical: 1.09 nF and 0.88 ohm, as the 40 instances gave. |
+| Block currents over their budgets (review FC8): bias 6.8 uA against 5 (CI run of 2026-12-22), PWM comparator 34.6 uA with COMP at the ramp base and 20.6 uA while the ramp runs against 25 (pwm_cmp bench, run pc, typical), dead time 7.3 uA against 5. | The comparator's x4 mirrors draw their full current near balance, where it rests while CLK is low; the bias block's five cascoded outputs; the dead-time delays' 6 uA starved pull-ups. | Not mended. The excess is about 14 uA, 17 uW at 1.2 V: 0.6 points of efficiency at 1.2 V, 0.5 mA (input power about 2.7 mW), and 2% of the 0.8 mA no-load budget. |
+| The feedback divider alone put 47 mV of 3-sigma error on VOUT against the +-50 mV band (divider_match bench, 30 seeds, typical, run dm). | rhigh units of 0.5 x 14.5 um: too little area for their mismatch. | Units of 1 x 29 um (same resistance, four times the area): 23 mV (run dm2); the feed-forward capacitor from 0.25 to 0.31 pF keeps the divider's gain and phase near 1-3 MHz within 0.3 dB and 3 degrees of the first cut's. |
