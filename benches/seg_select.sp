@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------
 * seg_select.sp  segment select and sawtooth, COMP swept up and down
 * ----------------------------------------------------------------
-* Standalone deck, run by `make seg-bench` from build/seg/CORNER/, which holds the kit's
-* .spiceinit and corner.spice (model libraries and .temp).
+* Standalone deck, not a sign-off bench: run in plain ngspice (PDK=ihp-sg13g2) from a folder
+* two levels below the root, such as build/seg/typical/, that holds the kit's .spiceinit and a
+* corner.spice (model libraries and .temp); the run of it so far is listed in signoff/pending.
 * Three copies at VIN = 1.08, 1.2, 1.32 V. Each: sawtooth, pwm_comparator and seg_select;
 * COMP swept 0.06 -> 0.24 -> 0.06 x VIN in 24 us legs through 10 kohm; CLK 20 MHz through 200 ohm.
 * The sawtooth's SEGB follows seg_select, as in the converter.

@@ -1,120 +1,199 @@
 .. ----------------------------------------------------------------------------------------
-.. design_review.rst  failing cases found in reviews of the plan
+.. design_review.rst  failing cases found in the reviews, their fixes, runs and status
 .. ----------------------------------------------------------------------------------------
 
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, before any simulation. The
-table below keeps each failing case, its severity, the fix taken into the design (or the
-reason for none) and the test or run that covers it. The status of each case in the current
-design is tracked in ``docs/review.md``.
-
-First review
-------------
+One table of every failing case found by the reviews: DR1-DR13 (first review of the plan,
+by reading and hand calculation), SR1-SR2 (second review of the plan), FC1-FC10 (review of the
+first cut, from schematic runs of the whole converter) and RV1-RV4 (review of the revised
+plan). Each row gives the case, its severity, the fix in the design, the run or test that
+shows it and its status. Runs are schematic simulations in ngspice; 'CI run' is the
+``signoff run`` of ``.ci/run`` whose figures are in the README's results table, and a run
+named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of that name.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 10 30 14
+   :widths: 5 30 7 24 16 18
 
    * - Id
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Run or test
+     - Status
    * - DR1
-     - At CLK rise the ramp is still at its peak, above COMP, so a reset-dominant latch
-       set by the edge never sets and PH1 never rises.
+     - At CLK rise the ramp is still at its peak, above COMP, so a reset-dominant latch set by the edge never sets and PH1 never rises.
      - fatal
      - The ramp runs only while CLK is high and rests at its base while CLK is low.
-     - startup (PH1 pulse count), vout_typ
+     - startup (PH1 pulse count)
+     - handled: PH1 pulses in every cycle at 1.08 V and at no load (startup runs v-s108, v-sh108, s-nl3: 30 of 30); pulses skipped at 1.32 V, 0.5 mA are the ripple case (FC3), not a lost set
    * - DR2
-     - No maximum duty: at slow_hot, 1.08 V, 0.5 mA COMP rises above the ramp peak, PH2
-       never comes and the loop's sign reverses past 45-50% duty.
+     - No maximum duty: at slow_hot, 1.08 V, 0.5 mA COMP rises above the ramp peak, PH2 never comes and the loop's sign reverses past 45-50% duty.
      - fatal
      - CLK low resets the latch; COMP is clamped near the ramp's 45% level.
-     - vout_mean, t_start at slow_hot
+     - vout_mean and t_start at slow_hot
+     - handled: vout_mean at slow_hot, 1.08 V, 0.5 mA 2.478 V (run v-sh108)
    * - DR3
      - HOLD leaves the output near 0.2 V, so soft-start begins from 0 V.
      - major
-     - Pre-charge switch S0 from VIN to VOUT while HOLD; 4 uA soft-start current.
+     - Pre-charge switch S0 from VIN to VOUT while HOLD.
      - startup (VOUT at the end of HOLD)
+     - handled: VOUT at the end of HOLD 0.98-1.31 V (runs v-s108, v-sh108, v-t132, v-f132, v-f132l, v-s132l)
    * - DR4
      - A max(VIN, VOUT) gate-drive rail cannot bootstrap at slow, -40 C, 1.08 V.
      - fatal
-     - VBOOT of about 2 VIN from a clocked doubler, charged during calibration.
-     - t_start at slow, vboot_min_v
+     - VBOOT of about 2 VIN from a clocked doubler (now its own cell, boot), charged during calibration.
+     - startup (vboot_min_v), t_start at slow
+     - handled: vboot_min_v 2.00 V at slow and slow_hot, 1.08 V (runs v-s108, v-sh108); VBOOT now from the boot cell
    * - DR5
      - S2a as a PMOS with its well on the drive rail does not conduct (body effect).
      - fatal
-     - S2a's well on VIN.
+     - S2a's well on VIN; S2a is now an sg13_lv PMOS driven 0/VIN.
      - vout_mean at slow
+     - handled: vout_mean 2.498 V at slow, 1.08 V, 0.5 mA (run v-s108)
    * - DR6
      - Efficiency budget short of 50% at typical.
      - major
-     - Drivers on VBOOT, two switch segments, control at most 85 uA.
+     - Drivers on VBOOT, two switch segments, control at most 85 uA; lv S1b and S2a, input decoupling.
      - eff_typ, eff_all, iq_noload
+     - open: eff_typ 45.9% at typical, 1.2 V, 0.5 mA (line run l-typ) against 50%; see FC2
    * - DR7
      - No output headroom at slow_hot, 1.08 V: output resistance 1.4-1.6 kohm.
      - major
-     - Output resistance at most 0.9 kohm with 50 ohm switches (segment B on).
+     - Output resistance at most 0.9 kohm with segment B on.
      - vout_mean, t_start at slow and slow_hot
+     - handled for the row: 2.478 V at slow_hot (run v-sh108); see FC4 for the margin
    * - DR8
      - A search with trim proportional to code - 16 leaves up to one LSB.
      - major
      - Half-LSB offset of the trim DAC (superseded by SR2).
-     - vos_cal, logic bench
+     - vos_cal
+     - handled with SR2
    * - DR9
      - Calibration can start before the bias is up.
      - major
      - 16-clock wait (0.8 us); bias start within 0.6 us.
      - bias_start, offset
+     - handled: bias t_start 0.14-0.43 us over the corners (CI run of 2026-12-22; bias unchanged), 0.18-0.36 us at the crossings (doc/crossings.md)
    * - DR10
      - Loop gain spreads 4-8 times; no phase margin at fast.
      - major
-     - Crossover 0.7-2.5 MHz, OTA GBW at least 30 MHz, feed-forward capacitor, loop delay
-       at most 30 ns.
-     - loop_pm, ota_pm, line and load steps at fast
+     - Crossover 0.7-2.5 MHz, OTA GBW at least 30 MHz, feed-forward capacitor, loop delay at most 30 ns.
+     - ota_pm; loop_pm (model)
+     - open: ota_pm 61.2-76.7 deg over the corners (ota_ac runs ota-slow, ota-slow_hot, ota-fast and the typical run of make size), 61.3-70.2 deg at the crossings; loop_pm needs the model, not built
    * - DR11
      - The line step has no margin against 60 mV.
      - major
-     - Highest crossover that DR10 allows; ramp proportional to VIN - VOUT/3 as fallback.
+     - Highest crossover that DR10 allows.
      - line_dev, line_rec
+     - handled: line_dev 20.3 mV, line_rec 0 us at typical, 1.2 V, 0.5 mA (line run l-typ); the other corners come from the CI run
    * - DR12
      - Whole-converter runs too slow for the CI aim.
      - minor
-     - At most 4 CPU-minutes a run, only used nodes saved.
+     - Only used nodes saved; see FC6 and RV3.
      - CI wall time, run times in the README
+     - open, see FC6
    * - DR13
      - Ripple near its limit at fast.
      - minor
      - Drivers off VOUT; transfer spread over PH2.
      - ripple at fast
-
-Second review
--------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 40 10 30 14
-
-   * - Id
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
+     - open: ripple 92.9-94.5 mVpp at 1.32 V, 0.5 mA, typical and fast (runs v-t132, v-f132); see FC3
    * - SR1
-     - Segment B's on (40%) and off (15%) levels overlap once segment A alone needs 2.9
-       times the duty: at slow, 1.08 V, 0.45 mA B turns off at 14% duty, A alone then
-       needs 41%, B turns on again, and the output is disturbed each time.
+     - Segment B's on and off levels overlap once segment A alone needs 2.9 times the duty.
      - major
-     - Off level near 10% so that A alone needs about 29%; a slow, 1.08 V run that sweeps
-       the load from 0.5 to 0.1 mA and back.
-     - seg_select bench (not built yet)
+     - Off level near 10%; a slow, 1.08 V load sweep 0.5 -> 0.1 -> 0.5 mA.
+     - seg_select bench
+     - open: seg_select built as a block, not in the top; its bench chattered once at 1.2 and 1.32 V and the whole converter with it stopped at 5.13 us (run s-seg, signoff/pending)
    * - SR2
-     - With a fixed half-LSB DAC offset the search thresholds move with the final trim:
-       an offset that needs +1.4 LSB ends on code 16 (0.9 LSB left) instead of 17.
+     - With a fixed half-LSB DAC offset the search thresholds move with the final trim.
      - major
-     - The half-LSB leg is switched by CAL: trim proportional to code - 16 while CAL is
-       high and code - 15.5 after it.
+     - The half-LSB leg is switched by CAL: trim proportional to code - 16 while CAL is high and code - 15.5 after it.
      - vos_cal (offset bench); logic bench (not built yet)
+     - handled: vos_cal at most 0.48 mV over 30 seeds (CI run of 2026-12-22); the planted fault trim_bit3_wrong_side gives 11.4 mV and is caught
+   * - FC1
+     - No input decoupling: VIN at the pin swings 0.96-1.54 V in soft-start, 1.09-1.36 V while regulating (typical, 1.2 V, 0.5 mA).
+     - major
+     - cin cell: 40 sg13_hv_nmos MOS capacitors, about 1.1 nF with about 0.9 ohm of channel resistance in series, damping the bench's 1 nH.
+     - startup prints vin_dev_mv and vin_over_v (rows vin_dev, vin_over)
+     - handled: vin_dev_mv 8.5-42.5 mV while regulating, vin_over_v 0.022-0.061 V (runs v-s108, v-sh108, v-t132, v-f132, v-f132l, v-s132l); cin is one instance with m=40 (AC at typical: 1.09 nF, 0.88 ohm)
+   * - FC2
+     - Efficiency 43.9% against 50% and 0.78 mA at no load: the full width's gate charge paid every cycle; S1b and S2a take VBOOT drive and shifters although C1B swings only 0..VIN.
+     - major
+     - S1b and S2a as sg13_lv switches driven 0/VIN from the VIN domain; segment A resized to 35%; seg_select.
+     - eff_typ, iq_noload, eff_all
+     - open: lv S1b and S2a from the shifted phases and segment A at 35% built; efficiency 45.9% at typical (l-typ), 52-53% at 1.08 V (v-s108, s-typ); no-load input 0.672 mA (s-nl3) against the 0.6 mA aim; seg_select not in the top
+   * - FC3
+     - Ripple 113 mVpp at fast, 1.32 V, 0.5 mA: the shortest pulse moves more than a cycle's charge, PH1 pulses skipped.
+     - major
+     - seg_select, so that the loop works at a longer pulse with segment A.
+     - ripple at fast; startup prints the PH1 count
+     - open: 92.9-94.5 mVpp at 1.32 V, 0.5 mA (v-t132, v-f132), PH1 pulses skipped; waits for seg_select
+   * - FC4
+     - Only 13 mV of headroom at slow_hot, 1.08 V, 0.5 mA before drawn wiring is added.
+     - major
+     - At least 30 mV of margin on the schematic before drawing.
+     - vout_mean at slow and slow_hot, 1.08 V, 0.5 mA
+     - open: 48 mV of margin at slow (2.498 V, v-s108) and 28 mV at slow_hot (2.478 V, v-sh108) against 30 mV
+   * - FC5
+     - A run stops: fast, 1.08 V, 0.5 mA, 'timestep too small' at 10.38 us.
+     - major
+     - Find the node and device and mend the circuit.
+     - every startup point at every corner
+     - handled: the fast, 1.08 V, 0.5 mA run now completes (run s-fast, 11 us: 2.501 V, 48.5 mVpp); the node and device of the old stop were not found, and no point of the present circuit has stopped in the runs of this version
+   * - FC6
+     - 14-33 CPU-minutes a whole-converter run, 68 minutes of CI.
+     - major
+     - Shorter windows, fewer edges and devices in the core; at most 8 CPU-minutes a run, CI at most 45 minutes.
+     - run times in the README, CI wall time
+     - open: 19-25 CPU-minutes a startup run (10 us), about 35 a line run (16 us) (runs s-typ3, l-typ) against 8; CI wall time in the README
+   * - FC7
+     - Switch wells forward biased: S2b's source-well junction up to 0.24 V (C1T above VBOOT).
+     - major
+     - Print the largest forward junction bias of every switch; at most 0.3 V.
+     - startup prints well_fwd_v (row well_fwd)
+     - open: well_fwd 0.27-0.48 V, S2c's C2T junction in the first cycles after HOLD (runs v-t132, v-s108, v-sh108, v-f132); 0.17-0.26 V at 0.1 mA (v-s132l, v-f132l)
+   * - FC8
+     - Block currents over budget: bias 6.8 uA (5), comparator up to 43 uA (25), dead time 7.3 uA (5).
+     - minor
+     - Within budget, or the miss and its cost in efficiency in doc/failures.md.
+     - block benches
+     - open, written down: bias 6.8 uA, comparator 34.6 uA at balance (run pc), dead time 7.3 uA; cost 0.6 points of efficiency (doc/failures.md)
+   * - FC9
+     - Two review documents in two folders.
+     - minor
+     - One table, this file; every document under doc/.
+     - reading of doc/
+     - handled: docs/ merged into doc/
+   * - FC10
+     - With CLK stopped and EN high the output falls to 0.72 V, held by S0's junction to its VOUT well (forward by about 0.48 V).
+     - major
+     - Clock-loss detector (clock_monitor: two RC timers reset by CLK high and CLK low) that forces HOLD, so S0 conducts VIN to VOUT.
+     - clockloss bench: vout_vin_min_v and well_fwd_v (rows clockloss_headroom, clockloss_well)
+     - handled: clockloss bench, typical, 1.2 V, 0.5 mA (run c-typ5): HOLD forced 0.14 us after the last clock pulse, lowest VOUT - VIN -0.069 V, largest forward junction bias 0.069 V (S0); with C2's bottom plate left floating it was 0.37 V on S2c (run c-typ4)
+   * - RV1
+     - seg_select cycles between segments at typical, 1.12 V, 0.5 mA and slow_hot, 1.08 V, 0.19-0.26 mA.
+     - major
+     - The ramp slope follows the active width (sawtooth has a SEGB input: one unit of three with A alone); levels more than 1.5 times apart.
+     - load sweep 0.1 -> 0.5 -> 0.1 mA at slow and typical, 1.12 V
+     - open: the sawtooth's SEGB input (one unit of three with A alone) is built; seg_select is not in the top and the load sweep is not built
+   * - RV2
+     - The lv drivers would lead the shifted ones by about 3.3 ns at slow: both phases conduct.
+     - major
+     - S1b and S2a driven by an hv inverter on VIN fed from the shifter outputs, then lv inverters.
+     - startup prints overlap_ns (row phase_overlap)
+     - open: S1b and S2a are driven from the shifted phases and no overlap is seen in regulation; in the first 250 ns after HOLD S1b meets S2c's slow turn-off: 1.05-1.76 ns (runs v-s108, v-sh108, v-t132)
+   * - RV3
+     - The CI budget does not close: 26 whole-converter runs at 14-20 CPU-minutes.
+     - major
+     - At most 8 CPU-minutes a run; the line bench also runs the model's agreement.
+     - run times in the README, CI wall time
+     - open: see FC6; the line bench does not run the model yet
+   * - RV4
+     - Soft-start at 4 uA begins too high: junctions to VOUT wells forward by 0.34-0.42 V.
+     - major
+     - About 2 uA (already in the first cut).
+     - well_fwd_v in startup at every corner
+     - handled for soft-start: 2 uA; the junction bias left after HOLD is FC7's

@@ -50,7 +50,7 @@ schematic simulations in ngspice at the corner named.
 | The output settled slowly at the end of soft-start: 2.474 V in the 9-11 us window at 1.32 V, 0.1 mA, and t_settle 7.8 us against 8. | The soft-start current has a subthreshold tail; 70 nA into the divider's 218 kohm is still 2% of the output. | The ramp's charging current is doubled (about 250 nA), so the tail ends about 2 us after SS_GO. |
 | Every slow-corner run, and typical at 1.08 V and 0.5 mA, stopped with "timestep too small" 8-15 ns after a CLK rise in the first microsecond after HOLD, where the ramp crosses COMP. | Two causes were found. With 4 uA the soft-start aimed the loop below 0 V, so for about 1 us no charge was delivered and the load pulled VOUT 0.2-0.3 V below VIN, forward biasing the junctions of the PMOS switches whose wells sit on VOUT. Many short internal nets (stack nodes, latch nodes) carried no capacitance at all. | The soft-start current is 2 uA, which aims the loop near 1.0-1.15 V from the start. Every internal net carries at least 1 fF of wire load. |
 | VOUT reached only 0.51 V by the end of HOLD at slow, 1.08 V, 0.5 mA, so soft-start began far below VIN. | S0's gate driver runs from VOUT; with VOUT near 0.5 V its pull-down (an hv NMOS driven to VOUT) stays off at -40 C, and S0 never turns on. | An hv NMOS pulls S0's gate down directly from HOLD in the VIN domain. |
-| At fast, 1.08 V, 0.5 mA the startup run still stops with "timestep too small" at 10.38 us, after 3 us of regulation at 2.50-2.51 V. | Not found yet; the stop comes at a switching edge like the others. | Open: listed in signoff/pending. |
+| At fast, 1.08 V, 0.5 mA the startup run still stops with "timestep too small" at 10.38 us, after 3 us of regulation at 2.50-2.51 V. | Not found; the stop came at a switching edge like the others. | With the repaired core (input decoupling, lv S1b and S2a, the boot cell) the same point runs to the end (run s-fast: 2.501 V, 48.5 mVpp); the node and device of the old stop were not identified. |
 
 ## 5. Repairs of the first cut's review
 
@@ -62,3 +62,7 @@ Runs are named by their `signoff sim --out` folder under `build/` (schematic, on
 | The input capacitor as 40 MOS instances added 40 model evaluations to every time point of a whole-converter run. | One instance per unit. | One instance with m=40; AC at typical: 1.09 nF and 0.88 ohm, as the 40 instances gave. |
 | Block currents over their budgets (review FC8): bias 6.8 uA against 5 (CI run of 2026-12-22), PWM comparator 34.6 uA with COMP at the ramp base and 20.6 uA while the ramp runs against 25 (pwm_cmp bench, run pc, typical), dead time 7.3 uA against 5. | The comparator's x4 mirrors draw their full current near balance, where it rests while CLK is low; the bias block's five cascoded outputs; the dead-time delays' 6 uA starved pull-ups. | Not mended. The excess is about 14 uA, 17 uW at 1.2 V: 0.6 points of efficiency at 1.2 V, 0.5 mA (input power about 2.7 mW), and 2% of the 0.8 mA no-load budget. |
 | The feedback divider alone put 47 mV of 3-sigma error on VOUT against the +-50 mV band (divider_match bench, 30 seeds, typical, run dm). | rhigh units of 0.5 x 14.5 um: too little area for their mismatch. | Units of 1 x 29 um (same resistance, four times the area): 23 mV (run dm2); the feed-forward capacitor from 0.25 to 0.31 pF keeps the divider's gain and phase near 1-3 MHz within 0.3 dB and 3 degrees of the first cut's. |
+| With PH2 open while HOLD, C1 still started reversed: C1B sat at VIN while C1T sat near 0 V, so the first PH1 still pulled C1T to -1.03 V (3.60 V on S2b, 1.14 V of junction bias; typical, 1.32 V, run s-typ2). | At the operating point, with VBOOT still near 0 V, the VIN-domain drive of the lv switch S2a came out low, and S2a charged C1B to VIN. | The lv finals of S1b and S2a are NANDs with the inverted HOLD: while HOLD, S1b holds C1B at ground and S2a is off (0.50 V, 2.82 V; run s-typ3). |
+| Just after HOLD, C2T rose 1.21 V above VOUT at slow, 1.08 V (run s-slow3). | S2c's pull-down was driven from the VOUT domain, and VOUT is near VIN then: S2c closed 10-20 ns after S2b. | S2c's final NMOS takes its gate from the VBOOT pre-driver that drives S2b: 0.48 V (run v-s108). The rest is the channel drop of S2c under the first full pulse (signoff/pending, well_fwd). |
+| With the clock stopped and HOLD forced, C2T stayed 0.37 V above the falling VOUT, on S2c's well junction (clockloss, typical, run c-typ4). | C2 floated with its charge while VOUT fell to VIN through S0. | A small hv NMOS holds C2B at ground while HOLD, as S1b holds C1B: 0.07 V (run c-typ5). |
+| A seg_select first cut in the whole converter (typical, 1.32 V, 0.5 mA, run s-seg) turned segment B off at 3.33 us and never on again; COMP swung 0.03-0.33 V through soft-start, VOUT reached 2.40 V by 5.1 us and ngspice stopped at 5.13 us with "timestep too small". | Not analysed yet: the hysteresis sits on COMP, which swings by more than the on-off spacing while the loop is far from regulation. | Open: seg_select stays out of the top (signoff/pending). |
