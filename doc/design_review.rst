@@ -28,19 +28,19 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - fatal
      - The ramp runs only while CLK is high and rests at its base while CLK is low.
      - startup (PH1 pulse count)
-     - handled: PH1 pulses in every cycle at 1.08 V and at no load (startup runs v-s108, v-sh108, s-nl3: 30 of 30); pulses skipped at 1.32 V, 0.5 mA are the ripple case (FC3), not a lost set
+     - handled: 30 PH1 pulses in the 30 cycles of the window at 1.08 V at every corner (CI run of commit f6f2eac); pulses skipped at 1.32 V are the ripple case (FC3), not a lost set
    * - DR2
      - No maximum duty: at slow_hot, 1.08 V, 0.5 mA COMP rises above the ramp peak, PH2 never comes and the loop's sign reverses past 45-50% duty.
      - fatal
      - CLK low resets the latch; COMP is clamped near the ramp's 45% level.
      - vout_mean and t_start at slow_hot
-     - handled: vout_mean at slow_hot, 1.08 V, 0.5 mA 2.478 V (run v-sh108)
+     - handled: vout_mean 2.478-2.481 V at slow_hot, 1.08 V (CI run of commit f6f2eac)
    * - DR3
      - HOLD leaves the output near 0.2 V, so soft-start begins from 0 V.
      - major
      - Pre-charge switch S0 from VIN to VOUT while HOLD.
      - startup (VOUT at the end of HOLD)
-     - handled: VOUT at the end of HOLD 0.98-1.31 V (runs v-s108, v-sh108, v-t132, v-f132, v-f132l, v-s132l)
+     - handled: VOUT at the end of HOLD 0.98-1.31 V (CI run of commit f6f2eac)
    * - DR4
      - A max(VIN, VOUT) gate-drive rail cannot bootstrap at slow, -40 C, 1.08 V.
      - fatal
@@ -52,19 +52,19 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - fatal
      - S2a's well on VIN; S2a is now an sg13_lv PMOS driven 0/VIN.
      - vout_mean at slow
-     - handled: vout_mean 2.498 V at slow, 1.08 V, 0.5 mA (run v-s108)
+     - handled: vout_mean 2.463-2.535 V at slow (CI run of commit f6f2eac)
    * - DR6
      - Efficiency budget short of 50% at typical.
      - major
      - Drivers on VBOOT, two switch segments, control at most 85 uA; lv S1b and S2a, input decoupling.
      - eff_typ, eff_all, iq_noload
-     - open: eff_typ 45.9% at typical, 1.2 V, 0.5 mA (line run l-typ) against 50%; see FC2
+     - open: eff_typ 45.9% at typical (line run l-typ; not measured in the CI run of commit f6f2eac, whose line run at typical stopped); eff_all 45.0-46.4% at the other corners
    * - DR7
      - No output headroom at slow_hot, 1.08 V: output resistance 1.4-1.6 kohm.
      - major
      - Output resistance at most 0.9 kohm with segment B on.
      - vout_mean, t_start at slow and slow_hot
-     - handled for the row: 2.478 V at slow_hot (run v-sh108); see FC4 for the margin
+     - handled for the row: 2.478 V at slow_hot, 1.08 V, 0.5 mA (CI run of commit f6f2eac); see FC4
    * - DR8
      - A search with trim proportional to code - 16 leaves up to one LSB.
      - major
@@ -82,13 +82,13 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - Crossover 0.7-2.5 MHz, OTA GBW at least 30 MHz, feed-forward capacitor, loop delay at most 30 ns.
      - ota_pm; loop_pm (model)
-     - open: ota_pm 61.2-76.7 deg over the corners (ota_ac runs ota-slow, ota-slow_hot, ota-fast and the typical run of make size), 61.3-70.2 deg at the crossings; loop_pm needs the model, not built
+     - open: ota_pm 61.2-76.7 deg over the corners (CI run of commit f6f2eac), 61.3-70.2 deg at the crossings (doc/crossings.md); loop_pm needs the model, not built
    * - DR11
      - The line step has no margin against 60 mV.
      - major
      - Highest crossover that DR10 allows.
      - line_dev, line_rec
-     - handled: line_dev 20.3 mV, line_rec 0 us at typical, 1.2 V, 0.5 mA (line run l-typ); the other corners come from the CI run
+     - handled where measured: line_dev 21.0-42.1 mV, line_rec 0-1.47 us at slow, slow_hot and fast (CI run of commit f6f2eac); at typical the line run stopped (FC5)
    * - DR12
      - Whole-converter runs too slow for the CI aim.
      - minor
@@ -100,7 +100,7 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - minor
      - Drivers off VOUT; transfer spread over PH2.
      - ripple at fast
-     - open: ripple 92.9-94.5 mVpp at 1.32 V, 0.5 mA, typical and fast (runs v-t132, v-f132); see FC3
+     - open: ripple 88-100 mVpp at 1.32 V, 0.5 mA at typical, slow and fast (CI run of commit f6f2eac); see FC3
    * - SR1
      - Segment B's on and off levels overlap once segment A alone needs 2.9 times the duty.
      - major
@@ -112,49 +112,49 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - The half-LSB leg is switched by CAL: trim proportional to code - 16 while CAL is high and code - 15.5 after it.
      - vos_cal (offset bench); logic bench (not built yet)
-     - handled: vos_cal at most 0.48 mV over 30 seeds (CI run of 2026-12-22); the planted fault trim_bit3_wrong_side gives 11.4 mV and is caught
+     - handled: vos_cal at most 0.47 mV over 30 seeds (CI run of commit f6f2eac); the planted fault trim_bit3_wrong_side is caught (fault check PASS; 11.4 mV in a scratch run)
    * - FC1
      - No input decoupling: VIN at the pin swings 0.96-1.54 V in soft-start, 1.09-1.36 V while regulating (typical, 1.2 V, 0.5 mA).
      - major
      - cin cell: 40 sg13_hv_nmos MOS capacitors, about 1.1 nF with about 0.9 ohm of channel resistance in series, damping the bench's 1 nH.
      - startup prints vin_dev_mv and vin_over_v (rows vin_dev, vin_over)
-     - handled: vin_dev_mv 8.5-42.5 mV while regulating, vin_over_v 0.022-0.061 V (runs v-s108, v-sh108, v-t132, v-f132, v-f132l, v-s132l); cin is one instance with m=40 (AC at typical: 1.09 nF, 0.88 ohm)
+     - handled: vin_dev_mv 23-43 mV while regulating, vin_over_v 0.031-0.053 V at every corner (CI run of commit f6f2eac); cin is one instance with m=40 (AC at typical: 1.09 nF, 0.88 ohm)
    * - FC2
      - Efficiency 43.9% against 50% and 0.78 mA at no load: the full width's gate charge paid every cycle; S1b and S2a take VBOOT drive and shifters although C1B swings only 0..VIN.
      - major
      - S1b and S2a as sg13_lv switches driven 0/VIN from the VIN domain; segment A resized to 35%; seg_select.
      - eff_typ, iq_noload, eff_all
-     - open: lv S1b and S2a from the shifted phases and segment A at 35% built; efficiency 45.9% at typical (l-typ), 52-53% at 1.08 V (v-s108, s-typ); no-load input 0.672 mA (s-nl3) against the 0.6 mA aim; seg_select not in the top
+     - open: lv S1b and S2a from the shifted phases and segment A at 35% built; efficiency 45.9% at typical (run l-typ), 45.0-46.4% at the other corners (CI run of commit f6f2eac); no-load input 0.609 mA (CI run of commit f6f2eac) against the 0.6 mA aim; seg_select not in the top
    * - FC3
      - Ripple 113 mVpp at fast, 1.32 V, 0.5 mA: the shortest pulse moves more than a cycle's charge, PH1 pulses skipped.
      - major
      - seg_select, so that the loop works at a longer pulse with segment A.
      - ripple at fast; startup prints the PH1 count
-     - open: 92.9-94.5 mVpp at 1.32 V, 0.5 mA (v-t132, v-f132), PH1 pulses skipped; waits for seg_select
+     - open: 88-100 mVpp at 1.32 V, 0.5 mA at typical, slow and fast (CI run of commit f6f2eac), PH1 pulses skipped; waits for seg_select
    * - FC4
      - Only 13 mV of headroom at slow_hot, 1.08 V, 0.5 mA before drawn wiring is added.
      - major
      - At least 30 mV of margin on the schematic before drawing.
      - vout_mean at slow and slow_hot, 1.08 V, 0.5 mA
-     - open: 48 mV of margin at slow (2.498 V, v-s108) and 28 mV at slow_hot (2.478 V, v-sh108) against 30 mV
+     - handled at 1.08 V: 30.6 mV of margin at slow_hot (2.481 V) and 48 mV at slow (2.498 V) (CI run of commit f6f2eac); at slow, 1.32 V, 0.5 mA only 13 mV (2.463 V), where pulses are skipped
    * - FC5
      - A run stops: fast, 1.08 V, 0.5 mA, 'timestep too small' at 10.38 us.
      - major
      - Find the node and device and mend the circuit.
      - every startup point at every corner
-     - handled: the fast, 1.08 V, 0.5 mA run now completes (run s-fast, 11 us: 2.501 V, 48.5 mVpp); the node and device of the old stop were not found, and no point of the present circuit has stopped in the runs of this version
+     - open: the fast, 1.08 V, 0.5 mA startup run now completes (2.501 V, CI run of commit f6f2eac), but the line run at typical, 1.2 V, 0.5 mA stops at 12.08 us (CI run of commit f6f2eac); node and device not found yet
    * - FC6
      - 14-33 CPU-minutes a whole-converter run, 68 minutes of CI.
      - major
      - Shorter windows, fewer edges and devices in the core; at most 8 CPU-minutes a run, CI at most 45 minutes.
      - run times in the README, CI wall time
-     - open: 19-25 CPU-minutes a startup run (10 us), about 35 a line run (16 us) (runs s-typ3, l-typ) against 8; CI wall time in the README
+     - open: 13-18 minutes a startup run (10 us), 22-33 a line run (16 us), 61 minutes for the whole signoff run on 8 cores (CI run of commit f6f2eac) against 8 and 45
    * - FC7
      - Switch wells forward biased: S2b's source-well junction up to 0.24 V (C1T above VBOOT).
      - major
      - Print the largest forward junction bias of every switch; at most 0.3 V.
      - startup prints well_fwd_v (row well_fwd)
-     - open: well_fwd 0.27-0.48 V, S2c's C2T junction in the first cycles after HOLD (runs v-t132, v-s108, v-sh108, v-f132); 0.17-0.26 V at 0.1 mA (v-s132l, v-f132l)
+     - open: well_fwd 0.19-0.59 V, 14 of 16 points above 0.3 V, S2c's C2T junction in the first cycles after HOLD (CI run of commit f6f2eac)
    * - FC8
      - Block currents over budget: bias 6.8 uA (5), comparator up to 43 uA (25), dead time 7.3 uA (5).
      - minor
@@ -184,7 +184,7 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - S1b and S2a driven by an hv inverter on VIN fed from the shifter outputs, then lv inverters.
      - startup prints overlap_ns (row phase_overlap)
-     - open: S1b and S2a are driven from the shifted phases and no overlap is seen in regulation; in the first 250 ns after HOLD S1b meets S2c's slow turn-off: 1.05-1.76 ns (runs v-s108, v-sh108, v-t132)
+     - open: S1b and S2a are driven from the shifted phases and no overlap is seen in regulation; in the first cycles after HOLD S1b meets S2c's slow turn-off: up to 2.49 ns (CI run of commit f6f2eac)
    * - RV3
      - The CI budget does not close: 26 whole-converter runs at 14-20 CPU-minutes.
      - major

@@ -1,0 +1,80 @@
+# ------------------------------------------------------------------------------------------
+# test_results.py  the README's results table from run folders written by the test
+# ------------------------------------------------------------------------------------------
+import pytest
+
+from orange_lift import results
+
+SPECS = """
+[[spec]]
+name = "ripple"
+figure = "startup.ripple_mvpp"
+max = 75
+unit = "mV"
+
+[[spec]]
+name = "headroom"
+figure = "clockloss.vout_vin_min_v"
+min = -0.3
+unit = "V"
+
+[[spec]]
+name = "match"
+figure = "match.err_mv"
+max = 25
+unit = "mV"
+samples = 4
+statistic = "3sigma"
+"""
+
+
+def write_run(root, bench, folder, text):
+    path = root / bench / folder
+    path.mkdir(parents=True)
+    (path / "post.log").write_text(text)
+
+
+@pytest.fixture
+def runs(tmp_path):
+    specs = tmp_path / "specs.toml"
+    specs.write_text(SPECS)
+    spec_dir = tmp_path / "spec"
+    # unequal values in both orders: the worst must be picked whichever comes first
+    write_run(spec_dir, "startup", "typical_iload_0.0005_vdd_1.08", "ripple_mvpp = 40\n")
+    write_run(spec_dir, "startup", "typical_iload_0.0005_vdd_1.32", "ripple_mvpp = 99.5\n")
+    write_run(spec_dir, "startup", "slow_iload_0.0005_vdd_1.08", "ripple_mvpp = 80\n")
+    write_run(spec_dir, "startup", "slow_iload_0.0005_vdd_1.32", "ripple_mvpp = 30\n")
+    write_run(spec_dir, "startup", "fast_iload_0.0005_vdd_1.32", "note: stopped\n")
+    write_run(spec_dir, "clockloss", "typical_iload_0.0005_vdd_1.2", "vout_vin_min_v = -0.07\n")
+    for seed, value in enumerate((-10.0, 10.0, -10.0, 10.0)):
+        write_run(spec_dir, "match", f"typical_sample_{seed}", f"err_mv = {value}\n")
+    return specs, spec_dir
+
+
+def rows(specs, spec_dir):
+    table = results.table([specs], spec_dir, "a test")
+    return {line.split(" | ")[0].strip("| "): line.split(" | ") for line in table.splitlines()
+            if line.startswith("| ") and not line.startswith("| row")}
+
+
+def test_worst_per_corner_and_marks(runs):
+    found = rows(*runs)
+    typical, slow, slow_hot, fast = found["ripple"][3:7]
+    assert typical == "99.5 *"
+    assert slow == "80 *"
+    assert slow_hot == "-"
+    assert fast == "n/m at 1"
+
+
+def test_lone_min_takes_the_lowest(runs):
+    assert rows(*runs)["headroom"][3] == "-0.07"
+
+
+def test_three_sigma_about_the_mean(runs):
+    # mean 0, sample sigma 11.547: mean + 3 sigma = 34.64, outside 25
+    assert rows(*runs)["match"][3] == "34.64 *"
+
+
+def test_missing_spec_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        results.table([tmp_path / "none.toml"], tmp_path, "a test")

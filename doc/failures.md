@@ -66,3 +66,4 @@ Runs are named by their `signoff sim --out` folder under `build/` (schematic, on
 | Just after HOLD, C2T rose 1.21 V above VOUT at slow, 1.08 V (run s-slow3). | S2c's pull-down was driven from the VOUT domain, and VOUT is near VIN then: S2c closed 10-20 ns after S2b. | S2c's final NMOS takes its gate from the VBOOT pre-driver that drives S2b: 0.48 V (run v-s108). The rest is the channel drop of S2c under the first full pulse (signoff/pending, well_fwd). |
 | With the clock stopped and HOLD forced, C2T stayed 0.37 V above the falling VOUT, on S2c's well junction (clockloss, typical, run c-typ4). | C2 floated with its charge while VOUT fell to VIN through S0. | A small hv NMOS holds C2B at ground while HOLD, as S1b holds C1B: 0.07 V (run c-typ5). |
 | A seg_select first cut in the whole converter (typical, 1.32 V, 0.5 mA, run s-seg) turned segment B off at 3.33 us and never on again; COMP swung 0.03-0.33 V through soft-start, VOUT reached 2.40 V by 5.1 us and ngspice stopped at 5.13 us with "timestep too small". | Not analysed yet: the hysteresis sits on COMP, which swings by more than the on-off spacing while the loop is far from regulation. | Open: seg_select stays out of the top (signoff/pending). |
+| The line run at typical, 1.2 V, 0.5 mA stopped with "timestep too small" at 12.08 us, 2.1 us after the 120 mV step up (CI run of commit f6f2eac). | A rerun that saves the core's nodes (run diag) stops at the same point: 2 ns after a clock edge, with PH1 just risen, the ramp crosses COMP (0.232 V against 0.208 V) and the comparator resets the PWM latch inside PH1's rising edge, the shortest-pulse race that also skips pulses at 1.32 V. The device that collapses the step was not isolated. The same point ran to the end before the HOLD repairs, the sizes from make size, S2c's pull-down from VBOOT and the larger divider units (run l-typ). | Open: listed in signoff/pending. |
