@@ -26,9 +26,9 @@ XM14 A2Q D1 A2P VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XM14H A2 HOLD A2Q VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ third series device of the NOR
 XM15 A2 E GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM16 A2 D1 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* HOLD holds PH2 low too: both phases open while HOLD, so C1 and C2 keep no reversed charge
-* (with PH2 on, C1 and C2 sat in series between VIN and VOUT and C1 took -VIN; the first PH1
-* then pulled C1T to -1.05 V, forward biasing the switch junctions at C1T)
+* HOLD holds PH2 low too: both phases open while HOLD. With PH2 on, C1 and C2 sat in series
+* between VIN and VOUT and C1 took -VIN; the first PH1 then pulled C1T to -1.05 V. The core also
+* holds C1B and C2B at ground while HOLD, which keeps the reversed charge out altogether.
 XM16H A2 HOLD GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output drivers

@@ -7,7 +7,7 @@
 * Equal rhigh units in both legs hold the ratio at 8/25 = 0.32 over corners and temperature.
 * 1 x 29 um is about 29 squares plus heads: 40 kohm, 2.5 uA at 2.5 V in 1 Mohm. Four times the
 * area of 0.5 x 14.5 um halves the mismatch: 3-sigma error on VOUT 23 mV instead of 47 mV
-* (divider_match bench, 30 seeds, typical)
+* (divider_match bench, 30 seeds, typical, schematic: runs dm and dm2)
 XRT1   VOUT  nt1   GND rhigh w=1u l=29u
 XRT2   nt1   nt2   GND rhigh w=1u l=29u
 XRT3   nt2   nt3   GND rhigh w=1u l=29u

@@ -63,7 +63,8 @@ Runs are named by their `signoff sim --out` folder under `build/` (schematic, on
 | Block currents over their budgets (review FC8): bias 6.8 uA against 5 (CI run of 2026-12-22), PWM comparator 34.6 uA with COMP at the ramp base and 20.6 uA while the ramp runs against 25 (pwm_cmp bench, run pc, typical), dead time 7.3 uA against 5. | The comparator's x4 mirrors draw their full current near balance, where it rests while CLK is low; the bias block's five cascoded outputs; the dead-time delays' 6 uA starved pull-ups. | Not mended. The excess is about 14 uA, 17 uW at 1.2 V: 0.6 points of efficiency at 1.2 V, 0.5 mA (input power about 2.7 mW), and 2% of the 0.8 mA no-load budget. |
 | The feedback divider alone put 47 mV of 3-sigma error on VOUT against the +-50 mV band (divider_match bench, 30 seeds, typical, run dm). | rhigh units of 0.5 x 14.5 um: too little area for their mismatch. | Units of 1 x 29 um (same resistance, four times the area): 23 mV (run dm2); the feed-forward capacitor from 0.25 to 0.31 pF keeps the divider's gain and phase near 1-3 MHz within 0.3 dB and 3 degrees of the first cut's. |
 | With PH2 open while HOLD, C1 still started reversed: C1B sat at VIN while C1T sat near 0 V, so the first PH1 still pulled C1T to -1.03 V (3.60 V on S2b, 1.14 V of junction bias; typical, 1.32 V, run s-typ2). | At the operating point, with VBOOT still near 0 V, the VIN-domain drive of the lv switch S2a came out low, and S2a charged C1B to VIN. | The lv finals of S1b and S2a are NANDs with the inverted HOLD: while HOLD, S1b holds C1B at ground and S2a is off (0.50 V, 2.82 V; run s-typ3). |
-| Just after HOLD, C2T rose 1.21 V above VOUT at slow, 1.08 V (run s-slow3). | S2c's pull-down was driven from the VOUT domain, and VOUT is near VIN then: S2c closed 10-20 ns after S2b. | S2c's final NMOS takes its gate from the VBOOT pre-driver that drives S2b: 0.48 V (run v-s108). The rest is the channel drop of S2c under the first full pulse (signoff/pending, well_fwd). |
+| Just after HOLD, C2T rose 1.21 V above VOUT at slow, 1.08 V (run s-slow3). | S2c's pull-down was driven from the VOUT domain, and VOUT is near VIN then, so S2c's gate drive was weak as C2T rose. | S2c's final NMOS takes its gate from the VBOOT pre-driver that drives S2b: 0.48 V (run v-s108). The rest is the channel drop of S2c under the first full pulse (signoff/pending, well_fwd). |
 | With the clock stopped and HOLD forced, C2T stayed 0.37 V above the falling VOUT, on S2c's well junction (clockloss, typical, run c-typ4). | C2 floated with its charge while VOUT fell to VIN through S0. | A small hv NMOS holds C2B at ground while HOLD, as S1b holds C1B: 0.07 V (run c-typ5). |
 | A seg_select first cut in the whole converter (typical, 1.32 V, 0.5 mA, run s-seg) turned segment B off at 3.33 us and never on again; COMP swung 0.03-0.33 V through soft-start, VOUT reached 2.40 V by 5.1 us and ngspice stopped at 5.13 us with "timestep too small". | Not analysed yet: the hysteresis sits on COMP, which swings by more than the on-off spacing while the loop is far from regulation. | Open: seg_select stays out of the top (signoff/pending). |
 | The line run at typical, 1.2 V, 0.5 mA stopped with "timestep too small" at 12.08 us, 2.1 us after the 120 mV step up (CI run of commit f6f2eac). | A rerun that saves the core's nodes (run diag) stops at the same point: 2 ns after a clock edge, with PH1 just risen, the ramp crosses COMP (0.232 V against 0.208 V) and the comparator resets the PWM latch inside PH1's rising edge, the shortest-pulse race that also skips pulses at 1.32 V. The device that collapses the step was not isolated. The same point ran to the end before the HOLD repairs, the sizes from make size, S2c's pull-down from VBOOT and the larger divider units (run l-typ). | Open: listed in signoff/pending. |
+| The startup bench's post script failed on a run that ended at exactly 10 us: "window 8.5e-06..1e-05 lies outside the data" (run s-typ3). | The last time point was 9.999999999999999e-06, a rounding below the window's end. | The transient runs 20 ns past the window's end (startup 10.02 us, line 16.02 us). |
