@@ -36,7 +36,7 @@ XPdt   ib_dt  ib_dt  vin vin sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u p
 XPss   ib_ss  ib_ss  vin vin sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Amplifier, its feedback and the load of COMP
-Xamp   vref vfb comp cal t4 t3 t2 t1 t0 ib_ea vin 0 error_amp
+Xamp   vref vfb comp cal 0 t4 t3 t2 t1 t0 ib_ea vin 0 error_amp
 Rfb    comp vfb 100k
 Rfix   vfb fix 100k
 Vfix   fix 0 1.2

@@ -10,7 +10,7 @@ VR VR0 0 0.8
 RR VR0 VREF 10k
 * bias line: the bias block sinks 1 uA
 IB IB 0 1u
-* logic levels through kit buffers: CAL = 0, code 16
+* logic levels through kit buffers: CAL = 0, code 16; HOLD low (regulating)
 VLO LO 0 0
 VHI HI 0 {vdd}
 XBC CAL LO VIN 0 sg13g2_buf_1
@@ -20,7 +20,7 @@ XB2 T2 LO VIN 0 sg13g2_buf_1
 XB1 T1 LO VIN 0 sg13g2_buf_1
 XB0 T0 LO VIN 0 sg13g2_buf_1
 
-XA VREF VFB COMP CAL T4 T3 T2 T1 T0 IB VIN 0 error_amp
+XA VREF VFB COMP CAL LO T4 T3 T2 T1 T0 IB VIN 0 error_amp
 
 * load: comparator gate, kit inverter, wire
 CG COMP 0 30f

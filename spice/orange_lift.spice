@@ -13,14 +13,14 @@ Xcout  VOUT GND cout
 Xdiv   VOUT VFB GND divider
 
 * Control loop
-Xamp   VREF VFB COMP CAL T4 T3 T2 T1 T0 IB_EA VIN GND error_amp
+Xamp   VREF VFB COMP CAL HOLD T4 T3 T2 T1 T0 IB_EA VIN GND error_amp
 Xss    VFB SS_GO IB_SS VIN GND soft_start
 Xsaw   SAW_CLK RAMP IB_SAW VIN GND SEGB sawtooth
 * The ramp rests at its base while HOLD: its crossing of COMP would kick the amplifier's
 * output during the calibration decisions, when COMP sits near its trip point.
 Xsawck SAW_CLK HOLD CLK VIN GND sg13g2_nor2b_1
 Xcmp   RAMP COMP CLK PWM IB_CMP VIN GND pwm_comparator
-Xdt    PWM HOLD PH1 PH2 IB_DT VIN GND dead_time
+Xdt    PWM HOLD READY PH1 PH2 IB_DT VIN GND dead_time
 Xbias  EN IB_EA IB_CMP IB_SAW IB_DT IB_SS VIN GND bias
 
 * Segment select

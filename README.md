@@ -24,7 +24,7 @@ come (section 4).
  VREF -------------------> error_amp <-----------------|---------------    C1, C2)                               |
                           (OTA, trim DAC, CAL, type II) <----------------------------------- VFB ----------------+
                             ^ CAL, T[4:0]  | COMP                                 soft_start --> VFB
- EN --> cal_ctrl (RTL, Icarus via d_cosim) <-- dec      HOLD = cal_ctrl's hold OR LOSS --> dead_time, power_core
+ EN --> cal_ctrl (RTL, Icarus via d_cosim) <-- dec      HOLD = cal_ctrl's hold OR LOSS --> dead_time, power_core, error_amp
  CLK --> clock_monitor --LOSS                           SS_GO --> soft_start
  CLK, EN --> boot --VBOOT--> power_core's shifters and drivers;   VIN --> cin
  bias --> IB_EA, IB_CMP, IB_SAW, IB_DT, IB_SS (gated by EN)
@@ -41,11 +41,11 @@ outputs reaches the analog blocks through a kit buffer (sg13g2_buf_1) on VIN.
 | boot | spice/boot.spice | VBOOT doubler (about 2 VIN) and its 60 pF reservoir for the shifters and drivers |
 | cin | spice/cin.spice | input decoupling: 1.1 nF of hv MOS capacitance with about 0.9 ohm in series |
 | cout | spice/cout.spice | 500 pF cap_cmim |
-| error_amp | spice/error_amp.spice | two-stage Miller OTA, NMOS input, 5-bit trim DAC, CAL switches, clamp, type-II network |
+| error_amp | spice/error_amp.spice | two-stage Miller OTA, NMOS input, 5-bit trim DAC, CAL switches, clamp, type-II network; COMP held at ground while HOLD and not CAL (port HOLD after CAL) |
 | soft_start | spice/soft_start.spice | 2 uA into VFB, ramped to zero after SS_GO |
 | sawtooth | spice/sawtooth.spice | ramp current proportional to VIN (rppd and mirror), runs while CLK is high; SEGB input scales it with the active width |
 | pwm_comparator | spice/pwm_comparator.spice | two-stage comparator, reset-dominant latch |
-| dead_time | spice/dead_time.spice | cross-coupled NOR with current-starved delays; HOLD opens both phases |
+| dead_time | spice/dead_time.spice | cross-coupled NOR with current-starved delays; HOLD opens both phases; a longer PH2-to-PH1 delay until READY (port READY after HOLD) |
 | divider | spice/divider.spice | rhigh, ratio 8/25, feed-forward capacitor |
 | bias | spice/bias.spice | self-biased constant-gm reference with start-up, five 1 uA outputs |
 | clock_monitor | spice/clock_monitor.spice | two RC timers reset by CLK high and CLK low; a stopped clock forces HOLD |
