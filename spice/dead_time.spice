@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------
 * dead_time.spice  non-overlapping phases from PWM, current-starved delays
 * ----------------------------------------------------------------
-.subckt dead_time PWM HOLD READY PH1 PH2 IB VIN GND
+.subckt dead_time PWM HOLD PH1 PH2 IB VIN GND
 
 * bias mirror
 XMB IB IB VIN VIN sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ 1 uA diode
@@ -54,13 +54,18 @@ XM30 S2P IB VIN VIN sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=1
 XM31 S2 PH2 S2P VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM32 S2 PH2 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC2 S2 GND cap_cmim w=3u l=3u
-* Start-up: PH1 waits longer after PH2 until READY. While VOUT is still low (the first 0.6 us
-* after HOLD, VOUT 1.0-1.8 V) S2c's VOUT-domain driver turns it off up to 4.2 ns after the PH1
-* switches turn on (slow, 1.08 V); 30 fF on S2 added 3.7 ns (3.0 -> 6.7 ns, slow, 1.08 V), 75 fF
-* adds about 9 ns.
-XMRI RDYB READY VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRN RDYB READY GND GND sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMRS S2 RDYB S2X GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 um: about 2 kohm against 75 fF
+* Start-up: PH1 waits longer after PH2 for the first microsecond or so after HOLD. While VOUT is
+* still low (1.0-1.8 V) S2c's VOUT-domain driver turns it off up to 4.2 ns after the PH1 switches
+* turn on (slow, 1.08 V). 75 fF on S2 adds about 9 ns; its switch's gate EXT is charged to VIN
+* while HOLD and falls with 2 us after it, so the extra delay fades out without a step
+* (switched off at once, it moved VOUT by 25 mV for 4 us, slow, 1.08 V).
+XMH1 HOLDB HOLD VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMH2 HOLDB HOLD GND GND sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMEP EXT HOLDB VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ charges EXT while HOLD
+XMEN EXR HOLDB GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ no current while HOLD or disabled
+XRE EXT EXR GND rhigh w=0.5u l=500u                                                             $ about 1 Mohm
+XCE EXT GND cap_cmim w=36.5u l=36.5u                                                            $ 2 pF: 2 us with 1 Mohm
+XMRS S2 EXT S2X GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 um: about 2 kohm against 75 fF
 XC2X S2X GND cap_cmim w=7u l=7u                                                          $ 73.5 fF
 XM33 D2 S2 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM34 D2 S2 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -87,6 +92,8 @@ XCS5 B1 GND cparasitic c=1f
 XCS6 B2 GND cparasitic c=1f
 XCS7 S1P GND cparasitic c=1f
 XCS8 S2P GND cparasitic c=1f
-XCS10 RDYB GND cparasitic c=1f
+XCS10 HOLDB GND cparasitic c=1f
+XCS12 EXR GND cparasitic c=1f
+XP10 EXT GND cparasitic c=5f
 XCS11 S2X GND cparasitic c=1f
 .ends dead_time

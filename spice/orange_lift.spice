@@ -20,7 +20,7 @@ Xsaw   SAW_CLK RAMP IB_SAW VIN GND SEGB sawtooth
 * output during the calibration decisions, when COMP sits near its trip point.
 Xsawck SAW_CLK HOLD CLK VIN GND sg13g2_nor2b_1
 Xcmp   RAMP COMP CLK PWM IB_CMP VIN GND pwm_comparator
-Xdt    PWM HOLD READY PH1 PH2 IB_DT VIN GND dead_time
+Xdt    PWM HOLD PH1 PH2 IB_DT VIN GND dead_time
 Xbias  EN IB_EA IB_CMP IB_SAW IB_DT IB_SS VIN GND bias
 
 * Segment select

@@ -45,7 +45,7 @@ outputs reaches the analog blocks through a kit buffer (sg13g2_buf_1) on VIN.
 | soft_start | spice/soft_start.spice | 2 uA into VFB, ramped to zero after SS_GO |
 | sawtooth | spice/sawtooth.spice | ramp current proportional to VIN (rppd and mirror), runs while CLK is high; SEGB input scales it with the active width |
 | pwm_comparator | spice/pwm_comparator.spice | two-stage comparator, reset-dominant latch |
-| dead_time | spice/dead_time.spice | cross-coupled NOR with current-starved delays; HOLD opens both phases; a longer PH2-to-PH1 delay until READY (port READY after HOLD) |
+| dead_time | spice/dead_time.spice | cross-coupled NOR with current-starved delays; HOLD opens both phases; a PH2-to-PH1 delay about 9 ns longer just after HOLD, fading out over about 2 us |
 | divider | spice/divider.spice | rhigh, ratio 8/25, feed-forward capacitor |
 | bias | spice/bias.spice | self-biased constant-gm reference with start-up, five 1 uA outputs |
 | clock_monitor | spice/clock_monitor.spice | two RC timers reset by CLK high and CLK low; a stopped clock forces HOLD |
