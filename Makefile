@@ -6,15 +6,17 @@ CORNER  ?= typical
 SEEDS   ?= 30
 PYTHON  ?= python3
 IVERILOG ?= iverilog
+PYTHON_EXE ?= python3
+export PYTHON_EXE
 
 CELLS := power_core boot cout divider
 RTL   := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
 
-.PHONY: all build test sim mc tables size crossings signoff clean
+.PHONY: all build test sim mc tables size crossings signoff layout clean
 
 all: build
 
-build: build/cal_ctrl.vvp build/stress_save.spice
+build: build/cal_ctrl.vvp build/stress_save.spice build/gds/power_core.gds build/spice/power_core.spice
 
 build/cal_ctrl.vvp: $(RTL)
 	@mkdir -p build
@@ -23,6 +25,20 @@ build/cal_ctrl.vvp: $(RTL)
 build/stress_save.spice: spice/orange_lift.spice $(CELLS:%=spice/%.spice) orange_lift/nodes.py orange_lift/measure.py
 	@mkdir -p build
 	$(PYTHON) -m orange_lift.nodes > $@.tmp && mv $@.tmp $@
+
+# The drawn power core: the kit's PCells through KLayout ($(PYTHON_EXE)), placed and wired by gdstk
+build/gds/power_core.gds: layout/power_core.py spice/power_core.spice
+	@mkdir -p build/gds
+	$(PYTHON) layout/power_core.py
+
+# The schematic that LVS compares: spice/power_core.spice less its estimated wire loads (the kit's
+# cparasitic), which the extracted capacitances replace; the whole-converter benches keep them.
+build/spice/power_core.spice: spice/power_core.spice
+	@mkdir -p build/spice
+	grep -v -i -E '^X\S+\s+\S+\s+\S+\s+cparasitic\b' $< > $@.tmp && mv $@.tmp $@
+
+layout: build/gds/power_core.gds build/spice/power_core.spice
+	signoff run signoff/power_core.toml
 
 test:
 	$(PYTHON) -m pytest -q tests
