@@ -14,6 +14,7 @@ by KLayout in a helper run of this file under $PYTHON_EXE (--pcells), then place
 """
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -38,6 +39,7 @@ PORTS = ("VIN", "VOUT", "GND", "PH1", "PH2", "HOLD", "VBOOT", "SEGB")
 CAP_UNIT = 73.0     # um: 25 units of 73 x 73 um = 365 x 365 um, 200 pF (the schematic's m=25), under the PCell's 8 pF
 CAP_GAP = 3.0       # MIM to MIM (Mim.b 0.6), room for the Metal5 plate between units
 TAP_W = 1.0         # tap strips 1 um high (NBL.a for ntap1)
+X_ROWS = 100.0      # the rows start right of C1's straps
 
 
 # ---------------------------------------------------------------------------------------------- schematic
@@ -86,30 +88,58 @@ def mos_parts(devices):
     return parts
 
 
-def order(parts):
-    """Groups by well, and in each group the switch pairs as B1 A B2."""
-    groups = {}
+def slots(parts):
+    """Columns of the two rows: (zone, NMOS part or None, PMOS part or None), in schematic order.
+    An NMOS sits under the PMOS that drives the same net, so an inverter's wires stay short; a
+    switch's segments come as B1 A B2. Zones follow the PMOS wells: lv on VIN, hv on VIN, VBOOT, VOUT."""
+    def zone_of_pmos(p):
+        return ("lv" if "lv" in p[5] else "hv_" + p[4].lower())
+    pmos = [p for p in parts if "pmos" in p[5]]
+    nmos = [p for p in parts if "nmos" in p[5]]
+    taken, out = set(), []
+
+    def partner(part, others):
+        lv = "lv" in part[5]
+        for o in others:
+            if id(o) not in taken and o[1] == part[1] and ("lv" in o[5]) == lv and not re.match(r"XS\d", o[0]):
+                return o
+        return None
+
+    def zone_of_nmos(n):
+        if "lv" in n[5]:
+            return "lv"
+        for net in (n[2], n[1], n[3]):
+            for p in pmos:
+                if p[1] == net and "hv" in p[5]:
+                    return zone_of_pmos(p)
+        return "hv_vboot"
+
+    def add(part):
+        if id(part) in taken:
+            return
+        taken.add(id(part))
+        if "pmos" in part[5]:
+            other = partner(part, nmos) if not re.match(r"XS\d", part[0]) else None
+            if other:
+                taken.add(id(other))
+            out.append((zone_of_pmos(part), other, part))
+        else:
+            other = partner(part, pmos) if not re.match(r"XS\d", part[0]) else None
+            if other:
+                taken.add(id(other))
+                out.append((zone_of_pmos(other), part, other))
+            else:
+                out.append((zone_of_nmos(part), part, None))
+
     for part in parts:
-        model, body = part[5], part[4]
-        groups.setdefault((model, body), []).append(part)
-    placed = {}
-    for key, members in groups.items():
-        rows, done = [], set()
-        for part in members:
-            name, half = part[0], part[9]
-            match = re.fullmatch(r"(XS\d[a-d])([ab])", name)
-            if not match or name in done:
-                if not match:
-                    rows.append(part)
-                continue
-            stem = match[1]
-            a = [p for p in members if p[0] == stem + "a"]
-            b1 = [p for p in members if p[0] == stem + "b" and p[9] in ("B1", "")]
-            b2 = [p for p in members if p[0] == stem + "b" and p[9] == "B2"]
-            rows += b1 + a + b2
-            done |= {stem + "a", stem + "b"}
-        placed[key] = rows
-    return placed
+        match = re.fullmatch(r"(XS\d[a-d])a", part[0])
+        if match:
+            b = [p for p in parts if p[0] == match[1] + "b"]
+            for one in [*b[:1], part, *b[1:]]:
+                add(one)
+        else:
+            add(part)
+    return out
 
 
 # ---------------------------------------------------------------------------------------------- PCells
@@ -147,23 +177,51 @@ def pcell_list(parts, taps):
 
 
 # ---------------------------------------------------------------------------------------------- drawing
-class Drawing:
-    def __init__(self, gdstk, library, top):
-        self.gdstk, self.lib, self.top = gdstk, library, top
+def via_boxes(x0, y0, x1, y1, size, space, margin):
+    """Square cuts in an array inside the box, each at least margin from its edge."""
+    pitch = size + space
+    nx = max(1, int((x1 - x0 - 2 * margin + space) // pitch))
+    ny = max(1, int((y1 - y0 - 2 * margin + space) // pitch))
+    ox = math.floor((x0 + x1 - nx * pitch + space) / 2 / 0.005 + 1e-6) * 0.005   # on the 5 nm grid
+    oy = math.floor((y0 + y1 - ny * pitch + space) / 2 / 0.005 + 1e-6) * 0.005
+    return [(ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size) for i in range(nx) for j in range(ny)]
+
+
+class Row:
+    """One row of devices, drawn in its own y with the channel towards +y. The NMOS row is placed as
+    drawn; the PMOS row is mirrored above the channel (y -> base - y), so both face the channel."""
+
+    def __init__(self, mirrored):
+        self.mirrored, self.shapes, self.refs, self.columns = mirrored, [], [], []
 
     def box(self, layer, x0, y0, x1, y1):
-        self.top.add(self.gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+        self.shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def vias(self, layer, x0, y0, x1, y1, size, space, margin):
-        """An array of square cuts inside the box, each at least margin from its edge."""
-        pitch = size + space
-        nx = max(1, int((x1 - x0 - 2 * margin + space) // pitch))
-        ny = max(1, int((y1 - y0 - 2 * margin + space) // pitch))
-        ox = (x0 + x1 - nx * pitch + space) / 2
-        oy = (y0 + y1 - ny * pitch + space) / 2
-        for i in range(nx):
-            for j in range(ny):
-                self.box(layer, ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size)
+    def vias(self, layer, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.05):
+        for box in via_boxes(x0, y0, x1, y1, size, space, margin):
+            self.box(layer, *box)
+
+    def climb(self, net, x0, x1, y0, y1):
+        """A terminal's Metal1 landing (x0..x1, y0..y1) and its column towards the channel: Metal2 in
+        the NMOS row; in the PMOS row a stack to Metal4, whose columns cross the NMOS row's Metal2."""
+        self.vias(V1, x0, y0, x1, y1)
+        if self.mirrored:
+            pad = max(y1, y0 + math.ceil(0.16 / (x1 - x0) / 0.005) * 0.005)   # M2.d, M3.d: 0.144 um2 at least
+            self.box(M2, x0, y0, x1, pad)
+            self.vias(V2, x0, y0, x1, y1)
+            self.box(M3, x0, y0, x1, pad)
+            self.vias(V3, x0, y0, x1, y1)
+        self.columns.append((net, x0, x1, y0))
+
+    def y(self, base, y):
+        return base - y if self.mirrored else y
+
+    def emit(self, gdstk, top, base):
+        for layer, x0, y0, x1, y1 in self.shapes:
+            ya, yb = sorted((self.y(base, y0), self.y(base, y1)))
+            top.add(gdstk.rectangle((x0, ya), (x1, yb), layer=layer[0], datatype=layer[1]))
+        for cell, x, y in self.refs:
+            top.add(gdstk.Reference(cell, (x, self.y(base, y)), x_reflection=self.mirrored))
 
 
 def shapes(cell, layer):
@@ -171,140 +229,128 @@ def shapes(cell, layer):
     return sorted(boxes, key=lambda b: b[0][0])   # some PCells draw a stripe twice
 
 
+def device(row, cells, part, x):
+    """Draw one MOS with its left edge at x: the source column left of it, its stripes joined by a
+    Metal1 bar away from the channel (source) and one towards it (drain), the gate fingers joined by
+    a poly bar contacted right of the last stripe. Returns the right edge."""
+    name, d, g, s, b, model, wf, l, ng, half = part
+    switch = bool(re.fullmatch(r"XS\d[a-d]|XS0", name[:4]) or name == "XS0")
+    cw = 2.0 if switch else 0.3             # column width: switch current, or a signal
+    hb = 1.0 if switch else 0.4             # Metal1 bar height
+    cell = cells[pcell_key(model, wf, l, ng)]
+    m1 = [bb for bb in shapes(cell, M1) if abs((bb[1][1] - bb[0][1]) - wf) < 0.01]
+    poly = shapes(cell, GATPOLY)
+    assert len(m1) == ng + 1, f"{name}: {len(m1)} stripes for {ng} fingers"
+    s_col = (x, x + cw)
+    ox = x + cw + 0.4 - m1[0][0][0]
+    row.refs.append((cell, ox, 0.0))
+    st = [(b0[0] + ox, b1[0] + ox) for b0, b1 in m1]
+    src, drn = st[0::2], st[1::2]
+    # source: stripes to a bar on the far side of the channel
+    ys1, ys0 = -0.3, -0.3 - hb
+    for x0, x1 in src:
+        row.box(M1, x0, ys0, x1, 0.0)
+    row.box(M1, s_col[0], ys0, src[-1][1], ys1)
+    row.climb(s, s_col[0], s_col[1], ys0, ys1)
+    # gate: a poly bar over the finger ends, contacted right of the last stripe
+    xr = st[-1][1]
+    yp0, yp1 = wf + 0.18, wf + 0.68
+    xg0, xg1 = xr + 0.2, xr + 0.7
+    gx, gy = (xg0 + xg1) / 2, (yp0 + yp1) / 2
+    row.box(GATPOLY, poly[0][0][0] + ox, yp0, xg1, yp1)
+    row.box(CONT, gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)
+    row.box(M1, xg0, yp0, xg1, yp1)
+    row.climb(g, gx - 0.15, gx + 0.15, yp0, yp1)
+    # drain: stripes to a bar beyond the gate bar, on the channel's side
+    yd0, yd1 = wf + 0.98, wf + 0.98 + hb
+    for x0, x1 in drn:
+        row.box(M1, x0, wf, x1, yd0)
+    dr = drn[-1][1]
+    d_col = (min(dr - cw, drn[0][0]), dr) if not switch else (max(dr - cw, s_col[1] + 0.4), dr)
+    row.box(M1, min(drn[0][0], d_col[0]), yd0, dr, yd1)
+    row.climb(d, d_col[0], d_col[1], yd0, yd1)
+    return xg1 + (0.8 if switch else 0.6)
+
+
+ZONES = ("lv", "hv_vin", "hv_vboot", "hv_vout")
+BODY = {"lv": "VIN", "hv_vin": "VIN", "hv_vboot": "VBOOT", "hv_vout": "VOUT"}
+
+
 def build():
     import gdstk
 
-    devices = read_schematic()
-    parts = mos_parts(devices)
-    groups = order(parts)
-
-    # ---- groups along x, each: a body column, then its devices
-    group_order = [("sg13_lv_nmos", "GND"), ("sg13_hv_nmos", "GND"), ("sg13_lv_pmos", "VIN"),
-                   ("sg13_hv_pmos", "VIN"), ("sg13_hv_pmos", "VBOOT"), ("sg13_hv_pmos", "VOUT")]
-    assert set(groups) == set(group_order), f"well groups {set(groups) ^ set(group_order)}"
-
-    # first pass needs the PCell geometry: make them all (taps get their lengths after placement)
-    library = gdstk.read_gds(str(PCELLS)) if PCELLS.exists() else None
-    cells = {c.name: c for c in library.cells} if library else {}
-    missing = [p for p in parts if pcell_key(p[5], p[6], p[7], p[8]) not in cells]
-    if missing:
-        raise SystemExit(f"{PCELLS} lacks {len(missing)} devices: run the --pcells step first")
-
+    parts = mos_parts(read_schematic())
+    placed = slots(parts)
+    cells = {c.name: c for c in gdstk.read_gds(str(PCELLS)).cells}
     lib = gdstk.Library("orange_lift", unit=1e-6, precision=1e-9)
     top = lib.new_cell("power_core")
-    draw = Drawing(gdstk, lib, top)
-    used = {}
-
-    columns = []     # (net, x0, x1, y_from): Metal2 columns that climb to the net's track
-    taps = []        # (kind, x0, length) tap strips
-    wells = []       # (x0, x1, ymax, hv, pmos)
-    x = 0.0
+    low, high = Row(False), Row(True)
     y_tap = -2.0 - TAP_W
-    for key in group_order:
-        model, body = key
-        hv, pmos = "hv" in model, "pmos" in model
+    x = X_ROWS
+    zones = []   # (zone, x0, x1, widest NMOS finger, widest PMOS finger)
+    for zone in ZONES:
         start = x
-        body_w = 1.0
-        columns.append((body, x, x + body_w, y_tap))
-        x += body_w + 0.8
-        ymax = 0.0
-        for part in groups[key]:
-            name, d, g, s, b, model, wf, l, ng, half = part
-            switch = bool(re.fullmatch(r"XS\d[a-d][ab]|XS0", name))
-            cw = 2.0 if switch else 0.3             # Metal2 column width: switch current or signal
-            hb = 1.0 if switch else 0.4             # Metal1 bar height
-            cname = pcell_key(model, wf, l, ng)
-            cell = cells[cname]
-            if cname not in used:
-                used[cname] = lib.add(cell) or cell
-            m1 = [bb for bb in shapes(cell, M1) if abs((bb[1][1] - bb[0][1]) - wf) < 0.01]
-            poly = shapes(cell, GATPOLY)
-            assert len(m1) == ng + 1, f"{name}: {len(m1)} stripes for {ng} fingers"
-            # origin so that the source column (left of the device) starts at x
-            s_col = (x, x + cw)
-            ox = x + cw + 0.4 - m1[0][0][0]
-            top.add(gdstk.Reference(cell, (ox, 0.0)))
-            st = [((b0[0] + ox), (b1[0] + ox)) for b0, b1 in m1]
-            src, drn = st[0::2], st[1::2]
-            # source: stripes down to a bar under the device
-            ys1, ys0 = -0.3, -0.3 - hb
-            for x0, x1 in src:
-                draw.box(M1, x0, ys0, x1, 0.0)
-            draw.box(M1, s_col[0], ys0, src[-1][1], ys1)
-            columns.append((s, *s_col, ys0))
-            # gate: a poly bar over the finger ends, contacted right of the last stripe
-            xr = st[-1][1]
-            yp0, yp1 = wf + 0.18, wf + 0.68
-            xg0, xg1 = xr + 0.2, xr + 0.7
-            draw.box(GATPOLY, poly[0][0][0] + ox, yp0, xg1, yp1)
-            draw.box(CONT, (xg0 + xg1) / 2 - 0.08, (yp0 + yp1) / 2 - 0.08, (xg0 + xg1) / 2 + 0.08, (yp0 + yp1) / 2 + 0.08)
-            draw.box(M1, xg0, yp0, xg1, yp1)
-            gx = (xg0 + xg1) / 2
-            draw.box(V1, gx - 0.095, (yp0 + yp1) / 2 - 0.095, gx + 0.095, (yp0 + yp1) / 2 + 0.095)
-            columns.append((g, gx - 0.15, gx + 0.15, yp0))
-            # drain: stripes up to a bar over the gate bar
-            yd0, yd1 = wf + 0.98, wf + 0.98 + hb
-            for x0, x1 in drn:
-                draw.box(M1, x0, wf, x1, yd0)
-            dr = drn[-1][1]
-            d_col = (min(dr - cw, drn[0][0]), dr) if not switch else (max(dr - cw, s_col[1] + 0.4), dr)
-            draw.box(M1, min(drn[0][0], d_col[0]), yd0, dr, yd1)
-            columns.append((d, d_col[0], d_col[1], yd0))
-            # via1 arrays where the source and drain columns meet their bars
-            draw.vias(V1, s_col[0], ys0, s_col[1], ys1, 0.19, 0.29, 0.05)
-            draw.vias(V1, d_col[0], yd0, d_col[1], yd1, 0.19, 0.29, 0.05)
-            ymax = max(ymax, yd1, yp1)
-            x = xg1 + 0.6 if not switch else xg1 + 0.8
-        end = x
-        taps.append(("ntap1" if pmos else "ptap1", start - 0.6, end - start + 0.6))   # past the body column's vias
-        wells.append((start, end, max(p[6] for p in groups[key]), hv, pmos))
-        x = end + 6.0   # well to well, thick oxide to thin
-    row_top = max(c[3] for c in columns) + 3.0
-    return locals()
+        # body columns: GND from the substrate tap below, the well's net from its tap above
+        low.columns.append(("GND", x, x + 1.0, y_tap + 0.2))
+        low.vias(V1, x, y_tap + 0.2, x + 1.0, y_tap + TAP_W - 0.2)
+        high.climb(BODY[zone], x, x + 1.0, y_tap + 0.2, y_tap + TAP_W - 0.2)
+        x += 1.8
+        members = [one for one in placed if one[0] == zone]
+        for _, n, p in members:
+            right = x
+            if n:
+                right = max(right, device(low, cells, n, x))
+            if p:
+                right = max(right, device(high, cells, p, x))
+            x = right
+        wn = max([n[6] for _, n, _ in members if n] or [0.0])
+        wp = max([p[6] for _, _, p in members if p] or [0.0])
+        zones.append((zone, start, x, wn, wp))
+        x += 6.0    # well to well, thick oxide to thin
+    row_end = x
+    for zone, x0, x1, wn, wp in zones:
+        for row, kind in ((low, "ptap1"), (high, "ntap1")):
+            name = f"{kind}_{x1 - x0 + 0.6:g}".replace(".", "p")
+            if name in cells:
+                row.refs.append((cells[name], x0 - 0.6, y_tap))   # past the body column's vias
+        high.box(NWELL, x0 - 1.5, y_tap - 1.0, x1 + 1.5, wp + 1.0)   # NW.e1: 0.62 around a tie in thick oxide
+    hv = [z for z in zones if z[0] != "lv"]
+    for row, w in ((low, 3), (high, 4)):
+        row.box(TGO, hv[0][1] - 1.5, y_tap - 1.5, hv[-1][2] + 1.5, max(z[w] for z in hv) + 1.5)
+    taps = [(kind, x1 - x0 + 0.6) for _, x0, x1, _, _ in zones for kind in ("ptap1", "ntap1")]
+    return dict(gdstk=gdstk, lib=lib, top=top, low=low, high=high, cells=cells, row_end=row_end, taps=taps)
 
 
 def finish(state):
-    """Taps, wells, the channel, the capacitor arrays and the labels."""
-    import gdstk
-    s = state
-    draw, top, lib, columns = s["draw"], s["top"], s["lib"], s["columns"]
-    cells = s["cells"]
-    y_tap = s["y_tap"]
+    """The channel, the capacitor arrays, the labels, and the file."""
+    gdstk, lib, top, low, high, cells = (state[k] for k in ("gdstk", "lib", "top", "low", "high", "cells"))
+    row_end = state["row_end"]
 
-    # ---- taps and wells
-    for kind, x0, length in s["taps"]:
-        name = f"{kind}_{length:g}".replace(".", "p")
-        cell = cells[name]
-        if name not in s["used"]:
-            s["used"][name] = lib.add(cell) or cell
-        top.add(gdstk.Reference(cell, (x0, y_tap)))
-    for net, x0, x1, y0 in columns:
-        if y0 == y_tap:                      # body columns: via1 onto the tap strip's Metal1
-            draw.vias(V1, x0, y_tap + 0.2, x1, y_tap + TAP_W - 0.2, 0.19, 0.29, 0.05)
-    for x0, x1, wmax, hv, pmos in s["wells"]:
-        if pmos:
-            draw.box(NWELL, x0 - 1.0, y_tap - 1.0, x1 + 1.0, wmax + 1.0)
-        if hv:
-            draw.box(TGO, x0 - 1.5, y_tap - 1.5, x1 + 1.5, wmax + 1.5)
-
-    # ---- the capacitor arrays' x places and their Metal4 straps, known before the channel
-    pitch = s["CAP_UNIT"] + s["CAP_GAP"]
-    xs = {"C1": 20.0, "C2": 20.0 + 5 * pitch + 20.0}
-    plate = {cap: (x - 0.6, x + 5 * pitch - s["CAP_GAP"] + 0.6) for cap, x in xs.items()}
-    strap_x = {}
-    for cap, (xa, xb) in plate.items():
-        strap_x[cap + "B"] = (xa + 20.0, xa + 40.0)
-        strap_x[cap + "T"] = (xb - 60.0, xb - 40.0)
+    # ---- the capacitor arrays: C1 left of the rows, C2 right of them; their Metal4 straps come
+    # down beside the rows to the channel
+    pitch = CAP_UNIT + CAP_GAP
+    side = 5 * pitch - CAP_GAP
+    xs = {"C1": 0.0, "C2": max(row_end + 100.0, side + 20.0) - side}
+    xs["C2"] = max(xs["C2"], side + 20.0)
+    plate = {cap: (x - 0.6, x + side + 0.6) for cap, x in xs.items()}
+    strap_x = {"C1B": (5.0, 25.0), "C1T": (35.0, 55.0)}
+    c2r = plate["C2"][1]
+    strap_x |= {"C2T": (c2r - 60.0, c2r - 40.0), "C2B": (c2r - 30.0, c2r - 10.0)}
+    assert strap_x["C1T"][1] + 5 < X_ROWS and strap_x["C2T"][0] > row_end + 5, "straps run into the rows"
 
     # ---- channel: every net on one Metal3 track; nets whose spans do not meet share a track
-    # row (left edge first), signal rows 0.4 um, power rows 4 um; each column climbs to its track
+    # row (left edge first), signal rows 0.4 um, power rows 4 um
+    columns = [(net, x0, x1, y0, low) for net, x0, x1, y0 in low.columns] + [(net, x0, x1, y0, high) for net, x0, x1, y0 in high.columns]
     span = {}
-    for net, x0, x1, _ in columns:
+    for net, x0, x1, *_ in columns:
         a, b = span.get(net, (x0, x1))
         span[net] = (min(a, x0), max(b, x1))
     for net, (x0, x1) in strap_x.items():
         a, b = span[net]
         span[net] = (min(a, x0), max(b, x1))
+    for net, (a, b) in span.items():
+        if b - a < 1.0:                                  # M3.d: no track shorter than 1 um
+            span[net] = (a, a + 1.0)
     rows = {True: [], False: []}     # power or not: [[right end of the row, [nets]]]
     for net in sorted(span, key=lambda n: span[n][0]):
         power = net in POWER
@@ -315,59 +361,72 @@ def finish(state):
                 break
         else:
             rows[power].append([span[net][1], [net]])
-    y = max(c[3] for c in columns) + 4.0
+    y = max(y0 + 2.0 for *_, y0, r in columns if r is low) + 3.0
     tracks = {}
-    for power in (False, True):
+    for power in (True, False):
         for _, members in rows[power]:
             h = 4.0 if power else 0.4
             for net in members:
                 tracks[net] = (y, y + h)
             y += h + (1.5 if power else 0.6)
-    channel_top = y
-    for net, x0, x1, y0 in columns:
+    channel_top = y + 2.0
+    high_base = channel_top + max(y0 + 2.0 for *_, y0, r in columns if r is high)
+    for net, x0, x1, y0, row in columns:
         t0, t1 = tracks[net]
-        draw.box(M2, x0, y0, x1, t1)
-        draw.vias(V2, x0, t0, x1, t1, 0.19, 0.29, 0.05)
+        if row is low:
+            low.box(M2, x0, y0, x1, t1)
+            low.vias(V2, x0, t0, x1, t1)
+        else:
+            high.box(M4, x0, y0, x1, high_base - t0)
+            high.vias(V3, x0, high_base - t1, x1, high_base - t0)
     for net, (a, b) in span.items():
         t0, t1 = tracks[net]
-        draw.box(M3, a, t0, b, t1)
+        top.add(gdstk.rectangle((a, t0), (b, t1), layer=M3[0], datatype=M3[1]))
+    low.emit(gdstk, top, 0.0)
+    high.emit(gdstk, top, high_base)
 
-    # ---- flying capacitors: 5 x 5 units each, bottom plate Metal5, top plate TopMetal1
+    def box(layer, x0, y0, x1, y1):
+        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    # ---- flying capacitors: 5 x 5 units each on one Metal5 bottom plate and one TopMetal1 top plate
     unit = cells["cmim_73"]
-    lib.add(unit)
-    y_cap = channel_top + 30.0
-    straps = []
+    y_cap = high_base + 8.0 + 26.0
     for cap, x_cap in xs.items():
         for i in range(5):
             for j in range(5):
                 top.add(gdstk.Reference(unit, (x_cap + i * pitch, y_cap + j * pitch)))
         xa, xb = plate[cap]
-        ya, yb = y_cap - 0.6, y_cap + 5 * pitch - s["CAP_GAP"] + 0.6
-        draw.box(M5, xa, ya - 12.0, xb, yb)               # bottom plate, 12 um below the units for the vias
-        draw.box(TM1, xa + 0.56, ya + 0.56, xb - 0.56, yb - 0.56)   # top plate over the units and gaps
-        # bottom plate down to its track: Metal4 strap
-        xm, xn = strap_x[cap + "B"]
-        straps.append((cap + "B", xm, xn, ya - 1.0))
-        draw.vias(V4, xm, ya - 11.0, xn, ya - 1.0, 0.19, 0.29, 0.1)
-        # top plate: TopMetal1 tongue to a Metal5 island below the plate, then Metal4
-        xt, xu = strap_x[cap + "T"]
-        draw.box(TM1, xt, ya - 26.0, xu, ya + 1.0)
-        draw.box(M5, xt, ya - 26.0, xu, ya - 15.0)
-        draw.vias(TV1, xt, ya - 26.0, xu, ya - 15.0, 0.42, 0.42, 0.42)
-        draw.vias(V4, xt, ya - 26.0, xu, ya - 15.0, 0.19, 0.29, 0.1)
-        straps.append((cap + "T", xt, xu, ya - 15.0))
-    for net, x0, x1, y1 in straps:
-        t0, t1 = tracks[net]
-        draw.box(M4, x0, t0, x1, y1)
-        draw.vias(V3, x0, t0, x1, t1, 0.19, 0.29, 0.1)
+        ya, yb = y_cap - 0.6, y_cap + side + 0.6
+        box(M5, xa, ya - 12.0, xb, yb)                       # bottom plate, 12 um below the units for the vias
+        box(TM1, xa + 0.56, ya + 0.56, xb - 0.56, yb - 0.56)   # top plate over the units and the gaps
+        xm, xn = strap_x[cap + "B"]                          # bottom plate: Metal4 strap to its track
+        for v in via_boxes(xm, ya - 11.0, xn, ya - 1.0, 0.19, 0.29, 0.1):
+            box(V4, *v)
+        t0, t1 = tracks[cap + "B"]
+        box(M4, xm, t0, xn, ya - 1.0)
+        for v in via_boxes(xm, t0, xn, t1, 0.19, 0.29, 0.1):
+            box(V3, *v)
+        xt, xu = strap_x[cap + "T"]                          # top plate: a TopMetal1 tongue to a Metal5 island
+        box(TM1, xt, ya - 26.0, xu, ya + 1.0)
+        box(M5, xt, ya - 26.0, xu, ya - 15.0)
+        for v in via_boxes(xt, ya - 26.0, xu, ya - 15.0, 0.42, 0.42, 0.42):
+            box(TV1, *v)
+        for v in via_boxes(xt, ya - 26.0, xu, ya - 15.0, 0.19, 0.29, 0.1):
+            box(V4, *v)
+        t0, t1 = tracks[cap + "T"]
+        box(M4, xt, t0, xu, ya - 15.0)
+        for v in via_boxes(xt, t0, xu, t1, 0.19, 0.29, 0.1):
+            box(V3, *v)
     for port in PORTS:
         a, _ = span[port]
         t0, t1 = tracks[port]
         top.add(gdstk.Label(port, (a + 0.1, (t0 + t1) / 2), layer=M3TXT[0], texttype=M3TXT[1]))
+    lib.add(*top.dependencies(True))
     OUT.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(OUT))
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"power_core: {x1 - x0:.1f} x {y1 - y0:.1f} um = {(x1 - x0) * (y1 - y0):.0f} um2, {len(columns)} columns, {len(tracks)} nets on {len(rows[False]) + len(rows[True])} tracks")
+    ntracks = len(rows[False]) + len(rows[True])
+    print(f"power_core: {x1 - x0:.1f} x {y1 - y0:.1f} um = {(x1 - x0) * (y1 - y0):.0f} um2, {len(columns)} columns, {len(tracks)} nets on {ntracks} tracks")
 
 
 def plot(path):
@@ -405,22 +464,15 @@ def main():
     if len(sys.argv) > 2 and sys.argv[1] == "--pcells":
         make_pcells(Path(sys.argv[2]), json.loads(sys.stdin.read()))
         return
-    parts = mos_parts(read_schematic())
-    groups = order(parts)
-    # tap lengths follow from the placement, which needs the devices: make the devices first
-    wanted = pcell_list(parts, [])
+    # the devices first, then the tap strips, whose lengths follow from the placement
+    wanted = pcell_list(mos_parts(read_schematic()), [])
     wanted.append(("cmim_73", "cmim", {"model": "cap_cmim", "w": f"{CAP_UNIT:.2f}u", "l": f"{CAP_UNIT:.2f}u"}))
     PCELLS.parent.mkdir(parents=True, exist_ok=True)
     python = os.environ.get("PYTHON_EXE", "python3")
     subprocess.run([python, __file__, "--pcells", str(PCELLS)], input=json.dumps(wanted), text=True, check=True)
-    state = build()
-    state.update(CAP_UNIT=CAP_UNIT, CAP_GAP=CAP_GAP)
-    taps = [(kind, length) for kind, _, length in state["taps"]]
+    taps = build()["taps"]
     subprocess.run([python, __file__, "--pcells", str(PCELLS)], input=json.dumps(wanted + pcell_list([], taps)), text=True, check=True)
-    import gdstk
-    state["cells"] = {c.name: c for c in gdstk.read_gds(str(PCELLS)).cells}
-    state = build() | {"CAP_UNIT": CAP_UNIT, "CAP_GAP": CAP_GAP}
-    finish(state)
+    finish(build())
 
 
 if __name__ == "__main__":
