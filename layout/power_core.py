@@ -131,14 +131,41 @@ def slots(parts):
             else:
                 out.append((zone_of_nmos(part), part, None))
 
+    # each switch with its final drivers beside it: [driver A] B1 A B2 [driver B]; groups in the
+    # NMOS row and in the PMOS row of a zone go side by side (zip), since the rows fill apart
+    def drivers(gate):
+        found = [p for p in parts if p[1] == gate and not re.match(r"XS\d", p[0])]
+        inner = {p[3] for p in found if p[3] not in POWER}
+        return found + [p for p in parts if p[1] in inner and p not in found]
+
+    groups = {}
     for part in parts:
-        match = re.fullmatch(r"(XS\d[a-d])a", part[0])
-        if match:
-            b = [p for p in parts if p[0] == match[1] + "b"]
-            for one in [*b[:1], part, *b[1:]]:
-                add(one)
-        else:
+        match = re.fullmatch(r"(XS\d[a-d])a|XS0", part[0])
+        if not match:
+            continue
+        stem = match[1] or "XS0"
+        b = [p for p in parts if p[0] == stem + "b"]
+        before, after = drivers(part[2]), (drivers(b[0][2]) if b else [])
+        group = (before, [*b[:1], part, *b[1:]], after)
+        zone = zone_of_pmos(part) if "pmos" in part[5] else zone_of_nmos(part)
+        groups.setdefault(zone, {"nmos": [], "pmos": []})["pmos" if "pmos" in part[5] else "nmos"].append(group)
+    in_groups = {id(p) for zone in groups.values() for side in zone.values() for g in side for part_list in g for p in part_list}
+    for part in parts:
+        if id(part) not in in_groups:
             add(part)
+    for zone in ZONES:
+        low, high = groups.get(zone, {}).get("nmos", []), groups.get(zone, {}).get("pmos", [])
+        for i in range(max(len(low), len(high))):
+            pair = [g for g in (low[i:i + 1] + high[i:i + 1])]
+            for g in pair:
+                for one in g[0]:
+                    add(one)
+            for g in pair:
+                for one in g[1]:
+                    add(one)
+            for g in pair:
+                for one in g[2]:
+                    add(one)
     return out
 
 
@@ -296,13 +323,15 @@ def build():
         high.climb(BODY[zone], x, x + 1.0, y_tap + 0.2, y_tap + TAP_W - 0.2)
         x += 1.8
         members = [one for one in placed if one[0] == zone]
+        xl = xh = x     # the rows fill apart; a pair starts both at the same x
         for _, n, p in members:
-            right = x
+            if n and p:
+                xl = xh = max(xl, xh)
             if n:
-                right = max(right, device(low, cells, n, x))
+                xl = device(low, cells, n, xl)
             if p:
-                right = max(right, device(high, cells, p, x))
-            x = right
+                xh = device(high, cells, p, xh)
+        x = max(xl, xh)
         wn = max([n[6] for _, n, _ in members if n] or [0.0])
         wp = max([p[6] for _, _, p in members if p] or [0.0])
         zones.append((zone, start, x, wn, wp))
