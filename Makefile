@@ -6,7 +6,8 @@ CORNER  ?= typical
 SEEDS   ?= 30
 PYTHON  ?= python3
 IVERILOG ?= iverilog
-PYTHON_EXE ?= python3
+# the Python that holds the klayout module, for the kit's PCells
+PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 export PYTHON_EXE
 
 CELLS := power_core boot cout divider

@@ -1,11 +1,14 @@
 orange-lift power_core_rout: open-loop output resistance of the power core
 * The core switches at a fixed duty, PH1 45% of 50 ns with 2 ns of dead time on each side of PH2,
-* segment B on (SEGB high), HOLD low, and drives a 5 kohm load (0.5 mA at 2.5 V) on 100 pF, a
-* fifth of the converter's output capacitor, so that the output settles in a few cycles
-* (1.5 kohm x 100 pF = 0.15 us). VBOOT comes from the boot block on the same clock. VOUT and
-* VBOOT start near their working points (uic). The output resistance is (3 VIN - VOUT) / IOUT
-* over the last 0.5 us of 2.5 us: the ideal 3x stage less every loss in the core.
+* segment B on (SEGB high), HOLD low, and drives a 5 kohm load (0.5 mA at 2.5 V) on its next
+* stage, the converter's output capacitor (cout, 500 pF). VBOOT comes from the boot block on the
+* same clock. VOUT and VBOOT start near their working points (uic: the operating point of the
+* shifters' latches does not converge), the flying capacitors empty. The output resistance is
+* (3 VIN - VOUT) / IOUT over the last 0.5 us of 4 us, about 6 time constants of 1.1 kohm x 500 pF:
+* the ideal 3x stage less every loss in the core. settle_mv is the move of the mean from the
+* 0.5 us before: how far from settled the figure is.
 .include ../spice/boot.spice
+.include ../spice/cout.spice
 
 * Supply through 50 mohm
 VS     vs 0 {vdd}
@@ -27,18 +30,18 @@ Rsegb  segb_src segb 200
 
 Xboot  vin 0 clk en vboot boot
 Xcore  vin vout 0 ph1 ph2 hold vboot segb power_core
-XCo    vout 0 cap_cmim w=258u l=258u
+Xcout  vout 0 cout
 Rload  vout 0 5k
 
 .ic v(vout)={3 * vdd - 0.6} v(vboot)={2 * vdd - 0.1}
 .save v(vin) v(vout) v(vboot)
 .control
 set num_threads=1
-tran 0.1n 2.5u uic
-meas tran vout_avg avg v(vout) from=2u to=2.5u
-meas tran vin_avg avg v(vin) from=2u to=2.5u
-meas tran vboot_min min v(vboot) from=2u to=2.5u
-meas tran vout_early avg v(vout) from=1.5u to=2u
+tran 0.1n 4u uic
+meas tran vout_avg avg v(vout) from=3.5u to=4u
+meas tran vin_avg avg v(vin) from=3.5u to=4u
+meas tran vboot_min min v(vboot) from=3.5u to=4u
+meas tran vout_early avg v(vout) from=3u to=3.5u
 let iout = vout_avg / 5k
 let rout = (3 * vin_avg - vout_avg) / iout
 echo "rout_ohm = $&rout"

@@ -480,7 +480,7 @@ def plot(path):
     ax.set_aspect("equal")
     ax.set_xlabel("x (um)")
     ax.set_ylabel("y (um)")
-    ax.set_title(f"power_core: {x1 - x0:.0f} x {y1 - y0:.0f} um; C1, C2 (5 x 5 cap_cmim) over the channel and the switch row")
+    ax.set_title(f"power_core: {x1 - x0:.0f} x {y1 - y0:.0f} um; C1, C2 (5 x 5 cap_cmim) over the PMOS row, the channel and the NMOS row")
     ax.title.set_fontsize(8)
     fig.tight_layout()
     fig.savefig(path)

@@ -68,3 +68,22 @@ Runs are named by their `signoff sim --out` folder under `build/` (schematic, on
 | A seg_select first cut in the whole converter (typical, 1.32 V, 0.5 mA, run s-seg) turned segment B off at 3.33 us and never on again; COMP swung 0.03-0.33 V through soft-start, VOUT reached 2.40 V by 5.1 us and ngspice stopped at 5.13 us with "timestep too small". | Not analysed yet: the hysteresis sits on COMP, which swings by more than the on-off spacing while the loop is far from regulation. | Open: seg_select stays out of the top (signoff/pending). |
 | The line run at typical, 1.2 V, 0.5 mA stopped with "timestep too small" at 12.08 us, 2.1 us after the 120 mV step up (CI run of commit f6f2eac). | A rerun that saves the core's nodes (run diag) stops at the same point: 2 ns after a clock edge, with PH1 just risen, the ramp crosses COMP (0.232 V against 0.208 V) and the comparator resets the PWM latch inside PH1's rising edge, the shortest-pulse race that also skips pulses at 1.32 V. The device that collapses the step was not isolated. The same point ran to the end before the HOLD repairs, the sizes from make size, S2c's pull-down from VBOOT and the larger divider units (run l-typ). | Open: listed in signoff/pending. |
 | The startup bench's post script failed on a run that ended at exactly 10 us: "window 8.5e-06..1e-05 lies outside the data" (run s-typ3). | The last time point was 9.999999999999999e-06, a rounding below the window's end. | The transient runs 20 ns past the window's end (startup 10.02 us, line 16.02 us). |
+
+## 6. Drawn power core
+
+`layout/power_core.py` (gdstk, the kit's PCells through KLayout), checked with `signoff run
+signoff/power_core.toml --only drc,lvs` and `signoff extract`; the open-loop bench
+`benches/power_core_rout.sp` at slow and slow_hot, 1.08 V (`signoff sim ... --out build/NAME`).
+
+| failure | cause | fix |
+|---|---|---|
+| LVS refused the schematic: "the schematic holds ideal elements, which can't be drawn" (XC1P, XC2P, XW_C1T and 82 more). | The estimated wire loads and plate parasitics are the kit's `cparasitic`, an ideal capacitor to signoff's LVS. | LVS compares `build/spice/power_core.spice`, which make writes from `spice/power_core.spice` less its `cparasitic` lines; the whole-converter runs keep the estimates until the extracted core replaces them. |
+| A 365 um square cap_cmim can't be drawn as one PCell. | The kit's cmim PCell stops at 8 pF. | C1 and C2 are 5 x 5 units of 73 um (`m=25` in the schematic, the same area; the model's perimeter term adds 0.15%). |
+| First extraction: 91 nets against 84; every body (GND, VIN, VBOOT, VOUT) unconnected, and each bottom plate on a net of its own. | No Via1 between the tap strips and their body columns; the bottom plate's Metal4 strap ended 10 um below its Via4 array. | Via1 arrays on the taps; the strap reaches its vias. LVS matched (149 devices, 8 ports). |
+| DRC: V2.b1, V3.b1, V4.b1 (2244, 1732, 4804 cuts). | Via arrays of more than 3 x 3 at the single-cut space of 0.22 um. | 0.29 um in every array. |
+| DRC: M2.b at two switches; V1.c1 at one tap. | A 2 um drain column of a 4-finger half-switch came within 0.09 um of its source column; a body Via1 sat on the corner of a tap strip's Metal1. | The drain column starts 0.4 um right of the source column; tap strips start 0.6 um before the body column. |
+| DRC after the two-row rewrite: M2.d, M3.d (140 landings), NW.e1 (3 ties), Offgrid on Metal2 and Metal3 (444). | PMOS-row landings of 0.3 x 0.4 um under 0.144 um2; NWell 0.4 um around an ntap in thick oxide (0.62 needed); landing heights computed off the 5 nm grid; a net whose two columns shared one x got a 0.3 um track. | Landings lengthened to 0.16 um2 on the grid, NWell 1.5 um around its zone, via arrays placed on the grid, no track under 1 um. |
+| DRC MIM.gR: 266,450 um2 of MIM against the kit's recommended 174,800 um2 per chip. | 400 pF of flying capacitance at 1.5 fF/um2 needs 266,667 um2 on its own; the output capacitor (500 pF) and the doubler (2 x 30 pF) add about 373,000 um2 in the top. | Not mended: only less flying capacitance (a higher clock, or the output capacitor shared) brings it down, an architecture choice. Listed in signoff/pending. |
+| The first drawn core (one row under a channel, every net on its own track) gave 1796 ohm at slow, 1.08 V against 913 ohm for its schematic without wire loads (run rout_slow, 4 us on cout), and VBOOT fell from 2.01 to 1.86 V. | Every gate and driver net crossed a 700 um row: 100-175 fF each against the 3-20 fF estimates, about 1 pF more switched on VBOOT; S1a and S1c see only VBOOT - VIN of gate drive, so each 10 mV of VBOOT is about 5% of their overdrive. | Two rows facing one channel (NMOS below, PMOS mirrored above), an inverter's halves in one column, nets sharing tracks: 31-78 fF. Each switch between its final drivers, the rows filled apart: 1171 ohm at slow and 1204 ohm at slow_hot (runs rout3_*, 100 pF bench). |
+| The open-loop bench measured its own start-up: `.ic` on VOUT and VBOOT was lost. | The operating point failed (latches), and a failed operating point becomes a transient one from zero. | `uic` with VIN, VOUT, VBOOT and the flying capacitors near their working points, `method=gear`. |
+| With 100 pF on VOUT the bench read 8% high (986 against 913 ohm on the schematic without loads, slow). | Charge sharing between C2 and a small output capacitor adds to the output resistance. | The bench loads the core with its next stage, the output capacitor block (500 pF). |
