@@ -7,6 +7,7 @@ SEEDS   ?= 30
 PYTHON  ?= python3
 IVERILOG ?= iverilog
 # the Python that holds the klayout module, for the kit's PCells
+SIGNOFF_FLAGS ?=
 PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 export PYTHON_EXE
 
@@ -38,8 +39,9 @@ build/spice/power_core.spice: spice/power_core.spice
 	@mkdir -p build/spice
 	grep -v -i -E '^X\S+\s+\S+\s+\S+\s+cparasitic\b' $< > $@.tmp && mv $@.tmp $@
 
+# SIGNOFF_FLAGS=-j2 keeps a shared machine's cores for others
 layout: build/gds/power_core.gds build/spice/power_core.spice
-	signoff run signoff/power_core.toml
+	signoff run $(SIGNOFF_FLAGS) signoff/power_core.toml
 
 test:
 	$(PYTHON) -m pytest -q tests
