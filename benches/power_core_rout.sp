@@ -3,15 +3,15 @@ orange-lift power_core_rout: open-loop output resistance of the power core
 * segment B on (SEGB high), HOLD low, and drives a 5 kohm load (0.5 mA at 2.5 V) on its next
 * stage, the converter's output capacitor (cout, 500 pF). VBOOT comes from the boot block on the
 * same clock. VOUT and VBOOT start near their working points (uic: the operating point of the
-* shifters' latches does not converge), the flying capacitors empty. The output resistance is
+* shifters' latches does not converge), the flying capacitors empty, the supply from zero. The output resistance is
 * (3 VIN - VOUT) / IOUT over the last 0.5 us of 4 us, about 6 time constants of 1.1 kohm x 500 pF:
 * the ideal 3x stage less every loss in the core. settle_mv is the move of the mean from the
 * 0.5 us before: how far from settled the figure is.
 .include ../spice/boot.spice
 .include ../spice/cout.spice
 
-* Supply through 50 mohm
-VS     vs 0 {vdd}
+* Supply through 50 mohm, rising in 5 ns from zero like every node without an initial value
+VS     vs 0 pwl(0 0 5n {vdd})
 RS     vs vin 50m
 
 * Phases 0/VIN with 1 ns edges through 200 ohm, like the dead-time generator's outputs

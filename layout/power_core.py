@@ -1,9 +1,14 @@
 """power_core.py  the drawn power core of orange-lift (gdstk), written to build/gds/power_core.gds.
 
-One row of transistors, grouped by well (lv/hv, NMOS/PMOS, body net), under one routing channel:
-every net has one Metal3 track, and every terminal climbs to its net's track on its own Metal2
-column. C1 and C2 sit above the channel as 5 x 5 arrays of 73 um cap_cmim units on one Metal5
-bottom plate (C1B, C2B) and one TopMetal1 top plate (C1T, C2T), joined to their tracks by Metal4.
+Two rows of transistors face one routing channel: the NMOS row below it, the PMOS row mirrored
+above it, an inverter's two halves in one column, each switch between its final drivers with its
+segment B split around segment A (B1 A B2, a common centroid). The PMOS row is cut into wells by
+body net: lv on VIN, hv on VIN, VBOOT and VOUT (zones), with the NMOS of each zone below it. Every
+net has one Metal3 track in the channel (nets that do not overlap share a track); each terminal
+climbs to its track on its own column, Metal2 from below and Metal4 from above, so the columns of
+the two rows never meet. C1 and C2 sit above as 5 x 5 arrays of 73 um cap_cmim units on one Metal5
+bottom plate (C1B, C2B) and one TopMetal1 top plate (C1T, C2T), joined to their tracks by Metal4
+straps that come down beside the rows.
 
 Devices are the kit's PCells (nmos, nmosHV, pmos, pmosHV, ptap1, ntap1, cmim), made one at a time
 by KLayout in a helper run of this file under $PYTHON_EXE (--pcells), then placed here with gdstk.
