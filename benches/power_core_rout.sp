@@ -34,6 +34,9 @@ Xcout  vout 0 cout
 Rload  vout 0 5k
 
 .ic v(vout)={3 * vdd - 0.6} v(vboot)={2 * vdd - 0.1}
+* and the same inside the kit's cap_cmim (behind its 55 mohm): a step across that resistor at t=0
+* stopped the run at 0.13 ps
+.ic v(xcout.xc.1)={3 * vdd - 0.6} v(xboot.xcr.1)={2 * vdd - 0.1}
 .save v(vin) v(vout) v(vboot)
 .control
 set num_threads=1

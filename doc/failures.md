@@ -87,4 +87,4 @@ signoff/power_core.toml --only drc,lvs` and `signoff extract`; the open-loop ben
 | The first drawn core (one row under a channel, every net on its own track) gave 1796 ohm at slow, 1.08 V against 913 ohm for its schematic without wire loads (run rout_slow, 4 us on cout), and VBOOT fell from 2.01 to 1.86 V. | Every gate and driver net crossed a 700 um row: 100-175 fF each against the 3-20 fF estimates, about 1 pF more switched on VBOOT; S1a and S1c see only VBOOT - VIN of gate drive, so each 10 mV of VBOOT is about 5% of their overdrive. | Two rows facing one channel (NMOS below, PMOS mirrored above), an inverter's halves in one column, nets sharing tracks: 31-78 fF. Each switch between its final drivers, the rows filled apart: 1171 ohm at slow and 1204 ohm at slow_hot (runs rout3_*, 100 pF bench). |
 | The open-loop bench measured its own start-up: `.ic` on VOUT and VBOOT was lost. | The operating point failed (latches), and a failed operating point becomes a transient one from zero. | `uic` with VIN, VOUT, VBOOT and the flying capacitors near their working points, `method=gear`. |
 | With 100 pF on VOUT the bench read 8% high (986 against 913 ohm on the schematic without loads, slow). | Charge sharing between C2 and a small output capacitor adds to the output resistance. | The bench loads the core with its next stage, the output capacitor block (500 pF). |
-| The open-loop bench stopped at 0.13 ps with "timestep too small" at node vin at typical and fast (signoff run of the drawn core), while slow and slow_hot ran. | With uic, VIN started at its full value through 50 mohm against nodes held at zero. | The supply rises from zero in 5 ns, like the nodes without an initial value. |
+| The open-loop bench stopped at 0.13 ps with "timestep too small" at node vin, at typical and fast in one signoff run and at slow and slow_hot in the next (the supply ramped from zero in 5 ns in between). | With uic, VOUT and VBOOT started at their values but the nodes inside the kit's cap_cmim (behind its 55 mohm series resistor) of the output capacitor and the doubler's reservoir at zero: tens of amperes at t=0. | Initial values on those inner nodes too (`xcout.xc.1`, `xboot.xcr.1`); the supply keeps its 5 ns ramp. |
