@@ -67,8 +67,8 @@ Runs are named by their `signoff sim --out` folder under `build/` (schematic, on
 | With the clock stopped and HOLD forced, C2T stayed 0.37 V above the falling VOUT, on S2c's well junction (clockloss, typical, run c-typ4). | C2 floated with its charge while VOUT fell to VIN through S0. | A small hv NMOS holds C2B at ground while HOLD, as S1b holds C1B: 0.07 V (run c-typ5). |
 | A seg_select first cut in the whole converter (typical, 1.32 V, 0.5 mA, run s-seg) turned segment B off at 3.33 us and never on again; COMP swung 0.03-0.33 V through soft-start, VOUT reached 2.40 V by 5.1 us and ngspice stopped at 5.13 us with "timestep too small". | Not analysed yet: the hysteresis sits on COMP, which swings by more than the on-off spacing while the loop is far from regulation. | Open: seg_select stays out of the top (signoff/pending). |
 | The line run at typical, 1.2 V, 0.5 mA stopped with "timestep too small" at 12.08 us, 2.1 us after the 120 mV step up (CI run of commit f6f2eac). | A rerun that saves the core's nodes (run diag) stops at the same point: 2 ns after a clock edge, with PH1 just risen, the ramp crosses COMP (0.232 V against 0.208 V) and the comparator resets the PWM latch inside PH1's rising edge, the shortest-pulse race that also skips pulses at 1.32 V. The device that collapses the step was not isolated. The same point ran to the end before the HOLD repairs, the sizes from make size, S2c's pull-down from VBOOT and the larger divider units (run l-typ). A second rerun saving every node from 12.06 us (run diag2, outside the project tree) stopped at the same 12.0762 us: the last points show the PWM latch's reset beginning (RSTB 1.29 -> 0.76 V, QN -4 to +7 mV) and every saved node smooth; the collapse is inside one step, and its device is still not named. | Not mended as a cause. With COMP held at ground between calibration and release and the longer start-up dead time (the two repairs above), the same run goes to the end: line_dev 17.0 mV, line_rec 0 us, eff 46.3%, VOUT 2.510 V (run p-ltyp). |
-| S2c's C2T junction forward by 0.44-0.59 V in the first cycles after HOLD at every corner (CI run of commit dd16eda). | COMP leaves the calibration at the last decision's level (0.17-0.85 V) and had not settled in the one clock between CAL falling and HOLD falling: the first PH1 ran 8-14 ns wide with C1 and C2 empty, and the first PH2 dumped about 2 VIN of excess through S2c. | The error amplifier pulls COMP to ground while HOLD is high and CAL low (two series NMOS), so the loop raises COMP from below the ramp base after HOLD: the first PH1 is 0.8 ns (fast, 1.32 V, run p-f132). well_fwd 0.59 -> 0.51 V there, 0.47 -> 0.25 V at slow_hot, 1.32 V (run p-sh132). What is left at fast is the soft-start limit cycle: 8-9 ns pulses every third clock. |
-| A PH1 switch conducted while S2c was still turning off, up to 2.5 ns, in the first 0.6 us after HOLD (10 of 16 points, CI run of commit dd16eda). | S2c's turn-off runs on the VOUT domain, and VOUT is still 1.3-1.8 V then: its hv PMOS pull-up has 0.6-1.1 V of overdrive against 1.8 V when regulating. | Until READY, the dead-time generator adds 30 fF to its PH2-to-PH1 delay node (about 3 times the delay): overlap 0 at slow_hot, 1.32 V (run p-sh132), 0.26 ns at fast, 1.32 V before this change (run p-f132, COMP pull-down alone). |
+| S2c's C2T junction forward by 0.44-0.59 V in the first cycles after HOLD at every corner (CI run of commit dd16eda). | COMP leaves the calibration at the last decision's level (0.17-0.85 V) and had not settled in the one clock between CAL falling and HOLD falling: the first PH1 ran 8-14 ns wide with C1 and C2 empty, and the first PH2 dumped about 2 VIN of excess through S2c. | The error amplifier pulls COMP to ground while HOLD is high and CAL low (two series NMOS), so the loop raises COMP from below the ramp base after HOLD: the first PH1 is 0.8 ns (fast, 1.32 V, run p-f132). well_fwd 0.59 -> 0.50 V there (run p-f132b), 0.39 -> 0.27 V at slow_hot, 1.32 V (run p-sh132c), 0.48 -> 0.34 V at slow, 1.08 V (run p-s108c). What is left at fast is the soft-start limit cycle: 8-9 ns pulses every third clock. |
+| A PH1 switch conducted while S2c was still turning off, up to 2.5 ns, in the first 0.6 us after HOLD (10 of 16 points, CI run of commit dd16eda). | S2c's turn-off runs on the VOUT domain, and VOUT is still 1.3-1.8 V then: its hv PMOS pull-up has 0.6-1.1 V of overdrive against 1.8 V when regulating. | Just after HOLD the dead-time generator adds 75 fF to its PH2-to-PH1 delay node through a switch whose gate is charged to VIN while HOLD and decays with 2 us after it (3.0 -> about 12 ns, fading out). First tries: 30 fF until READY (+3.7 ns; overlap 0 at slow_hot, 1.32 V, run p-sh132, but 4.2 ns at slow, 1.08 V, run p-s108, where VOUT is 1.0 V at the first pulses); 75 fF until READY (overlap 0, run p-s108b), whose step at READY moved VOUT by 25 mV for 4 us (2.544 V mean). With the fading delay: overlap 0 at slow, 1.08 V (run p-s108c), slow_hot, 1.32 V (run p-sh132c) and fast, 1.32 V (run p-f132b, 75 fF until READY), VOUT 2.526 and 2.503 V. |
 | The startup bench's post script failed on a run that ended at exactly 10 us: "window 8.5e-06..1e-05 lies outside the data" (run s-typ3). | The last time point was 9.999999999999999e-06, a rounding below the window's end. | The transient runs 20 ns past the window's end (startup 10.02 us, line 16.02 us). |
 
 ## 6. Drawn power core
