@@ -1,14 +1,20 @@
 # ------------------------------------------------------------------------------------------
 # line.py  figures of the line bench
 # ------------------------------------------------------------------------------------------
-"""Efficiency, mean output and the response to a 120 mV VIN step up and back."""
+"""Efficiency, mean output and the response to a 120 mV VIN step up and back.
+
+The deck starts near the settled point (benches/line.sp); the times below are its t_up, t_down
+and the end of its run. The window after each step is as long as the limit on line_rec: an
+output that has not recovered by its end gets no line_rec_us, so the row fails rather than
+reading the window's length as a recovery time.
+"""
 
 from orange_lift import bench, measure
 
-EFFICIENCY = (8.5e-6, 10e-6)
-STEP_UP = 10e-6
-STEP_DOWN = 13e-6
-END = 16e-6
+EFFICIENCY = (1.0e-6, 2.5e-6)
+STEP_UP = 2.5e-6
+STEP_DOWN = 5.5e-6
+END = 8.5e-6
 
 
 def figures():
@@ -22,7 +28,7 @@ def figures():
     p_out = vout * bench.wave(waves, "i(vload)")
     before = measure.mean_between(t, vout, *EFFICIENCY)
 
-    deviation, recovery = 0.0, 0.0
+    deviation, recovery, recovered = 0.0, 0.0, True
     for start, end in ((STEP_UP, STEP_DOWN), (STEP_DOWN, END)):
         reference = measure.mean_between(t, vout, start - 1e-6, start)
         starts, means = bench.cycles(waves, "v(vout)", start - 1e-6, end)
@@ -31,14 +37,17 @@ def figures():
         time, settled = measure.settle_time(starts, means, bench.PERIOD, reference, 0.01, start)
         if not settled:
             print(f"note: the output had not recovered within 1% before {end * 1e6:.1f} us")
+            recovered = False
         recovery = max(recovery, time)
 
-    return {
+    result = {
         "eff_pct": measure.efficiency(t, p_out, p_in, *EFFICIENCY),
         "vout_mean_v": before,
         "line_dev_mv": 1e3 * deviation,
-        "line_rec_us": 1e6 * recovery,
     }
+    if recovered:
+        result["line_rec_us"] = 1e6 * recovery
+    return result
 
 
 if __name__ == "__main__":

@@ -1,19 +1,43 @@
 orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter on transistors
+* Starts near the settled point at 0.5 mA instead of from enable: calibration and soft-start,
+* which the startup bench covers, are over before the VIN step, and the logic only holds its
+* outputs there (hold 0, cal 0, trim code, ss_go 1, ready 1).
+* - cal_ctrl's outputs: the cosim wrapper's +settled_trim=16 holds them at those levels; they
+*   reach the analog blocks through the same dac bridge and kit buffers as in every bench.
+*   The trim code is this bench's input: the models here carry no mismatch, so mid-code 16.
+* - EN is high from t = 0: the enable source's PWL is replaced before the run.
+* - Initial conditions near the settled state at t = 0 (CLK low, PH2 on): VOUT, the flying
+*   capacitors' plates as stacked in PH2, VBOOT, COMP, the soft-start ramp node at its end,
+*   the clock monitor's timer; the operating point solves the rest with them held.
+* - 1 us of settling, the efficiency window 1.0-2.5 us (the reference for the step is its last
+*   1 us), the step up at 2.5 us and down at 5.5 us, each followed by 3 us: the limit on line_rec.
 * Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-10; time steps set by the
 * truncation error and 0.2 ns. gmin 1e-10, 100 Newton iterations a time point and the 0.2 ns
 * cap on the step carry the run past
 * time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
-.param iload=5e-4 line_step=0.12 t_up=10u t_down=13u clk_pulses=0
+.param iload=5e-4 line_step=0.12 t_up=2.5u t_down=5.5u clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
 .include sg13g2_stdcell.spice
-.model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp"]
+.model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp" "+settled_trim=16"] delay=10p
 .options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear
+* Initial conditions: the state at the start of a cycle (CLK low, PH2 on) in a startup run at
+* typical, 1.2 V, 0.5 mA (run cost-snap, t = 9.80 us), as offsets from VIN where a node follows it.
+.ic v(vout)=2.505 v(xdut.xcore.c2t)=2.51                $ output and C2's top plate, stacked in PH2
++   v(xdut.xcore.c1b)={vdd} v(xdut.xcore.c1t)={vdd + 0.62} v(xdut.xcore.c2b)={vdd + 0.61}  $ C1 0.62 V, C2 0.70 V
++   v(xdut.vboot)={2*vdd - 0.14} v(xdut.xboot.pa)={vdd - 0.02} v(xdut.xboot.pb)={2*vdd - 0.09}  $ doubler, CLK low
++   v(xdut.comp)=0.178 v(xdut.xamp.nrf)=0.182 v(xdut.xamp.n1)={vdd - 0.42}  $ loop filter and the OTA's first stage
++   v(xdut.xss.vc)={vdd - 0.107} v(xdut.xss.dk)={vdd - 0.107}  $ soft-start ramp at its end
++   v(xdut.xmon.ta)=0.02                                 $ clock monitor's timer, not a stopped clock
+.csparam vdd_en={vdd}
 .save v(vin) v(vout) v(vin_src) i(vvin) v(clk_src) i(vclk) v(vref_src) i(vref) i(vload)
+.save v(xdut.comp) v(xdut.vboot) v(xdut.ss_go) v(xdut.hold)
 .control
 set num_threads=1
-tran 0.2n 16.02u
+alter @ven[pwl] = [ 0 $&vdd_en 100n $&vdd_en 101n $&vdd_en ]
+tran 0.2n 8.52u
 set filetype=binary
 write line.raw
+rusage totcputime
 .endc
 .end
