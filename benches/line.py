@@ -11,10 +11,10 @@ reading the window's length as a recovery time.
 
 from orange_lift import bench, measure
 
-EFFICIENCY = (1.0e-6, 2.5e-6)
-STEP_UP = 2.5e-6
-STEP_DOWN = 5.5e-6
-END = 8.5e-6
+EFFICIENCY = (0.5e-6, 2.0e-6)
+STEP_UP = 2.0e-6
+STEP_DOWN = 5.0e-6
+END = 8.0e-6
 
 
 def figures():

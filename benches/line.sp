@@ -9,20 +9,23 @@ orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter 
 * - Initial conditions near the settled state at t = 0 (CLK low, PH2 on): VOUT, the flying
 *   capacitors' plates as stacked in PH2, VBOOT, COMP, the soft-start ramp node at its end,
 *   the clock monitor's timer; the operating point solves the rest with them held.
-* - 1 us of settling, the efficiency window 1.0-2.5 us (the reference for the step is its last
-*   1 us), the step up at 2.5 us and down at 5.5 us, each followed by 3 us: the limit on line_rec.
+* - 0.5 us of settling (the cycle-mean output is within 1 mV of its level after 0.4 us at typical
+*   and slow, runs l-typ and l-slow), the efficiency window 0.5-2.0 us (the reference for the step
+*   is its last 1 us), the step up at 2.0 us and down at 5.0 us, each followed by 3 us: the limit
+*   on line_rec.
 * Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-10; time steps set by the
 * truncation error and 0.2 ns. gmin 1e-10, 100 Newton iterations a time point and the 0.2 ns
 * cap on the step carry the run past
 * time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
-.param iload=5e-4 line_step=0.12 t_up=2.5u t_down=5.5u clk_pulses=0
+.param iload=5e-4 line_step=0.12 t_up=2u t_down=5u clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
 .include sg13g2_stdcell.spice
 .model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp" "+settled_trim=16"] delay=10p
 .options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear
-* Initial conditions: the state at the start of a cycle (CLK low, PH2 on) in a startup run at
-* typical, 1.2 V, 0.5 mA (run cost-snap, t = 9.80 us), as offsets from VIN where a node follows it.
+* Initial conditions: the state at the start of a cycle (CLK low, PH2 on) at 9.80 us in a copy
+* of the startup deck at typical, 1.2 V, 0.5 mA that saved every node voltage (run diag-snap),
+* as offsets from VIN where a node follows it.
 .ic v(vout)=2.505 v(xdut.xcore.c2t)=2.51                $ output and C2's top plate, stacked in PH2
 +   v(xdut.xcore.c1b)={vdd} v(xdut.xcore.c1t)={vdd + 0.62} v(xdut.xcore.c2b)={vdd + 0.61}  $ C1 0.62 V, C2 0.70 V
 +   v(xdut.vboot)={2*vdd - 0.14} v(xdut.xboot.pa)={vdd - 0.02} v(xdut.xboot.pb)={2*vdd - 0.09}  $ doubler, CLK low
@@ -35,7 +38,7 @@ orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter 
 .control
 set num_threads=1
 alter @ven[pwl] = [ 0 $&vdd_en 100n $&vdd_en 101n $&vdd_en ]
-tran 0.2n 8.52u
+tran 0.2n 8.02u
 set filetype=binary
 write line.raw
 rusage totcputime

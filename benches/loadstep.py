@@ -10,8 +10,8 @@ so the row fails rather than reading the window's length as a settling time.
 
 from orange_lift import bench, measure
 
-STEP = 2.0e-6
-END = 7.5e-6
+STEP = 1.5e-6
+END = 7.0e-6
 
 
 def figures():

@@ -8,9 +8,10 @@ orange-lift loadstep: 0.1 to 0.5 mA load step, whole converter on transistors
 * - EN is high from t = 0: the enable source's PWL is replaced before the run.
 * - Initial conditions near the settled state at t = 0 (CLK low, PH2 on), as in the line bench,
 *   with COMP and the loop filter at the lower level of 0.1 mA.
-* - 1 us of settling, the output before the step over 1-2 us, the step at 2 us, then 5.5 us:
-*   the limit on the settling time is 5 us.
-* The base load is 0.1 mA; a second 0.4 mA resistor is switched in at 2 us with a 10 ns edge.
+* - 0.5 us of settling (the cycle-mean output stays within 2 mV of its level from the first
+*   cycles, run ls-typ), the output before the step over 0.5-1.5 us, the step at 1.5 us, then
+*   5.5 us: the limit on the settling time is 5 us.
+* The base load is 0.1 mA; a second 0.4 mA resistor is switched in at 1.5 us with a 10 ns edge.
 * Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-10; time steps set by the
 * truncation error and 0.2 ns. gmin 1e-10, 100 Newton iterations a time point and the 0.2 ns
 * cap on the step carry the run past
@@ -23,12 +24,13 @@ orange-lift loadstep: 0.1 to 0.5 mA load step, whole converter on transistors
 .options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear
 Rstep  vout step_m 6.25k
 Sstep  step_m 0 step_ctl 0 load_switch
-Vstep  step_ctl 0 pwl(0 0 2u 0 2.01u 1)
+Vstep  step_ctl 0 pwl(0 0 1.5u 0 1.51u 1)
 .model load_switch sw vt=0.5 vh=0 ron=1 roff=1e12
-* Initial conditions: the state at the start of a cycle (CLK low, PH2 on) in a startup run at
-* typical, 1.2 V, 0.5 mA (run cost-snap, t = 9.80 us), as offsets from VIN where a node follows it;
-* COMP and Cf's node at the 0.1 mA level (COMP's mean is 0.136 V at no load and 0.183 V at 0.5 mA
-* in the startup runs at typical, 1.2 V).
+* Initial conditions: the state at the start of a cycle (CLK low, PH2 on) at 9.80 us in a copy
+* of the startup deck at typical, 1.2 V, 0.5 mA that saved every node voltage (run diag-snap),
+* as offsets from VIN where a node follows it;
+* COMP and Cf's node at the 0.1 mA level (in earlier startup runs at typical, 1.2 V, COMP's mean
+* was 0.136 V at no load and 0.183 V at 0.5 mA; 0.142-0.147 V before the step in run ls-typ).
 .ic v(vout)=2.50 v(xdut.xcore.c2t)=2.505                $ output and C2's top plate, stacked in PH2
 +   v(xdut.xcore.c1b)={vdd} v(xdut.xcore.c1t)={vdd + 0.62} v(xdut.xcore.c2b)={vdd + 0.61}  $ C1 0.62 V, C2 0.70 V
 +   v(xdut.vboot)={2*vdd - 0.14} v(xdut.xboot.pa)={vdd - 0.02} v(xdut.xboot.pb)={2*vdd - 0.09}  $ doubler, CLK low
@@ -40,7 +42,7 @@ Vstep  step_ctl 0 pwl(0 0 2u 0 2.01u 1)
 .control
 set num_threads=1
 alter @ven[pwl] = [ 0 $&vdd_en 100n $&vdd_en 101n $&vdd_en ]
-tran 0.2n 7.52u
+tran 0.2n 7.02u
 set filetype=binary
 write loadstep.raw
 rusage totcputime
