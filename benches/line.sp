@@ -6,6 +6,13 @@ orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter 
 *   reach the analog blocks through the same dac bridge and kit buffers as in every bench.
 *   The trim code is this bench's input: the models here carry no mismatch, so mid-code 16.
 * - EN is high from t = 0: the enable source's PWL is replaced before the run.
+* - The dac bridges give 0 at the operating point; d_cosim's 10 ps delay brings the held levels
+*   in within about 0.15 ns (SS_GO, READY and the trim bits rise from 0 once, at the start).
+* - At fast this start settles in an irregular regime (cycle-mean input current 0.3-3.9 mA from
+*   cycle to cycle, 91-103 mVpp, about 2.34 mW in) that a run from enable enters only after its
+*   VIN steps and keeps for the 3 us after VIN is back at 1.2 V; before the steps that run draws
+*   2.25 mA every cycle (50 mVpp, 2.70 mW): eff_pct 52.5% here against 46.2% (run l-fast and the
+*   CI run of commit dd16eda). Both regimes persisted at the same point in these runs.
 * - Initial conditions near the settled state at t = 0 (CLK low, PH2 on): VOUT, the flying
 *   capacitors' plates as stacked in PH2, VBOOT, COMP, the soft-start ramp node at its end,
 *   the clock monitor's timer; the operating point solves the rest with them held.

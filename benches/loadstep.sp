@@ -6,6 +6,8 @@ orange-lift loadstep: 0.1 to 0.5 mA load step, whole converter on transistors
 *   reach the analog blocks through the same dac bridge and kit buffers as in every bench.
 *   The trim code is this bench's input: the models here carry no mismatch, so mid-code 16.
 * - EN is high from t = 0: the enable source's PWL is replaced before the run.
+* - The dac bridges give 0 at the operating point; d_cosim's 10 ps delay brings the held levels
+*   in within about 0.15 ns (SS_GO, READY and the trim bits rise from 0 once, at the start).
 * - Initial conditions near the settled state at t = 0 (CLK low, PH2 on), as in the line bench,
 *   with COMP and the loop filter at the lower level of 0.1 mA.
 * - 0.5 us of settling (the cycle-mean output stays within 2 mV of its level from the first
