@@ -88,7 +88,7 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - Highest crossover that DR10 allows.
      - line_dev, line_rec
-     - handled where measured: line_dev 21.0-42.1 mV, line_rec 0-1.47 us at slow, slow_hot and fast (CI run of commit f6f2eac); at typical the line run stopped (FC5)
+     - handled: line_dev 17.0 mV and line_rec 0 us at typical (run p-ltyp, from enable), 21.0-42.1 mV and 0-1.47 us at slow, slow_hot and fast (CI run of commit f6f2eac); the line bench now starts near the settled point (FC6)
    * - DR12
      - Whole-converter runs too slow for the CI aim.
      - minor
@@ -142,7 +142,7 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - Find the node and device and mend the circuit.
      - every startup point at every corner
-     - open: the fast, 1.08 V, 0.5 mA startup run now completes (2.501 V, CI run of commit f6f2eac), but the line run at typical, 1.2 V, 0.5 mA stops at 12.08 us (CI run of commit f6f2eac); node and device not found yet
+     - handled where run: the fast, 1.08 V, 0.5 mA startup run completes (2.501 V, CI run of commit f6f2eac); the line run at typical, 1.2 V, 0.5 mA that stopped at 12.08 us runs to the end with COMP held at ground before release and the fading start-up dead time (run p-ltyp), but the device that collapsed the step was not named (doc/failures.md)
    * - FC6
      - 14-33 CPU-minutes a whole-converter run, 68 minutes of CI.
      - major
@@ -154,7 +154,7 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - Print the largest forward junction bias of every switch; at most 0.3 V.
      - startup prints well_fwd_v (row well_fwd)
-     - open: well_fwd 0.19-0.59 V, 14 of 16 points above 0.3 V, S2c's C2T junction in the first cycles after HOLD (CI run of commit f6f2eac)
+     - open: COMP held at ground between calibration and release (first PH1 8-14 ns -> 0.8 ns): 0.27 V at slow_hot, 1.32 V (run p-sh132c), 0.34 V at slow, 1.08 V (run p-s108c), 0.50 V at fast, 1.32 V (run p-f132b), from 0.39, 0.48 and 0.59 V (CI run of commit dd16eda); what is left is S2c's channel drop in the soft-start limit cycle (8-9 ns pulses every third clock at fast)
    * - FC8
      - Block currents over budget: bias 6.8 uA (5), comparator up to 43 uA (25), dead time 7.3 uA (5).
      - minor
@@ -184,7 +184,7 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - S1b and S2a driven by an hv inverter on VIN fed from the shifter outputs, then lv inverters.
      - startup prints overlap_ns (row phase_overlap)
-     - open: S1b and S2a are driven from the shifted phases and no overlap is seen in regulation; in the first cycles after HOLD S1b meets S2c's slow turn-off: up to 2.49 ns (CI run of commit f6f2eac)
+     - handled where run: a PH2-to-PH1 delay about 9 ns longer just after HOLD, fading out over about 2 us, covers S2c's slow turn-off while VOUT is low: overlap 0 at slow, 1.08 V (run p-s108c), slow_hot, 1.32 V (run p-sh132c) and fast, 1.32 V (run p-f132b), from up to 2.49 ns (CI run of commit dd16eda)
    * - RV3
      - The CI budget does not close: 26 whole-converter runs at 14-20 CPU-minutes.
      - major

@@ -69,6 +69,10 @@ Runs are named by their `signoff sim --out` folder under `build/` (schematic, on
 | The line run at typical, 1.2 V, 0.5 mA stopped with "timestep too small" at 12.08 us, 2.1 us after the 120 mV step up (CI run of commit f6f2eac). | A rerun that saves the core's nodes (run diag) stops at the same point: 2 ns after a clock edge, with PH1 just risen, the ramp crosses COMP (0.232 V against 0.208 V) and the comparator resets the PWM latch inside PH1's rising edge, the shortest-pulse race that also skips pulses at 1.32 V. The device that collapses the step was not isolated. The same point ran to the end before the HOLD repairs, the sizes from make size, S2c's pull-down from VBOOT and the larger divider units (run l-typ). A second rerun saving every node from 12.06 us (run diag2, outside the project tree) stopped at the same 12.0762 us: the last points show the PWM latch's reset beginning (RSTB 1.29 -> 0.76 V, QN -4 to +7 mV) and every saved node smooth; the collapse is inside one step, and its device is still not named. | Not mended as a cause. With COMP held at ground between calibration and release and the longer start-up dead time (the two repairs above), the same run goes to the end: line_dev 17.0 mV, line_rec 0 us, eff 46.3%, VOUT 2.510 V (run p-ltyp). |
 | S2c's C2T junction forward by 0.44-0.59 V in the first cycles after HOLD at every corner (CI run of commit dd16eda). | COMP leaves the calibration at the last decision's level (0.17-0.85 V) and had not settled in the one clock between CAL falling and HOLD falling: the first PH1 ran 8-14 ns wide with C1 and C2 empty, and the first PH2 dumped about 2 VIN of excess through S2c. | The error amplifier pulls COMP to ground while HOLD is high and CAL low (two series NMOS), so the loop raises COMP from below the ramp base after HOLD: the first PH1 is 0.8 ns (fast, 1.32 V, run p-f132). well_fwd 0.59 -> 0.50 V there (run p-f132b), 0.39 -> 0.27 V at slow_hot, 1.32 V (run p-sh132c), 0.48 -> 0.34 V at slow, 1.08 V (run p-s108c). What is left at fast is the soft-start limit cycle: 8-9 ns pulses every third clock. |
 | A PH1 switch conducted while S2c was still turning off, up to 2.5 ns, in the first 0.6 us after HOLD (10 of 16 points, CI run of commit dd16eda). | S2c's turn-off runs on the VOUT domain, and VOUT is still 1.3-1.8 V then: its hv PMOS pull-up has 0.6-1.1 V of overdrive against 1.8 V when regulating. | Just after HOLD the dead-time generator adds 75 fF to its PH2-to-PH1 delay node through a switch whose gate is charged to VIN while HOLD and decays with 2 us after it (3.0 -> about 12 ns, fading out). First tries: 30 fF until READY (+3.7 ns; overlap 0 at slow_hot, 1.32 V, run p-sh132, but 4.2 ns at slow, 1.08 V, run p-s108, where VOUT is 1.0 V at the first pulses); 75 fF until READY (overlap 0, run p-s108b), whose step at READY moved VOUT by 25 mV for 4 us (2.544 V mean). With the fading delay: overlap 0 at slow, 1.08 V (run p-s108c), slow_hot, 1.32 V (run p-sh132c) and fast, 1.32 V (run p-f132b, 75 fF until READY), VOUT 2.526 and 2.503 V. |
+| Line and loadstep started near the settled point: COMP kicked by 150 mV at the start (typical, first try of the near-settled decks). | The logic's outputs are 0 at the operating point (the dac bridges), so the OTA's first stage and the doubler's pump nodes started far from their working levels. | Initial conditions on the OTA's first stage (N1), the loop filter node and the pump nodes, from a startup snapshot at 9.80 us: the output is within 1 mV of its level 0.4 us after the start (runs l-typ, l-slow of the cost work). |
+| xtrtol=7 (ngspice forces trtol to 1 when XSPICE bridges are present) cut the time points a cycle by 39% but stopped the line run with "timestep too small" at 1.23 us. | The looser truncation control lets the step grow through the switching edges. | Not used: it is also a tolerance change beyond the 15% the cost budget allows. |
+| At fast, 1.2 V, 0.5 mA the line bench started near the settled point finds an irregular regime (cycle-mean input current 0.3-3.9 mA, 91-103 mVpp, eff 52.5%), where the run from enable pulses every cycle (50 mVpp, eff 46.2%) until its VIN steps, then enters the same irregular regime and keeps it for 3 us. | Two regimes hold at the same point: the loop's large-signal limit cycle at short pulses (the shortest pulse moves more charge than a cycle needs, as at 1.32 V). | Not mended; noted in benches/line.sp. No row reads ripple at 1.2 V; ripple at 1.32 V is pending. seg_select is the planned fix. |
+| The loadstep bench started near the settled point stopped with "timestep too small" at 4.98 us (typical, run q-ls, with COMP held at ground before release and the fading start-up dead time); the line bench started the same way ran to the end (run q-ltyp). | Not isolated: the same collapse inside one step as the line run from enable had at 12.08 us (run diag2). | The loadstep bench runs from enable again, as before; the line bench keeps the near-settled start. |
 | The startup bench's post script failed on a run that ended at exactly 10 us: "window 8.5e-06..1e-05 lies outside the data" (run s-typ3). | The last time point was 9.999999999999999e-06, a rounding below the window's end. | The transient runs 20 ns past the window's end (startup 10.02 us, line 16.02 us). |
 
 ## 6. Drawn power core
