@@ -130,13 +130,13 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - seg_select, so that the loop works at a longer pulse with segment A.
      - ripple at fast; startup prints the PH1 count
-     - open: 88-100 mVpp at 1.32 V, 0.5 mA at typical, slow and fast (CI run of commit f6f2eac), PH1 pulses skipped; waits for seg_select
+     - open: 88-100 mVpp at 1.32 V, 0.5 mA at typical, slow and fast (CI run of commit f6f2eac), PH1 pulses skipped; seg_select in the top gave 46.4 mVpp at typical (run s-t132 on the unmerged branch seg)
    * - FC4
      - Only 13 mV of headroom at slow_hot, 1.08 V, 0.5 mA before drawn wiring is added.
      - major
      - At least 30 mV of margin on the schematic before drawing.
      - vout_mean at slow and slow_hot, 1.08 V, 0.5 mA
-     - handled at 1.08 V: 30.6 mV of margin at slow_hot (2.481 V) and 48 mV at slow (2.498 V) (CI run of commit f6f2eac); at slow, 1.32 V, 0.5 mA only 13 mV (2.463 V), where pulses are skipped
+     - open: at 1.08 V, 0.5 mA 45.4 mV of margin at slow_hot (2.495 V) and 75.8 mV at slow (2.526 V) (CI run of commit d2281b9); but vout_mean is now 2.569 V, over the 2.55 V top, at slow, 1.08 V, 0.1 mA: the start-up dead-time extension's 2 us fade moves COMP while the output regulates (doc/failures.md)
    * - FC5
      - A run stops: fast, 1.08 V, 0.5 mA, 'timestep too small' at 10.38 us.
      - major
@@ -148,13 +148,13 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - Shorter windows, fewer edges and devices in the core; at most 8 CPU-minutes a run, CI at most 45 minutes.
      - run times in the README, CI wall time
-     - open: 13-18 minutes a startup run (10 us), 22-33 a line run (16 us), 61 minutes for the whole signoff run on 8 cores (CI run of commit f6f2eac) against 8 and 45
+     - open: in the CI run of commit d2281b9 a startup run took 15.1-19.8 minutes (10 us from enable), a line run 16.7-21.2 (now started near the settled point, 8 us; 14.5 CPU-minutes alone, run l-typ2), the loadstep run 28.1, and the orange-lift signoff run 65 minutes on 8 cores, against 8 and 45; a near-settled loadstep stopped (run q-ls); where the time goes is in signoff/pending (sim_cost)
    * - FC7
      - Switch wells forward biased: S2b's source-well junction up to 0.24 V (C1T above VBOOT).
      - major
      - Print the largest forward junction bias of every switch; at most 0.3 V.
      - startup prints well_fwd_v (row well_fwd)
-     - open: COMP held at ground between calibration and release (first PH1 8-14 ns -> 0.8 ns): 0.27 V at slow_hot, 1.32 V (run p-sh132c), 0.34 V at slow, 1.08 V (run p-s108c), 0.50 V at fast, 1.32 V (run p-f132b), from 0.39, 0.48 and 0.59 V (CI run of commit dd16eda); what is left is S2c's channel drop in the soft-start limit cycle (8-9 ns pulses every third clock at fast)
+     - open: 0.17-0.46 V over the 16 startup points, 6 above 0.3 V (CI run of commit d2281b9), from 0.19-0.59 V with 14 above (CI run of commit dd16eda): COMP held at ground between calibration and release makes the first PH1 short (8-14 ns -> 0.8 ns, run p-f132); what is left is S2c's channel drop in the soft-start limit cycle
    * - FC8
      - Block currents over budget: bias 6.8 uA (5), comparator up to 43 uA (25), dead time 7.3 uA (5).
      - minor
@@ -178,13 +178,13 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - The ramp slope follows the active width (sawtooth has a SEGB input: one unit of three with A alone); levels more than 1.5 times apart.
      - load sweep 0.1 -> 0.5 -> 0.1 mA at slow and typical, 1.12 V
-     - open: the sawtooth's SEGB input (one unit of three with A alone) is built; seg_select is not in the top and the load sweep is not built
+     - open: the sawtooth's SEGB input (one unit of three with A alone) is built; seg_select is not in the top on main. On the branch seg (not merged): chatter fixed (Schmitt inverters, 20 ns filter, block bench at 1.08-1.32 V), a load-sweep bench with 0 toggles at typical, 1.12 V (run ls-t112), ripple 46.4 mVpp at typical, 1.32 V, 0.5 mA (run s-t132), but segment B stayed on at 1.2 V, 0.5 mA (run s-t120); its new levels passed the block bench only
    * - RV2
      - The lv drivers would lead the shifted ones by about 3.3 ns at slow: both phases conduct.
      - major
      - S1b and S2a driven by an hv inverter on VIN fed from the shifter outputs, then lv inverters.
      - startup prints overlap_ns (row phase_overlap)
-     - handled where run: a PH2-to-PH1 delay about 9 ns longer just after HOLD, fading out over about 2 us, covers S2c's slow turn-off while VOUT is low: overlap 0 at slow, 1.08 V (run p-s108c), slow_hot, 1.32 V (run p-sh132c) and fast, 1.32 V (run p-f132b), from up to 2.49 ns (CI run of commit dd16eda)
+     - handled: a PH2-to-PH1 delay about 9 ns longer just after HOLD, fading out over about 2 us, covers S2c's slow turn-off while VOUT is low: overlap 0 at all 16 startup points (CI run of commit d2281b9), from up to 2.49 ns at 10 of them (CI run of commit dd16eda); the 2 us fade costs vout_mean at slow, 1.08 V, 0.1 mA (FC4)
    * - RV3
      - The CI budget does not close: 26 whole-converter runs at 14-20 CPU-minutes.
      - major

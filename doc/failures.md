@@ -73,6 +73,7 @@ Runs are named by their `signoff sim --out` folder under `build/` (schematic, on
 | xtrtol=7 (ngspice forces trtol to 1 when XSPICE bridges are present) cut the time points a cycle by 39% but stopped the line run with "timestep too small" at 1.23 us. | The looser truncation control lets the step grow through the switching edges. | Not used: it is also a tolerance change beyond the 15% the cost budget allows. |
 | At fast, 1.2 V, 0.5 mA the line bench started near the settled point finds an irregular regime (cycle-mean input current 0.3-3.9 mA, 91-103 mVpp, eff 52.5%), where the run from enable pulses every cycle (50 mVpp, eff 46.2%) until its VIN steps, then enters the same irregular regime and keeps it for 3 us. | Two regimes hold at the same point: the loop's large-signal limit cycle at short pulses (the shortest pulse moves more charge than a cycle needs, as at 1.32 V). | Not mended; noted in benches/line.sp. No row reads ripple at 1.2 V; ripple at 1.32 V is pending. seg_select is the planned fix. |
 | The loadstep bench started near the settled point stopped with "timestep too small" at 4.98 us (typical, run q-ls, with COMP held at ground before release and the fading start-up dead time); the line bench started the same way ran to the end (run q-ltyp). | Not isolated: the same collapse inside one step as the line run from enable had at 12.08 us (run diag2). | The loadstep bench runs from enable again, as before; the line bench keeps the near-settled start. |
+| vout_mean 2.569 V at slow, 1.08 V, 0.1 mA (limit 2.55; CI run of commit d2281b9), 2.52-2.54 V at the other slow points; 2.463-2.535 V at every point before the start-up repairs (CI run of commit dd16eda). | VFB sits at 800.0 mV, but VFB/VOUT falls to 0.309 against the divider's 0.32: while COMP drifts down (0.27 -> 0.16 V over 4 us) the type-II network's Cf carries about 0.13 uA out of the VFB node, so VOUT stands high by that current times the divider's upper leg until COMP stops. COMP drifts because the start-up dead-time extension fades with 2 us: the same COMP gives a longer PH1 as it fades, and at 0.1 mA, 1.08 V the pulses are short enough for 9 ns to matter. | Not mended in this commit. Next: a fade of about 0.6 us, over while VOUT is still ramping (the overlap it covers ends 0.6 us after HOLD), so that COMP is still when the output reaches regulation. |
 | The startup bench's post script failed on a run that ended at exactly 10 us: "window 8.5e-06..1e-05 lies outside the data" (run s-typ3). | The last time point was 9.999999999999999e-06, a rounding below the window's end. | The transient runs 20 ns past the window's end (startup 10.02 us, line 16.02 us). |
 
 ## 6. Drawn power core
