@@ -156,8 +156,8 @@ arrays of 73 um cap_cmim units take about 0.284 mm2. Switch segments are common-
 the kit's DRC deck is clean but for the recommended MIM density rule MIM.gR (400 pF of
 flying capacitance needs 0.267 mm2 of MIM against 0.175 mm2 recommended per chip; listed in
 `signoff/pending`). The extracted core's open-loop output resistance at 1.08 V, 45% PH1 is
-909 / 1091 / 1131 / 807 ohm at typical / slow / slow_hot / fast (limit 1200; runs of
-`signoff run signoff/power_core.toml`, extracted layout). One whole-converter startup run
+909 / 1091 / 1131 / 807 ohm at typical / slow / slow_hot / fast (limit 1200; the CI run of
+commit d2281b9, `signoff run signoff/power_core.toml`, extracted layout). One whole-converter startup run
 with the extracted core (typical, 1.08 V, 0.5 mA, run x-t108, a scratch configuration
 outside the repository) gave VOUT 2.507 V against 2.510 V on the schematic (run p-t108), and
 took 27 against 16 minutes; the whole-converter rows in CI still run on the schematic core
