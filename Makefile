@@ -14,7 +14,7 @@ export PYTHON_EXE
 CELLS := power_core boot cout divider
 RTL   := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
 
-.PHONY: all build test sim mc tables size crossings signoff layout clean
+.PHONY: all build test sim mc tables size crossings signoff layout flow logic model model-sweeps clean
 
 all: build
 
@@ -43,6 +43,10 @@ build/spice/power_core.spice: spice/power_core.spice
 layout: build/gds/power_core.gds build/spice/power_core.spice
 	signoff run $(SIGNOFF_FLAGS) signoff/power_core.toml
 
+# cal_ctrl through ORFS into build/flow/; the routed block's picture for the datasheet
+flow:
+	$(PYTHON) flow/run.py build/flow --png doc/plots/cal_ctrl_layout.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -51,6 +55,10 @@ sim: build
 
 mc: build
 	signoff sim $(CONFIG) offset --corner typical --samples $(SEEDS)
+
+# cal_ctrl's self-checking bench around the error amplifier's model, in Icarus
+logic:
+	$(PYTHON) benches/logic/run.py build/logic
 
 tables:
 	$(PYTHON) -m orange_lift.tables
@@ -63,6 +71,30 @@ crossings:
 
 signoff: build
 	signoff run $(CONFIG)
+
+# The real-number model with its default parameters; the model bench compiles its own copy with
+# the parameters that its block benches give at the corner
+MODEL := model/error_amp.sv model/orange_lift.sv model/orange_lift_tb.sv
+
+build/model.vvp: $(MODEL)
+	@mkdir -p build
+	$(IVERILOG) -g2012 -Wall -o $@ -s orange_lift_tb $(MODEL)
+
+model: build/model.vvp
+
+# The model over VIN, load and tone frequency, and the calibration's residuals, at typical with
+# the parameters of a fresh model bench run (doc/model_sweeps.md). That run exits 1 while a row
+# it prints is unmet (rejection, loop_pm): the sweeps need only its parameters, and refuse a
+# log without all of them, with an error line or older than the model's sources.
+MODEL_RUN := build/signoff/orange-lift.sim.model/spec/model/typical_iload_0.0005_vdd_1.2
+
+model-sweeps:
+	rm -f $(MODEL_RUN)/command.log
+	signoff sim signoff/orange-lift.toml model --corner typical || \
+		echo "note: signoff sim exited non-zero (an unmet row or a failed run)"
+	$(PYTHON) -m orange_lift.sweeps
+	@mkdir -p doc/plots
+	cp build/sweeps/model_regulation.png build/sweeps/model_rejection.png doc/plots/
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@
 from orange_lift import bench, measure
 from orange_lift.nodes import switches
 
-CLOCK_STOP = 8.0e-6
+CLOCK_STOP = 2.0e-6
 
 
 def figures():

@@ -20,26 +20,22 @@ orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter 
 *   and slow, runs l-typ and l-slow), the efficiency window 0.5-2.0 us (the reference for the step
 *   is its last 1 us), the step up at 2.0 us and down at 5.0 us, each followed by 3 us: the limit
 *   on line_rec.
-* Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-10; time steps set by the
-* truncation error and 0.2 ns. gmin 1e-10, 100 Newton iterations a time point and the 0.2 ns
+* Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-12; time steps set by the
+* truncation error and 0.2 ns. 100 Newton iterations a time point and the 0.2 ns
 * cap on the step carry the run past
 * time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
+* gmin is the default 1e-12 here, not the startup bench's 1e-10: with 1e-10 the run at slow
+* stops at 1.03 us ('timestep too small', the PWM comparator's RSTB mid-edge), with 1e-12 it
+* runs on (doc/failures.md).
+* Sparse 1.3 solves the matrix: KLU found it singular at the operating point at slow, 1.08 V,
+* 0.1 mA (ngspice named node SAW_CLK) and the run stopped there (doc/failures.md).
 .param iload=5e-4 line_step=0.12 t_up=2u t_down=5u clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
 .include sg13g2_stdcell.spice
 .model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp" "+settled_trim=16"] delay=10p
-.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear
-* Initial conditions: the state at the start of a cycle (CLK low, PH2 on) at 9.80 us in a copy
-* of the startup deck at typical, 1.2 V, 0.5 mA that saved every node voltage (run diag-snap),
-* as offsets from VIN where a node follows it.
-.ic v(vout)=2.505 v(xdut.xcore.c2t)=2.51                $ output and C2's top plate, stacked in PH2
-+   v(xdut.xcore.c1b)={vdd} v(xdut.xcore.c1t)={vdd + 0.62} v(xdut.xcore.c2b)={vdd + 0.61}  $ C1 0.62 V, C2 0.70 V
-+   v(xdut.vboot)={2*vdd - 0.14} v(xdut.xboot.pa)={vdd - 0.02} v(xdut.xboot.pb)={2*vdd - 0.09}  $ doubler, CLK low
-+   v(xdut.comp)=0.178 v(xdut.xamp.nrf)=0.182 v(xdut.xamp.n1)={vdd - 0.42}  $ loop filter and the OTA's first stage
-+   v(xdut.xss.vc)={vdd - 0.107} v(xdut.xss.dk)={vdd - 0.107}  $ soft-start ramp at its end
-+   v(xdut.xmon.ta)=0.02                                 $ clock monitor's timer, not a stopped clock
-.csparam vdd_en={vdd}
+.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12 rshunt=1e10 itl4=100 method=gear
+.include $ROOT/benches/settled.spice
 .save v(vin) v(vout) v(vin_src) i(vvin) v(clk_src) i(vclk) v(vref_src) i(vref) i(vload)
 .save v(xdut.comp) v(xdut.vboot) v(xdut.ss_go) v(xdut.hold)
 .control

@@ -5,8 +5,8 @@
 
 from orange_lift import bench, measure
 
-STEP = 8.5e-6
-END = 14e-6
+STEP = 2.0e-6
+END = 7.5e-6
 
 
 def figures():

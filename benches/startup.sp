@@ -3,6 +3,8 @@ orange-lift startup: enable to regulation, whole converter on transistors
 * truncation error and 0.2 ns. gmin 1e-10, 100 Newton iterations a time point and the 0.2 ns
 * cap on the step carry the run past
 * time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
+* Sparse 1.3 solves the matrix: KLU found it singular at the operating point at slow, 1.08 V,
+* 0.1 mA (ngspice named node SAW_CLK) and the run stopped there (doc/failures.md).
 .param iload=5e-4 line_step=0 t_up=1 t_down=2 clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice

@@ -82,7 +82,7 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - Crossover 0.7-2.5 MHz, OTA GBW at least 30 MHz, feed-forward capacitor, loop delay at most 30 ns.
      - ota_pm; loop_pm (model)
-     - open: ota_pm 61.2-76.7 deg over the corners (CI run of commit f6f2eac), 61.3-70.2 deg at the crossings (doc/crossings.md); loop_pm needs the model, not built
+     - handled on the model: with Cp 0.3 pF in the type-II network (was 0.1 pF) and the core bench's reader mended (doc/failures.md, section 8), loop_pm is 67.12 deg at typical, 59.57 at slow, 71.07 at slow_hot and 59.92 at fast, worst over 1.08-1.32 V and 0.1-0.5 mA, crossover 0.84-4.3 MHz (model bench runs mfix-typ, mfix-slow, mfix-slow_hot, mfix-fast; 30.4, 20.3, 36.7 deg and no steady loop at fast with 0.1 pF); the planted fault ramp_resistor_double_length takes it to 34.4 deg at typical and to a loop that alternates between cycles at slow and fast, 1.32 V; ota_pm in the CI run (README, section 2)
    * - DR11
      - The line step has no margin against 60 mV.
      - major
@@ -100,7 +100,7 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - minor
      - Drivers off VOUT; transfer spread over PH2.
      - ripple at fast
-     - open: ripple 88-100 mVpp at 1.32 V, 0.5 mA at typical, slow and fast (CI run of commit f6f2eac); see FC3
+     - handled: ripple 41.6-49.4 mVpp at 0.5 mA at every corner with Cp 0.3 pF in the error amplifier (CI run of commit 6b2c6d0), from 83-91 mVpp at 1.32 V with 0.1 pF (CI run of commit ec319b0); see FC3
    * - SR1
      - Segment B's on and off levels overlap once segment A alone needs 2.9 times the duty.
      - major
@@ -111,8 +111,8 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - With a fixed half-LSB DAC offset the search thresholds move with the final trim.
      - major
      - The half-LSB leg is switched by CAL: trim proportional to code - 16 while CAL is high and code - 15.5 after it.
-     - vos_cal (offset bench); logic bench (not built yet)
-     - handled: vos_cal at most 0.47 mV over 30 seeds (CI run of commit f6f2eac); the planted fault trim_bit3_wrong_side is caught (fault check PASS; 11.4 mV in a scratch run)
+     - vos_cal (offset bench); logic bench (logic_fail)
+     - handled for the thresholds: vos_cal at most 0.514 mV over 30 seeds (CI run of commit d2281b9); the planted fault trim_bit3_wrong_side is caught. Open for the comparator: the logic bench on the model ends 84 of 337 calibrations one code from the nearest, inputs within 0.21 mV of a threshold not resolved in a bit when COMP starts at the opposite rail (run lg-typ, doc/failures.md section 7)
    * - FC1
      - No input decoupling: VIN at the pin swings 0.96-1.54 V in soft-start, 1.09-1.36 V while regulating (typical, 1.2 V, 0.5 mA).
      - major
@@ -130,13 +130,13 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - seg_select, so that the loop works at a longer pulse with segment A.
      - ripple at fast; startup prints the PH1 count
-     - open: 88-100 mVpp at 1.32 V, 0.5 mA at typical, slow and fast (CI run of commit f6f2eac), PH1 pulses skipped; seg_select in the top gave 46.4 mVpp at typical (run s-t132 on the unmerged branch seg)
+     - handled for ripple: 42.7 / 49.4 / 41.6 / 48.1 mVpp at 0.5 mA, worst of 1.08 and 1.32 V, at typical / slow / slow_hot / fast (CI run of commit 6b2c6d0), after the loop's crossover was lowered (Cp 0.1 -> 0.3 pF, DR10); before, 88-100 mVpp at 1.32 V with PH1 pulses skipped (CI run of commit f6f2eac). seg_select, for efficiency, is still not in the top (FC2)
    * - FC4
      - Only 13 mV of headroom at slow_hot, 1.08 V, 0.5 mA before drawn wiring is added.
      - major
      - At least 30 mV of margin on the schematic before drawing.
      - vout_mean at slow and slow_hot, 1.08 V, 0.5 mA
-     - open: at 1.08 V, 0.5 mA 45.4 mV of margin at slow_hot (2.495 V) and 75.8 mV at slow (2.526 V) (CI run of commit d2281b9); but vout_mean is now 2.569 V, over the 2.55 V top, at slow, 1.08 V, 0.1 mA: the start-up dead-time extension's 2 us fade moves COMP while the output regulates (doc/failures.md)
+     - handled at 1.08 V, 0.5 mA: 45.4 mV of margin at slow_hot (2.495 V) and 75.8 mV at slow (2.526 V) (CI run of commit d2281b9), 60.1 mV at slow (2.510 V, run v-s108b) with the 0.6 us fade; at slow, 1.08 V, 0.1 mA 2.548 V (run v-s108a, 2 mV inside the top), from 2.569 V with the 2 us fade (doc/failures.md)
    * - FC5
      - A run stops: fast, 1.08 V, 0.5 mA, 'timestep too small' at 10.38 us.
      - major
@@ -148,7 +148,7 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - Shorter windows, fewer edges and devices in the core; at most 8 CPU-minutes a run, CI at most 45 minutes.
      - run times in the README, CI wall time
-     - open: in the CI run of commit d2281b9 a startup run took 15.1-19.8 minutes (10 us from enable), a line run 16.7-21.2 (now started near the settled point, 8 us; 14.5 CPU-minutes alone, run l-typ2), the loadstep run 28.1, and the orange-lift signoff run 65 minutes on 8 cores, against 8 and 45; a near-settled loadstep stopped (run q-ls); where the time goes is in signoff/pending (sim_cost)
+     - open: on this machine a startup run takes 35-53 minutes (CI run of commit 6b2c6d0), with the same time points and iterations as the circuits of commit d2281b9 whose runs took 15-20; the CI takes about 2 hours. loadstep and clockloss start near the settled point (7.5 and 4 us) and the drawn core's configuration runs beside the converter's. Looser settings (trap, reltol 2e-3, chgtol 1e-13, xtrtol 2-3, a 1 ns step cap) cut 14-46% but stopped startup runs, most in the first cycles after HOLD, and KLU (7%) failed an operating point at slow (doc/failures.md, section 5), so none is used; 87% of the time is device evaluation at the switching edges
    * - FC7
      - Switch wells forward biased: S2b's source-well junction up to 0.24 V (C1T above VBOOT).
      - major
@@ -184,13 +184,13 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - S1b and S2a driven by an hv inverter on VIN fed from the shifter outputs, then lv inverters.
      - startup prints overlap_ns (row phase_overlap)
-     - handled: a PH2-to-PH1 delay about 9 ns longer just after HOLD, fading out over about 2 us, covers S2c's slow turn-off while VOUT is low: overlap 0 at all 16 startup points (CI run of commit d2281b9), from up to 2.49 ns at 10 of them (CI run of commit dd16eda); the 2 us fade costs vout_mean at slow, 1.08 V, 0.1 mA (FC4)
+     - handled: a PH2-to-PH1 delay about 9 ns longer just after HOLD, fading out over about 0.6 us, covers S2c's slow turn-off while VOUT is low: overlap 0 at all 16 startup points with a 2 us fade (CI run of commit d2281b9), from up to 2.49 ns at 10 of them (CI run of commit dd16eda); with the 0.6 us fade 0 at slow, 1.08 V and slow_hot, 1.32 V (runs v-s108a, v-s108b, v-sh132b)
    * - RV3
      - The CI budget does not close: 26 whole-converter runs at 14-20 CPU-minutes.
      - major
      - At most 8 CPU-minutes a run; the line bench also runs the model's agreement.
      - run times in the README, CI wall time
-     - open: see FC6; the line bench does not run the model yet
+     - open: see FC6; the line bench runs the model's same step and prints line_err_pct (benches/line_run.py): 21 / 34 / 14 / 28% at typical / slow / slow_hot / fast after the core bench's reader was mended (signoff/pending, model_agree)
    * - RV4
      - Soft-start at 4 uA begins too high: junctions to VOUT wells forward by 0.34-0.42 V.
      - major

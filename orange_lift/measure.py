@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # measure.py  waveform measurements of the converter benches
 # ------------------------------------------------------------------------------------------
-"""Cycle means, ripple, settling, efficiency and device stress from ngspice waveforms."""
+"""Cycle means, ripple, settling, sine fit, loop gain, efficiency and device stress."""
 
 import math
 import re
@@ -159,6 +159,141 @@ def step_deviation(starts, means, period, t_step, reference):
     if not np.any(after):
         raise MeasureError("no cycle after the step")
     return float(np.max(np.abs(means[after] - reference)))
+
+
+def settle_signal(t, v, final, band, t_ref):
+    """Time from t_ref until v stays within final +- band for good, on the samples themselves.
+
+    Returns (time, settled); settled is False when the last sample is still out of the band.
+    """
+    t, v = _check(t, v)
+    if band <= 0:
+        raise MeasureError("band must be positive")
+    if not t[0] <= t_ref <= t[-1]:
+        raise MeasureError(f"reference time {t_ref} lies outside the data")
+    outside = np.flatnonzero((np.abs(v - final) > band) & (t >= t_ref))
+    if outside.size == 0:
+        return 0.0, True
+    last = outside[-1]
+    if last == t.size - 1:
+        return float(t[-1] - t_ref), False
+    return float(t[last + 1] - t_ref), True
+
+
+# ---- Sine fit, loop gain -----------------------------------------------------------------------
+
+def sine_fit(t, v, frequencies, t_start, t_end):
+    """Amplitude and phase of each known frequency in v over [t_start, t_end], least squares.
+
+    v = sum(A sin(2 pi f t + phase)) + offset + slope t; returns [(A, phase in rad), ...].
+    Each sample's squared error is weighted by the time it stands for, so uneven steps count
+    fairly, and by a Hann window: a straight trend is not orthogonal to a sine even over whole
+    periods, and without the taper the clock ripple leaks through the trend into the tones.
+    """
+    t, v = _check(t, v)
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if frequencies.size == 0 or not np.all(np.isfinite(frequencies) & (frequencies > 0)):
+        raise MeasureError("frequencies must be positive numbers")
+    if np.unique(frequencies).size != frequencies.size:
+        raise MeasureError("a frequency is given twice")
+    if not t_start < t_end or t_start < t[0] or t_end > t[-1]:
+        raise MeasureError(f"window {t_start}..{t_end} lies outside the data {t[0]}..{t[-1]}")
+    if (t_end - t_start) * frequencies.min() < 1 - 1e-9:
+        raise MeasureError("the window holds less than one period of the lowest frequency")
+    inside = (t >= t_start) & (t <= t_end)
+    tw, vw = t[inside], v[inside]
+    if tw.size < 4 * frequencies.size + 2:
+        raise MeasureError("too few samples in the window")
+    step = np.diff(tw)
+    if np.any(step <= 0):
+        raise MeasureError("time must rise from sample to sample")
+    if step.max() * frequencies.max() > 0.25:
+        raise MeasureError("fewer than four samples a period of the highest frequency")
+    weight = np.sqrt(np.concatenate(([step[0]], 0.5 * (step[:-1] + step[1:]), [step[-1]])))
+    weight *= np.sin(np.pi * (tw - t_start) / (t_end - t_start))
+    columns = []
+    for frequency in frequencies:
+        angle = 2 * np.pi * frequency * tw
+        columns += [np.sin(angle), np.cos(angle)]
+    columns += [np.ones_like(tw), (tw - t_start) / (t_end - t_start)]
+    matrix = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(matrix * weight[:, None], vw * weight, rcond=None)
+    if rank < matrix.shape[1]:
+        raise MeasureError("the frequencies can't be told apart in this window")
+    return [(float(math.hypot(solution[2 * k], solution[2 * k + 1])),
+             float(math.atan2(solution[2 * k + 1], solution[2 * k])))
+            for k in range(frequencies.size)]
+
+
+def _loop_points(frequencies, gains, least):
+    """A loop gain's points as arrays sorted by frequency, checked."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.shape != gains.shape or frequencies.size < least:
+        raise MeasureError(f"frequencies and gains must be equal lists of {least} or more")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(gains))):
+        raise MeasureError("a frequency or gain is not a finite number")
+    if np.any(frequencies <= 0) or np.any(np.abs(gains) == 0):
+        raise MeasureError("frequencies and gains must be non-zero")
+    order = np.argsort(frequencies)
+    frequencies, gains = frequencies[order], gains[order]
+    if np.any(np.diff(frequencies) == 0):
+        raise MeasureError("a frequency is given twice")
+    return frequencies, gains
+
+
+def _lagging_phase(gains):
+    """Unwrapped phase, with T = -(return) / (injected) near +|T| at the lowest frequency."""
+    phase = np.unwrap(np.angle(gains))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    if not -np.pi < phase[0] <= 0:
+        raise MeasureError(f"the loop gain leads at its lowest frequency: {np.degrees(phase[0])}")
+    return phase
+
+
+def phase_margin(frequencies, gains):
+    """Crossover frequency and phase margin in degrees from a loop gain T at a few frequencies.
+
+    |T| is interpolated in log-log and the phase linearly in log f between the two points that
+    bracket |T| = 1; the phase is unwrapped from the lowest frequency. A loop gain that does not
+    cross unity once, from above, within the points has no margin to read.
+    """
+    frequencies, gains = _loop_points(frequencies, gains, 2)
+    magnitude = np.log10(np.abs(gains))
+    phase = _lagging_phase(gains)
+    crossings = np.flatnonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))
+    rising = np.flatnonzero((magnitude[:-1] <= 0) & (magnitude[1:] > 0))
+    if crossings.size != 1 or rising.size:
+        raise MeasureError(f"|T| does not cross unity once, from above: {np.abs(gains)}")
+    k = crossings[0]
+    logf = np.log10(frequencies)
+    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    crossover = 10 ** (logf[k] + share * (logf[k + 1] - logf[k]))
+    at_crossover = phase[k] + share * (phase[k + 1] - phase[k])
+    return float(crossover), float(180.0 + math.degrees(at_crossover))
+
+
+def phase_margin_fit(frequencies, gains, scatter=0.15):
+    """Crossover and phase margin from straight lines through a scattered loop gain.
+
+    log|T| against log f and the phase against f are fitted with a line each (an integrator
+    with a delay fits both exactly); the crossover must lie within the points, and the rms
+    scatter of log10|T| about its line may not exceed `scatter`.
+    """
+    frequencies, gains = _loop_points(frequencies, gains, 3)
+    logf, magnitude = np.log10(frequencies), np.log10(np.abs(gains))
+    slope, level = np.polyfit(logf, magnitude, 1)
+    spread = float(np.sqrt(np.mean((magnitude - (level + slope * logf)) ** 2)))
+    if slope >= 0:
+        raise MeasureError(f"|T| does not fall with frequency: {np.abs(gains)}")
+    if spread > scatter:
+        raise MeasureError(f"|T| scatters by {spread:.2f} decades about its line: {np.abs(gains)}")
+    crossover = 10 ** (-level / slope)
+    if not frequencies[0] <= crossover <= frequencies[-1]:
+        raise MeasureError(f"the crossover {crossover:.4g} Hz lies outside the points")
+    phase = _lagging_phase(gains)
+    tilt, offset = np.polyfit(frequencies, phase, 1)
+    return float(crossover), float(180.0 + math.degrees(offset + tilt * crossover))
 
 
 # ---- Power -------------------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # plots.py  datasheet plots from a startup bench run
 # ------------------------------------------------------------------------------------------
-"""Plot the start-up of the converter from a startup bench's raw file."""
+"""Datasheet plots: start-up from a startup bench's raw file, the line step from a line bench's."""
 
 import sys
 from pathlib import Path
@@ -14,35 +14,46 @@ import matplotlib.pyplot as plt  # noqa: E402
 from orange_lift import bench, measure  # noqa: E402
 
 
-def startup_plot(raw_file, title, out_file):
+def two_panel_plot(raw_file, title, out_file, t_start, top_nodes, bottom_nodes):
+    """VOUT with its cycle mean and top_nodes above, bottom_nodes below; nodes as (name, label)."""
     waves = measure.read_raw(raw_file)
     t = waves["time"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True,
                                          gridspec_kw={"height_ratios": [2, 1]})
     top.plot(t, waves["v(vout)"], lw=0.6, label="VOUT")
-    starts, means = bench.cycles(waves, "v(vout)", bench.EN_RISE, waves["time"][-1])
+    starts, means = bench.cycles(waves, "v(vout)", t_start, waves["time"][-1])
     top.plot((starts + bench.PERIOD / 2) * 1e6, means, lw=1.2, label="cycle mean")
-    top.plot(t, waves["v(xdut.vboot)"], lw=0.6, label="VBOOT")
-    top.set_ylabel("V")
-    top.legend(loc="lower right", fontsize=8)
+    for node, label in top_nodes:
+        top.plot(t, waves[node], lw=0.6, label=label)
     top.set_title(title, fontsize=9)
-    top.grid(alpha=0.3)
-    bottom.plot(t, waves["v(xdut.comp)"], lw=0.6, label="COMP")
-    bottom.plot(t, waves["v(xdut.hold)"], lw=0.6, label="HOLD")
-    bottom.plot(t, waves["v(xdut.cal)"], lw=0.6, label="CAL")
+    for node, label in bottom_nodes:
+        bottom.plot(t, waves[node], lw=0.6, label=label)
     bottom.set_xlabel("time from start (us)")
-    bottom.set_ylabel("V")
-    bottom.legend(loc="upper right", fontsize=8)
-    bottom.grid(alpha=0.3)
+    for axes, place in ((top, "lower right"), (bottom, "upper right")):
+        axes.set_ylabel("V")
+        axes.legend(loc=place, fontsize=8)
+        axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out_file, dpi=90)
 
 
+def startup_plot(raw_file, title, out_file):
+    two_panel_plot(raw_file, title, out_file, bench.EN_RISE, [("v(xdut.vboot)", "VBOOT")],
+                   [("v(xdut.comp)", "COMP"), ("v(xdut.hold)", "HOLD"), ("v(xdut.cal)", "CAL")])
+
+
+def line_plot(raw_file, title, out_file):
+    two_panel_plot(raw_file, title, out_file, 0.0, [], [("v(vin)", "VIN at the pin")])
+
+
+PLOTS = {"startup": startup_plot, "line": line_plot}
+
+
 def main(argv):
-    if len(argv) != 4:
-        print("usage: python3 -m orange_lift.plots STARTUP_RAW TITLE OUT_PNG", file=sys.stderr)
+    if len(argv) != 5 or argv[1] not in PLOTS:
+        print("usage: python3 -m orange_lift.plots startup|line RAW TITLE OUT_PNG", file=sys.stderr)
         return 2
-    startup_plot(Path(argv[1]), argv[2], Path(argv[3]))
+    PLOTS[argv[1]](Path(argv[2]), argv[3], Path(argv[4]))
     return 0
 
 

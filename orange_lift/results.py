@@ -64,7 +64,7 @@ def wanted(spec, corner, params):
 
 def printed(folder, figure):
     """The value a run printed as 'figure = value', from its post script or its deck."""
-    for log in ("post.log", "run.log"):
+    for log in ("post.log", "run.log", "command.log"):
         path = folder / log
         if not path.is_file():
             continue
@@ -130,8 +130,21 @@ def table(spec_files, spec_dir, run):
             cells.append(text)
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {'schematic' if ran else 'not run'} |")
+                     + " | ".join(cells) + f" | {source(spec['figure']) if ran else 'not run'} |")
     return "\n".join(lines) + "\n"
+
+
+# where a row's figure comes from, by bench; the rest are transistor benches on the schematic
+SOURCES = {
+    "model": "model",
+    "line.line_err_pct": "model against schematic",
+    "logic": "RTL in Icarus",
+    "flow": "routed logic (OpenROAD)",
+}
+
+
+def source(figure):
+    return SOURCES.get(figure, SOURCES.get(figure.split(".", 1)[0], "schematic"))
 
 
 BEGIN = "<!-- results begin -->"
@@ -144,14 +157,15 @@ def main(argv):
         return 2
     text = table([ROOT / "signoff/orange-lift.limits.toml", ROOT / "signoff/orange-lift.toml"],
                  argv[1], argv[2])
-    readme = ROOT / "README.md"
-    old = readme.read_text()
-    if old.count(BEGIN) != 1 or old.count(END) != 1:
-        print("README.md needs one results begin and one results end marker", file=sys.stderr)
-        return 1
-    head, rest = old.split(BEGIN)
-    _, tail = rest.split(END)
-    readme.write_text(head + BEGIN + "\n" + text + END + tail)
+    for document in (ROOT / "README.md", ROOT / "doc/datasheet.md"):
+        old = document.read_text()
+        if old.count(BEGIN) != 1 or old.count(END) != 1:
+            print(f"{document.name} needs one results begin and one results end marker",
+                  file=sys.stderr)
+            return 1
+        head, rest = old.split(BEGIN)
+        _, tail = rest.split(END)
+        document.write_text(head + BEGIN + "\n" + text + END + tail)
     return 0
 
 

@@ -57,14 +57,15 @@ XC2 S2 GND cap_cmim w=3u l=3u
 * Start-up: PH1 waits longer after PH2 for the first microsecond or so after HOLD. While VOUT is
 * still low (1.0-1.8 V) S2c's VOUT-domain driver turns it off up to 4.2 ns after the PH1 switches
 * turn on (slow, 1.08 V). 75 fF on S2 adds about 9 ns; its switch's gate EXT is charged to VIN
-* while HOLD and falls with 2 us after it, so the extra delay fades out without a step
-* (switched off at once, it moved VOUT by 25 mV for 4 us, slow, 1.08 V).
+* while HOLD and falls with 0.6 us after it, so the extra delay fades out without a step
+* (switched off at once, it moved VOUT by 25 mV for 4 us; with 2 us, COMP still drifted
+* when the window opened and VOUT sat 70 mV high; both at slow, 1.08 V).
 XMH1 HOLDB HOLD VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMH2 HOLDB HOLD GND GND sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMEP EXT HOLDB VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ charges EXT while HOLD
 XMEN EXR HOLDB GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ no current while HOLD or disabled
 XRE EXT EXR GND rhigh w=0.5u l=500u                                                             $ about 1 Mohm
-XCE EXT GND cap_cmim w=36.5u l=36.5u                                                            $ 2 pF: 2 us with 1 Mohm
+XCE EXT GND cap_cmim w=20u l=20u                                                                $ 0.6 pF: 0.6 us with 1 Mohm
 XMRS S2 EXT S2X GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 um: about 2 kohm against 75 fF
 XC2X S2X GND cap_cmim w=7u l=7u                                                          $ 73.5 fF
 XM33 D2 S2 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -140,6 +140,153 @@ def test_step_deviation_either_sign(sign):
     assert measure.step_deviation(starts, means, PERIOD, 2e-6, 2.5) == pytest.approx(0.040)
 
 
+def test_settle_signal_of_exponential():
+    t = np.linspace(0, 10e-6, 10001)
+    v = 2.5 - 0.1 * np.exp(-t / 1e-6)
+    time, settled = measure.settle_signal(t, v, 2.5, 0.025 * 0.1, 0.0)
+    # 0.1 exp(-t/tau) < 2.5 mV after tau ln(40) = 3.69 us
+    assert settled
+    assert time == pytest.approx(1e-6 * np.log(40), rel=2e-3)
+
+
+def test_settle_signal_from_reference_and_overshoot():
+    t = np.linspace(0, 10e-6, 10001)
+    v = np.where(t < 2e-6, 1.0, 1.0 + 0.2 * np.exp(-(t - 2e-6) / 0.5e-6) * np.cos(
+        2 * np.pi * (t - 2e-6) / 1e-6))
+    time, settled = measure.settle_signal(t, v, 1.0, 0.01, 2e-6)
+    assert settled
+    assert 0.5e-6 * np.log(20) - 0.5e-6 < time <= 0.5e-6 * np.log(20) + 1e-8
+    # a signal that ends out of the band has not settled
+    time, settled = measure.settle_signal(t, v + 0.1 * (t > 9e-6), 1.0, 0.01, 2e-6)
+    assert not settled and time == pytest.approx(8e-6)
+
+
+def test_settle_signal_refuses_garbled():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.settle_signal(t, np.full(11, np.nan), 1.0, 0.01, 0.0)
+    with pytest.raises(MeasureError):
+        measure.settle_signal(t, np.ones(11), 1.0, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.settle_signal(t, np.ones(11), 1.0, 0.01, 2e-6)
+
+
+# ---- Sine fit and loop gain --------------------------------------------------------------------
+
+def test_sine_fit_amplitude_phase_with_ripple_and_drift():
+    t = np.arange(0, 14e-6 + 1e-12, 2e-9)
+    v = (2.5 + 1e3 * t * 1e-3 + 0.3e-3 * np.sin(2 * np.pi * 200e3 * t - 0.9)
+         + 20e-3 * np.sin(2 * np.pi * 20e6 * t))
+    [(amplitude, phase)] = measure.sine_fit(t, v, 200e3, 4e-6, 14e-6)
+    assert amplitude == pytest.approx(0.3e-3, rel=1e-2)
+    assert phase == pytest.approx(-0.9, abs=1e-2)
+
+
+def test_sine_fit_several_tones_and_uneven_steps():
+    rng = np.random.default_rng(7)
+    t = np.sort(np.concatenate(([0.0, 8e-6], rng.uniform(0, 8e-6, 6000))))
+    v = 1e-3 * np.sin(2 * np.pi * 1.25e6 * t + 0.5) + 2e-3 * np.cos(2 * np.pi * 4.25e6 * t)
+    (a1, p1), (a2, p2) = measure.sine_fit(t, v, [1.25e6, 4.25e6], 0.0, 8e-6)
+    assert (a1, a2) == (pytest.approx(1e-3, rel=1e-3), pytest.approx(2e-3, rel=1e-3))
+    assert (p1, p2) == (pytest.approx(0.5, abs=1e-3), pytest.approx(np.pi / 2, abs=1e-3))
+
+
+@pytest.mark.parametrize("frequency, start, end", [
+    (200e3, 0.0, 4e-6),      # less than one period
+    (200e3, 0.0, 20e-6),     # window past the data
+    (200e6, 0.0, 10e-6),     # fewer than four samples a period
+    (-1.0, 0.0, 10e-6),      # no frequency
+])
+def test_sine_fit_refuses_windows(frequency, start, end):
+    t = np.arange(0, 10e-6 + 1e-12, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.sine_fit(t, np.sin(2 * np.pi * 200e3 * t), frequency, start, end)
+
+
+def test_sine_fit_refuses_garbled():
+    t = np.arange(0, 10e-6, 2e-9)
+    v = np.sin(2 * np.pi * 200e3 * t)
+    v[100] = np.inf
+    with pytest.raises(MeasureError):
+        measure.sine_fit(t, v, 200e3, 0.0, 9e-6)
+    with pytest.raises(MeasureError):
+        measure.sine_fit(t, v[:-1], 200e3, 0.0, 9e-6)
+    with pytest.raises(MeasureError):
+        measure.sine_fit(t, np.sin(t), [1e6, 1e6], 0.0, 9e-6)
+
+
+def loop(frequencies, crossover, delay, sign=1):
+    """An integrator crossing at crossover with a pure delay: PM = 90 - 360 f_c delay."""
+    f = np.asarray(frequencies)
+    return sign * crossover / (1j * f) * np.exp(-2j * np.pi * f * delay)
+
+
+def test_phase_margin_of_integrator_with_delay():
+    f = [1.25e6, 2.75e6, 4.25e6, 5.75e6, 7.25e6, 8.75e6]
+    crossover, margin = measure.phase_margin(f, loop(f, 5e6, 20e-9))
+    assert crossover == pytest.approx(5e6, rel=1e-3)
+    assert margin == pytest.approx(90 - 360 * 5e6 * 20e-9, abs=1.0)   # 54 deg
+    # the same points in any order
+    order = [3, 0, 5, 1, 4, 2]
+    again = measure.phase_margin(np.array(f)[order], loop(f, 5e6, 20e-9)[order])
+    assert again == pytest.approx((crossover, margin))
+
+
+def test_phase_margin_below_zero_and_worst_of_two():
+    f = list(np.linspace(1e6, 8e6, 29))
+    _, poor = measure.phase_margin(f, loop(f, 3e6, 100e-9))        # 90 - 108 = -18 deg
+    _, good = measure.phase_margin(f, loop(f, 3e6, 10e-9))         # 79 deg
+    assert poor == pytest.approx(-18, abs=1)
+    assert good == pytest.approx(79.2, abs=1)
+    assert min(poor, good) == poor and min(good, poor) == poor
+
+
+def test_phase_margin_refuses_positive_feedback_and_no_crossing():
+    f = [1e6, 2e6, 4e6, 8e6]
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f, loop(f, 3e6, 10e-9, sign=-1))   # the sign swapped
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f, loop(f, 20e6, 1e-9))           # above unity everywhere
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f, loop(f, 0.5e6, 1e-9))          # below unity everywhere
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f[:3], loop(f, 3e6, 10e-9))
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f, [1, 0.5, np.nan, 0.1])
+
+
+def test_phase_margin_fit_exact_and_scattered():
+    f = np.array([1.25e6, 2.75e6, 4.25e6, 5.75e6, 7.25e6, 8.75e6])
+    exact = loop(f, 5e6, 20e-9)
+    crossover, margin = measure.phase_margin_fit(f, exact)
+    assert crossover == pytest.approx(5e6, rel=1e-6)
+    assert margin == pytest.approx(54.0, abs=1e-6)
+    # +-10% on |T| and +-3 degrees, alternating: the lines average them out
+    noise = np.array([1.1, 0.9, 1.1, 0.9, 1.1, 0.9]) * np.exp(1j * np.radians([3, -3] * 3))
+    crossover, margin = measure.phase_margin_fit(f[::-1], (exact * noise)[::-1])
+    assert crossover == pytest.approx(5e6, rel=0.1)
+    assert margin == pytest.approx(54.0, abs=3)
+    _, poor = measure.phase_margin_fit(f, loop(f, 5e6, 40e-9))      # 18 deg
+    assert poor == pytest.approx(18.0, abs=1e-6)
+    assert min(margin, poor) == poor and min(poor, margin) == poor
+
+
+def test_phase_margin_fit_refuses():
+    f = np.array([1.25e6, 2.75e6, 4.25e6, 5.75e6])
+    with pytest.raises(MeasureError):
+        measure.phase_margin_fit(f, loop(f, 3e6, 10e-9, sign=-1))       # sign swapped
+    with pytest.raises(MeasureError):
+        measure.phase_margin_fit(f, loop(f, 20e6, 1e-9))                # crossover beyond
+    with pytest.raises(MeasureError):
+        measure.phase_margin_fit(f, [3.0, 0.3, 3.0, 0.3])               # scattered
+    with pytest.raises(MeasureError):
+        measure.phase_margin_fit(f, [1.0, 2.0, 3.0, 4.0])               # rising
+    with pytest.raises(MeasureError):
+        measure.phase_margin_fit(f[:2], [2.0, 0.5])
+    with pytest.raises(MeasureError):
+        measure.phase_margin_fit(f, [2.0, np.nan, 0.5, 0.3])
+
+
 # ---- Efficiency --------------------------------------------------------------------------------
 
 def test_efficiency_half():

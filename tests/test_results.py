@@ -78,3 +78,17 @@ def test_three_sigma_about_the_mean(runs):
 def test_missing_spec_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         results.table([tmp_path / "none.toml"], tmp_path, "a test")
+
+
+def test_command_bench_figure_and_its_source(tmp_path):
+    specs = tmp_path / "specs.toml"
+    specs.write_text('[[spec]]\nname = "loop"\nfigure = "model.loop_pm_deg"\nmin = 45\nunit = "deg"\n'
+                     '[[spec]]\nname = "agree"\nfigure = "line.line_err_pct"\nmax = 30\n')
+    spec_dir = tmp_path / "spec"
+    for bench, text in (("model", "loop_pm_deg = 52.5\n"), ("line", "line_err_pct = 41\n")):
+        path = spec_dir / bench / "fast_iload_0.0005_vdd_1.2"
+        path.mkdir(parents=True)
+        (path / "command.log").write_text(text)
+    found = rows(specs, spec_dir)
+    assert found["loop"][6] == "52.5" and found["loop"][7] == "model |"
+    assert found["agree"][6] == "41 *" and found["agree"][7] == "model against schematic |"

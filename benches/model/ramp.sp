@@ -1,0 +1,53 @@
+orange-lift model bench: slope and base of the sawtooth
+* The sawtooth runs on its clock and loads its next stage, the PWM comparator (COMP above the
+* ramp). Slope over 5-20 ns after the fourth CLK rise; base just before it. The second run turns
+* segment B off: the ramp's slope follows the active switch width. The third, with B on again,
+* steps VIN by 0.12 V in 100 ns at 0.5 us (the line bench's step), and writes RAMP and VIN from
+* which the runner takes how fast the slope follows VIN.
+.param segb_v={vdd}
+.param vstep=0
+.csparam supply={vdd}
+VS     vs 0 pwl(0 {vdd} 500n {vdd} 600n {vdd + vstep})
+RS     vs vin 50m
+IB     ib 0 1u
+IB2    ib2 0 1u
+Vclk   clk_src 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
+Rclk   clk_src clk 200
+Vsegb  segb_src 0 {segb_v}
+Rsegb  segb_src segb 200
+Vcomp  comp_src 0 {0.15 + 0.6 * vdd}
+Rcomp  comp_src comp 10k
+Xsaw   clk ramp ib vin 0 segb sawtooth
+Xcmp   ramp comp clk pwm ib2 vin 0 pwm_comparator
+Cpwm   pwm 0 5f
+.save v(ramp) v(vin)
+.control
+set num_threads=1
+tran 20p 200n
+meas tran base find v(ramp) at=170n
+meas tran early find v(ramp) at=175.5n
+meas tran late find v(ramp) at=190.5n
+let slope = (late - early) / 15n
+let slope_per_v = slope / supply
+echo "ramp_base_v = $&base"
+echo "ramp_slope_per_v = $&slope_per_v"
+set slope_kept = $&slope
+alterparam segb_v = 0
+reset
+tran 20p 200n
+meas tran early_a find v(ramp) at=175.5n
+meas tran late_a find v(ramp) at=190.5n
+let slope_all = $slope_kept
+let share = (late_a - early_a) / 15n / slope_all
+echo "ramp_a_share = $&share"
+alterparam segb_v = $&supply
+alterparam vstep = 0.12
+reset
+tran 20p 1.5u
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata ramp_step.txt v(vin) v(ramp)
+echo "ramp_step_done = 1"
+.endc
+.end

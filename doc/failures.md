@@ -73,8 +73,13 @@ Runs are named by their `signoff sim --out` folder under `build/` (schematic, on
 | xtrtol=7 (ngspice forces trtol to 1 when XSPICE bridges are present) cut the time points a cycle by 39% but stopped the line run with "timestep too small" at 1.23 us. | The looser truncation control lets the step grow through the switching edges. | Not used: it is also a tolerance change beyond the 15% the cost budget allows. |
 | At fast, 1.2 V, 0.5 mA the line bench started near the settled point finds an irregular regime (cycle-mean input current 0.3-3.9 mA, 91-103 mVpp, eff 52.5%), where the run from enable pulses every cycle (50 mVpp, eff 46.2%) until its VIN steps, then enters the same irregular regime and keeps it for 3 us. | Two regimes hold at the same point: the loop's large-signal limit cycle at short pulses (the shortest pulse moves more charge than a cycle needs, as at 1.32 V). | Not mended; noted in benches/line.sp. No row reads ripple at 1.2 V; ripple at 1.32 V is pending. seg_select is the planned fix. |
 | The loadstep bench started near the settled point stopped with "timestep too small" at 4.98 us (typical, run q-ls, with COMP held at ground before release and the fading start-up dead time); the line bench started the same way ran to the end (run q-ltyp). | Not isolated: the same collapse inside one step as the line run from enable had at 12.08 us (run diag2). | The loadstep bench runs from enable again, as before; the line bench keeps the near-settled start. |
-| vout_mean 2.569 V at slow, 1.08 V, 0.1 mA (limit 2.55; CI run of commit d2281b9), 2.52-2.54 V at the other slow points; 2.463-2.535 V at every point before the start-up repairs (CI run of commit dd16eda). | VFB sits at 800.0 mV, but VFB/VOUT falls to 0.309 against the divider's 0.32: while COMP drifts down (0.27 -> 0.16 V over 4 us) the type-II network's Cf carries about 0.13 uA out of the VFB node, so VOUT stands high by that current times the divider's upper leg until COMP stops. COMP drifts because the start-up dead-time extension fades with 2 us: the same COMP gives a longer PH1 as it fades, and at 0.1 mA, 1.08 V the pulses are short enough for 9 ns to matter. | Not mended in this commit. Next: a fade of about 0.6 us, over while VOUT is still ramping (the overlap it covers ends 0.6 us after HOLD), so that COMP is still when the output reaches regulation. |
+| vout_mean 2.569 V at slow, 1.08 V, 0.1 mA (limit 2.55; CI run of commit d2281b9), 2.52-2.54 V at the other slow points; 2.463-2.535 V at every point before the start-up repairs (CI run of commit dd16eda). | VFB sits at 800.0 mV, but VFB/VOUT falls to 0.309 against the divider's 0.32: while COMP drifts down (0.27 -> 0.16 V over 4 us) the type-II network's Cf carries about 0.13 uA out of the VFB node, so VOUT stands high by that current times the divider's upper leg until COMP stops. COMP drifts because the start-up dead-time extension fades with 2 us: the same COMP gives a longer PH1 as it fades, and at 0.1 mA, 1.08 V the pulses are short enough for 9 ns to matter. | The fade is now 0.6 us (0.6 pF in place of 2 pF on the extension's gate), over while VOUT is still ramping. vout_mean 2.548 V at slow, 1.08 V, 0.1 mA (run v-s108a), 2.510 V at slow, 1.08 V, 0.5 mA (run v-s108b) and 2.484 V at slow_hot, 1.32 V, 0.5 mA (run v-sh132b); the phase overlap stays 0 at all three. 2.548 V leaves 2 mV of margin at that point. |
 | The startup bench's post script failed on a run that ended at exactly 10 us: "window 8.5e-06..1e-05 lies outside the data" (run s-typ3). | The last time point was 9.999999999999999e-06, a rounding below the window's end. | The transient runs 20 ns past the window's end (startup 10.02 us, line 16.02 us). |
+| The line run at slow, 1.2 V, 0.5 mA stopped at 1.03 us with 'timestep too small' (timestep 2.5e-22) in the CI run of commit ec319b0, the first with the line bench as a command; typical ran to the end (run ln-typ). | The same stop at 1.0275 us in a `signoff sim` run of the line bench at slow (run ls-slow) and in a copy that saved every node (run ls1, outside the project tree). The last accepted points are 0.17 ns apart, with no shrinking step before them: the ramp (0.21 V) has just crossed COMP (0.177 V, near the bottom of its range at slow with VIN at 1.2 V), the PWM comparator's RSTB is mid-edge (1.14 -> 0.59 V over two points) and every other node moves by less than 10 mV a point; no point after it converges at any step, with 100 or 500 Newton iterations (run lsv_itl). The device whose model fails to converge is not named. The plain deck that ran through in the CI run of commit d2281b9 had the same circuit but the cells in another order, which changes the matrix and its rounding. | The line deck runs at ngspice's default gmin, 1e-12, in place of 1e-10: the same copy then runs past 1.3 us (run lsv_g12), as it does with reltol 1e-4 (run lsv_r4, slower). A 1 ns cap on the step passed 1.03 us but stopped at 4.58 us (run ls2), so the cap stays at 0.2 ns. The other whole-converter decks keep 1e-10, with which their runs went through at every point in the CI run of commit ec319b0. |
+| Whole-converter runs took about twice the CPU time of the earlier sessions on this machine: 35 CPU-minutes for a startup run at typical, 1.08 V, 0.5 mA (run st-base), against 15-20 before, and the CI run of commit ec319b0 did not end within CI's 120 minutes. | The cost is in device evaluation (87% of 542 s for the first 4 us, 2.85 Newton iterations a point, 3.8 ms an iteration; run ru with `rusage all`), at the switching edges: a 1 ns cap on the step (run B) removes 22% of the time points, mostly the cheap ones while HOLD, but only 7% of the CPU (32.5 against 35.0 CPU-minutes); 0.5 ns (run C) the same; itl4 20 against 100 nothing (runs itl20, klu100). | The loadstep bench starts near the settled point again (7.5 us in place of 14 us from enable; settle_us 0, droop 53 mV at typical, run ls-new) and the clock-loss bench too (4 us in place of 10; vout_vin_min -0.069 V and well_fwd 0.069 V at typical, as from enable, run cl-new). The switching core's edges and device count, the lever that the cost budget names, are not changed yet (signoff/pending, sim_cost). |
+| KLU in place of Sparse 1.3 cut 7% of the CPU (8.0 against 8.6 CPU-minutes for the first 4 us at typical, 1.08 V, 0.5 mA; runs acct_klu, acct_sparse), but in the first CI try with it the startup run at slow, 1.08 V, 0.1 mA stopped at its operating point: 'singular matrix: check node xdut.saw_clk', then gmin and source stepping failed and the transient's operating point too. | Sparse 1.3 found the same operating point in every earlier CI run; KLU's pivoting treats the near-singular matrix of the start (EN low, the logic's outputs at 0) differently. The cause in the circuit is not isolated. | Sparse 1.3 kept in every deck; the CI run was stopped and started again without KLU. |
+| With Cp 0.3 pF (loop_pm met on the model at every corner, ripple at 0.5 mA 41.6-49.4 mVpp against 83-91 before) the startup's well_fwd rose to 0.19-0.74 V (10 of 16 points above 0.3 V, from 9 of 16 at 0.17-0.53 V), and model_agree to 54-68% at typical, slow and slow_hot (CI run of commit 6b2c6d0). | well_fwd: S2c's junction at C2T in the first cycles after HOLD (0.68 V at 3.05 us at slow, 1.32 V, 0.5 mA, at most 0.17 V after 3.5 us); model_agree: the transistors' line step grew (20 -> 26 mV at typical) while the model's shrank (16 -> 10.5 mV). Neither is analysed yet. | Open (signoff/pending, well_fwd and model_agree). |
+| The CI run of commit a58af9d did not end within CI's 120 minutes; a startup run took 35-53 minutes. A settled 1.5 us copy of the clock-loss deck at typical, 1.2 V, 0.5 mA takes 414 s alone with the same time points and iterations as with the circuits of commit d2281b9 (Cp 0.1 pF, 2 us start-up dead-time fade; 367-379 s beside two other runs), so the circuit changes since then do not explain it. | Looser tolerances were tried on that copy (CPU against 500 s beside five others): trap 391 s, reltol 2e-3 430 s, chgtol 1e-13 349 s (output -1.7 mV), xtrtol 3 291 s, trap with reltol 2e-3 270 s, trap with a 1 ns cap 315 s; trtol, vntol and 'newtrunc' change nothing (trtol is held at 1), KLU about 10%. Full startup runs at the known hard points (slow 1.08 V 0.1 mA, slow and fast 1.32 V 0.5 mA, typical 1.08 V 0.5 mA) stopped with 'timestep too small' with trap and a 1 ns cap or reltol 2e-3 (3 of 8), chgtol 1e-13 (both 1.32 V points; the other two were ended by hand before 10 us), chgtol with reltol 2e-3, xtrtol 3 and xtrtol 2 (fast, 1.32 V); but for trap (fast, 1.32 V at 0.35 and 1.7 us, before HOLD ends; typical, 1.08 V at 4.58 us) all at 1.32 V in the first cycles after HOLD (3.6-4.3 us), where S1b pulls C1B to ground before S1a's top plate follows and C1 still holds under 0.1 V. | With gmin 1e-12 (the line bench's) chgtol 1e-13 ran through 6 us at both 1.32 V points (xtrtol 3 stopped again at fast), with 28% fewer time points and the cycle-mean output 3-4 mV lower during soft-start. A CI try with that startup deck (fresh clone of commit 47b52a0) stopped two of its first eight startup runs with 'timestep too small' just after HOLD: slow, 1.32 V, 0.1 mA at 3.09 us and typical, 1.32 V, 0.5 mA at 3.53 us; it was ended there. Every deck keeps the tolerances that ran all 17 startup points in the CI runs of commits ec319b0 and 6b2c6d0. The first cycles' inrush into near-empty flying capacitors, also behind well_fwd, is the circuit's part and is open (signoff/pending, well_fwd, sim_cost). |
 
 ## 6. Drawn power core
 
@@ -95,3 +100,31 @@ signoff/power_core.toml --only drc,lvs` and `signoff extract`; the open-loop ben
 | The open-loop bench measured its own start-up: `.ic` on VOUT and VBOOT was lost. | The operating point failed (latches), and a failed operating point becomes a transient one from zero. | `uic` with VIN, VOUT, VBOOT and the flying capacitors near their working points, `method=gear`. |
 | With 100 pF on VOUT the bench read 8% high (986 against 913 ohm on the schematic without loads, slow). | Charge sharing between C2 and a small output capacitor adds to the output resistance. | The bench loads the core with its next stage, the output capacitor block (500 pF). |
 | The open-loop bench stopped at 0.13 ps with "timestep too small" at node vin, at typical and fast in one signoff run and at slow and slow_hot in the next (the supply ramped from zero in 5 ns in between). | With uic, VOUT and VBOOT started at their values but the nodes inside the kit's cap_cmim (behind its 55 mohm series resistor) of the output capacitor and the doubler's reservoir at zero: tens of amperes at t=0. | Initial values on those inner nodes too (`xcout.xc.1`, `xboot.xcr.1`); the supply keeps its 5 ns ramp. |
+
+## 7. Calibration logic
+
+Figures from the logic bench (`benches/logic/cal_ctrl_tb.sv`): cal_ctrl in Icarus around the
+error amplifier's real-number model, `signoff sim signoff/orange-lift.toml logic`, run logic-try.
+
+| failure | cause | fix |
+|---|---|---|
+| 84 of 337 calibrations end one code from the nearest (42 of the 200 normal draws): trimmed offsets up to 0.597 mV against the 0.39 mV of half an LSB; every other check of the sequence passes. | The model's comparator holds no reset between bits: COMP starts each bit at the rail of the last decision and leaks to mid-rail through its 70 dB gain, so an input within 0.21 mV of a threshold does not cross the inverter in the 8 clocks (400 ns) of a bit (DECIDE_S 300 ns for half an LSB from the threshold). Every wrong code lies within 0.207 mV of the midpoint it missed. | Open: a faster comparator in the model or the circuit, or a longer bit. With DECIDE_S = 50 ns (a diagnostic copy of the bench, not committed) the same 337 cases end on the nearest code. |
+
+The offset bench on the schematic (typical, 30 seeds, run off-base) was read again with each seed's code stepped from two below to two above its final code in a scratch deck: 28 of 30 seeds end above the nearest code (24 by one code, 4 by two), with 0.36-1.30 mV left at the amplifier's gate. The bench's 100 kohm from COMP and Rf's current while CAL (3-4 uA into a first stage with a gain near 20) shift the decision level by about 1 mV; the converter has no such load on COMP. vos_cal (at most 0.514 mV) still meets its 3 mV limit. A repair (COMP shorted to the decision inverter's output for the first clock of each bit, Rf opened while CAL, the bench without a DC load on COMP) brought it to 8 of 30 (run off-zero) and the model bench to 0 of 337; it was run at typical only and is not in this design yet.
+
+## 8. Real-number model
+
+`model/orange_lift.sv` in Icarus, with its parameters from the block benches in `benches/model/`,
+run by `orange_lift/model.py` as the model bench (`signoff sim signoff/orange-lift.toml model
+--corner typical --out build/model-typ`).
+
+| failure | cause | fix |
+|---|---|---|
+| The first settled run held VFB at 800 mV with VOUT at 2.735 V. | The feed-forward capacitor's current into VFB counted only the load's share of each step's change of VOUT, not the charge from PH2, so Cff carried a steady 0.3 uA. | Cff sees the whole change of VOUT in each step. |
+| Tones injected in series with COMP gave a loop gain of 20-40 at 1 MHz against about 10 by hand. | The type-II network closes the amplifier's own loop through COMP and the inverting input, and a break at COMP opened that loop as well. | The tones go in between VOUT and the divider's top, which only the regulation loop crosses. |
+| The sine fit read a 0.3 mV tone under 20 mV of clock ripple 7% high and 0.09 rad late (unit test). | A straight trend is not orthogonal to a sine over whole periods, so the ripple leaked through the trend term into the tone. | Hann-weighted least squares. The rejection at typical moved from 27.6 to 34.8 dB with it (26.3 dB once the ramp's slope follows VIN as the sawtooth bench measures it, 21.0 MV/s more per volt against 17.7 MV/s per volt at 1.2 V, with a 40 ns lag). |
+| Six tones of 1-5 mV at once gave loop gains that differed between the halves of the window by up to 6 times, and a phase margin of 388 deg at 1.32 V, 0.5 mA. | The PWM's response is not linear for the sum of six tones, small tones drown in the cycle-to-cycle jitter, and PH1 pulses under about 3 ns move no charge (the core bench: 2.7 ns effective for 6 ns at the phase input). | Three tones a run at 5 mV, lines through the six points, a check that both halves agree near the crossover and that no cycle alternates with the next; a point that fails these prints no margin and the bench fails. |
+| loop_pm misses on the model at every corner run: 30.4 deg at typical (1.32 V, 0.1 mA; 39.2 deg at 1.2 V, 0.5 mA; run model-typ3), 20.3 deg at slow (1.2 V, 0.5 mA; run model-slow), and at fast the input charge alternates from cycle to cycle at 1.2 and 1.32 V, 0.5 mA, so the bench prints no margin (run model-fast). | The network's gain above its zero stays near Cff / Cp = 0.31 / 0.10 pF, so the loop crosses over at 2.5-7 MHz, where the 8-9 ns from the comparator to the switches and the PWM's sampling at 20 MHz leave little phase. The schematic shows the same regime as pulse skipping and 95 mVpp at 1.32 V, 0.5 mA, and as the irregular regime of the line bench at fast. | Cp from 0.1 to 0.3 pF (XCP 14.2 um square; gain above the zero near 1). On the model at typical with the parameters of a model-bench run (scratch runs cp2, cp3 outside the project tree): Cp 0.2 pF gives 52.3-84.5 deg, 0.3 pF 66.3-86.0 deg over the six points, crossover 1.9-3.6 MHz, and the model's line step 10.4 mV against 16.3. A model-bench run at all four corners with 0.3 pF (run mdl-cp3, under heavy load, stopped by its 20-minute time-out after three of six points) gave 70-96 deg at 1.08 and 1.2 V, 0.1 mA everywhere, and rej_200k_db 22.6, 33.5, 29.4 and 18.2 dB at typical, slow, slow_hot and fast (11.1 at slow and none at fast before). The transistor rows with 0.3 pF are those of the CI run named in the README. |
+| The model's line step at typical, 1.2 V, 0.5 mA gave 12.9 mV against 22.3 mV on the schematic (CI run of commit d2281b9), 42% apart. | The switch resistances were fixed at their values at the corner's supply; the model's deviation is steep in them (-100 ohm/V on R_PH1 alone gave 58 mV). | The core bench runs at the supply and 0.12 V above it, and both resistances are affine in VIN: 16.3 mV, 27% from the schematic's figure (a run outside signoff with the typical run's netlists, build/line-try). |
+| The model bench's rej_200k_db fits its two tone periods from 4 us, while the model's VOUT is still settling from its preset (time constant about 2.2 us): 23.26 dB at typical against 25.10 dB from a fit that starts at 20 us (make model-sweeps, which starts every window at 20 us; Cp 0.1 pF). The bench's vout_v (2.4996 V against 2.5004 V settled) carries the same tail. | The windows of orange_lift/model.py start at SETTLE = 4 us. | Not changed in the model bench yet: rejection is a stretch row, and its window is to move later together with the loop-margin windows, which were not checked for the same tail. |
+| model_agree at 54-68% at typical, slow and slow_hot (CI run of commit 6b2c6d0): the model's line step moved VOUT about half as far as the transistors', and in the opposite direction after the first cycle (cycle means, typical: the transistors' VOUT 10 mV up and COMP 8.5 mV down 0.5 us after the step up, the model's VOUT 8.6 mV down and COMP 7.4 mV up). | The core bench's reader took C2's PH1 charging from the fastest rise of Vc2 between 15 and 35 ns into the cycle; at the bench supply of typical, slow and slow_hot that was a 0.3 ns step at 30.5 ns, when PH2 turns on, not the charging at 22-27.5 ns (at 0.12 V above it, and at fast, the charging was faster and was found). C2's width came out 0.23 ns and its resistance 24 ohm, so the mean R_PH1 read 35 ohm (C1 alone: 46 ohm) and its change with VIN +17 ohm/V, where C1 and C2 both give about -70 ohm/V: at higher VIN the model moved less charge, the transistors more. | The search ends at 29 ns, before the bench's PH2 rises (unit test tests/test_model_core.py with such a step, which the old window fails). Replaying the model's line step on the CI run's own bench outputs: 20.9 mV against 26.4 at typical (21%), 20.5 against 31.2 at slow (34%), 26.0 against 30.4 at slow_hot (14%), fast unchanged at 14.3 against 19.9 (28%). With the lower loop gain the crossover at 1.08 V, 0.5 mA fell to 0.84-1.29 MHz, below the lowest injected tone (1.25 MHz), so a third set of tones (0.75, 1.75, 3.25 MHz) was added. loop_pm on the model bench (runs mfix-typ, mfix-slow, mfix-slow_hot, mfix-fast): 67.1 / 59.6 / 71.1 / 59.9 deg; the stretch row rejection fell to 13.8 / 12.4 / 12.0 / 18.2 dB (from 22.6 / 33.5 / 29.4 / 18.2), since the model's charge per cycle now rises with VIN as the transistors' does. |
