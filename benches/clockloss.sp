@@ -6,6 +6,7 @@ orange-lift clockloss: the clock stops low while regulating, whole converter on 
 .param iload=5e-4 line_step=0 t_up=1 t_down=2 clk_pulses=40
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
+.include $ROOT/spice/cal_logic.spice
 .include sg13g2_stdcell.spice
 .include $ROOT/build/stress_save.spice
 .model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp" "+settled_trim=16"] delay=10p

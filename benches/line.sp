@@ -32,6 +32,7 @@ orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter 
 .param iload=5e-4 line_step=0.12 t_up=2u t_down=5u clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
+.include $ROOT/spice/cal_logic.spice
 .include sg13g2_stdcell.spice
 .model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp" "+settled_trim=16"] delay=10p
 .options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12 rshunt=1e10 itl4=100 method=gear

@@ -13,6 +13,7 @@ orange-lift loadstep: 0.1 to 0.5 mA load step, whole converter on transistors
 .param iload=1e-4 line_step=0 t_up=1 t_down=2 clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
+.include $ROOT/spice/cal_logic.spice
 .include sg13g2_stdcell.spice
 .model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp" "+settled_trim=16"] delay=10p
 .options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear

@@ -8,6 +8,7 @@ orange-lift startup: enable to regulation, whole converter on transistors
 .param iload=5e-4 line_step=0 t_up=1 t_down=2 clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
+.include $ROOT/spice/cal_logic.spice
 .include sg13g2_stdcell.spice
 .include $ROOT/build/stress_save.spice
 .model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp"]

@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------
 * orange_lift.spice  3x switched-capacitor step-up converter, top
 * ----------------------------------------------------------------
-* Needs the kit's sg13g2_stdcell netlist and a d_cosim model named cal_ctrl_vlog that runs
-* build/cal_ctrl.vvp; the bench supplies both, and the parameter vdd.
+* Needs the kit's sg13g2_stdcell netlist, the parameter vdd and a cal_logic subcircuit: the bench
+* includes spice/cal_logic.spice (cal_ctrl in Icarus through d_cosim, with a model named
+* cal_ctrl_vlog that runs build/cal_ctrl.vvp) or benches/cal_logic_settled.spice.
 .subckt orange_lift VIN VOUT GND CLK EN VREF READY
 
 * Power path
@@ -29,30 +30,10 @@ Xsegb  SEGB TIE_HI VIN GND sg13g2_buf_1
 Xtie   TIE_HI VIN GND sg13g2_tiehi
 
 * Calibration logic
-* cal_ctrl runs in Icarus through d_cosim. The bridges carry explicit delays, and every output
-* reaches the analog blocks through a kit buffer on VIN, so no ideal edge touches them.
-* CLK and EN pass a bridge with one threshold: a band between two thresholds reads as
-* unknown, and Icarus counts both 0->x and x->1 as rising clock edges. DECN keeps a band, so
-* a slow decision near the threshold does not toggle the bridge at every time step.
-Xdec   DECN COMP VIN GND sg13g2_inv_1
-Abin   [CLK EN] [d_clk d_en] cal_ctrl_in
-Abdec  [DECN] [d_dec] cal_ctrl_dec
-Acal   [d_clk d_en d_dec] [d_hold d_cal d_t4 d_t3 d_t2 d_t1 d_t0 d_ssgo d_ready] cal_ctrl_vlog
-About  [d_hold d_cal d_t4 d_t3 d_t2 d_t1 d_t0 d_ssgo d_ready]
-+      [a_hold a_cal a_t4 a_t3 a_t2 a_t1 a_t0 a_ssgo a_ready] cal_ctrl_out
-Xbhold HOLDL a_hold  VIN GND sg13g2_buf_1
-Xbcal  CAL   a_cal   VIN GND sg13g2_buf_1
-Xbt4   T4    a_t4    VIN GND sg13g2_buf_1
-Xbt3   T3    a_t3    VIN GND sg13g2_buf_1
-Xbt2   T2    a_t2    VIN GND sg13g2_buf_1
-Xbt1   T1    a_t1    VIN GND sg13g2_buf_1
-Xbt0   T0    a_t0    VIN GND sg13g2_buf_1
-Xbss   SS_GO a_ssgo  VIN GND sg13g2_buf_1
-Xbrdy  READY a_ready VIN GND sg13g2_buf_1
+* cal_ctrl with its bridges and output buffers (spice/cal_logic.spice); benches in which the logic
+* only holds its settled outputs include a tie-cell view of the same subcircuit instead.
+Xlogic CLK EN COMP HOLDL CAL T4 T3 T2 T1 T0 SS_GO READY VIN GND cal_logic
 
-.model cal_ctrl_in  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
-.model cal_ctrl_dec adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=50p fall_delay=50p
-.model cal_ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * Clock loss
 * A stopped clock would leave HOLD low (the logic stops too) and the output would fall below
