@@ -40,7 +40,14 @@ def figures():
             recovered = False
         recovery = max(recovery, time)
 
+    # Ripple in the regime the run holds before the steps and in the last 1 us after them
+    ripple_pre = measure.ripple_pp(t, vout, *EFFICIENCY)
+    ripple_post = measure.ripple_pp(t, vout, END - 1e-6, END)
+
     result = {
+        "ripple_pre_mvpp": 1e3 * ripple_pre,
+        "ripple_post_mvpp": 1e3 * ripple_post,
+        "ripple_mvpp": 1e3 * max(ripple_pre, ripple_post),
         "eff_pct": measure.efficiency(t, p_out, p_in, *EFFICIENCY),
         "vout_mean_v": before,
         "line_dev_mv": 1e3 * deviation,

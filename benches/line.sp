@@ -2,12 +2,11 @@ orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter 
 * Starts near the settled point at 0.5 mA instead of from enable: calibration and soft-start,
 * which the startup bench covers, are over before the VIN step, and the logic only holds its
 * outputs there (hold 0, cal 0, trim code, ss_go 1, ready 1).
-* - cal_ctrl's outputs: the cosim wrapper's +settled_trim=16 holds them at those levels; they
-*   reach the analog blocks through the same dac bridge and kit buffers as in every bench.
-*   The trim code is this bench's input: the models here carry no mismatch, so mid-code 16.
+* - cal_ctrl's outputs: benches/cal_logic_settled.spice holds them at those levels from kit tie
+*   cells through the same kit buffers as in every bench (trim code 16: the models here carry
+*   no mismatch). No XSPICE device is left, so ngspice keeps its analog truncation tolerance
+*   (trtol 7; with a bridge it sets 1): about a third of the time points.
 * - EN is high from t = 0: the enable source's PWL is replaced before the run.
-* - The dac bridges give 0 at the operating point; d_cosim's 10 ps delay brings the held levels
-*   in within about 0.15 ns (SS_GO, READY and the trim bits rise from 0 once, at the start).
 * - At fast this start settles in an irregular regime (cycle-mean input current 0.3-3.9 mA from
 *   cycle to cycle, 91-103 mVpp, about 2.34 mW in) that a run from enable enters only after its
 *   VIN steps and keeps for the 3 us after VIN is back at 1.2 V; before the steps that run draws
@@ -20,8 +19,8 @@ orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter 
 *   and slow, runs l-typ and l-slow), the efficiency window 0.5-2.0 us (the reference for the step
 *   is its last 1 us), the step up at 2.0 us and down at 5.0 us, each followed by 3 us: the limit
 *   on line_rec.
-* Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-12; time steps set by the
-* truncation error and 0.2 ns. 100 Newton iterations a time point and the 0.2 ns
+* Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-12, ngspice's trtol 7; time steps
+* set by the truncation error and 0.2 ns. 100 Newton iterations a time point and the 0.2 ns
 * cap on the step carry the run past
 * time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
 * gmin is the default 1e-12 here, not the startup bench's 1e-10: with 1e-10 the run at slow
@@ -32,9 +31,8 @@ orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter 
 .param iload=5e-4 line_step=0.12 t_up=2u t_down=5u clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
-.include $ROOT/spice/cal_logic.spice
+.include $ROOT/benches/cal_logic_settled.spice
 .include sg13g2_stdcell.spice
-.model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp" "+settled_trim=16"] delay=10p
 .options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12 rshunt=1e10 itl4=100 method=gear
 .include $ROOT/benches/settled.spice
 .save v(vin) v(vout) v(vin_src) i(vvin) v(clk_src) i(vclk) v(vref_src) i(vref) i(vload)

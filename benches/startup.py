@@ -39,8 +39,15 @@ def figures():
     vin_all = vin[t >= bench.EN_RISE]
     vin_source = bench.wave(waves, "v(vin_src)")
 
+    # Drift across the window: a row that reads vout_mean in a window where the output still
+    # moves would judge a point of a slope. Printed as a magnitude, its sign in a note.
+    early = measure.mean_between(t, vout, WINDOW[0], WINDOW[0] + 0.5e-6)
+    late = measure.mean_between(t, vout, WINDOW[1] - 0.5e-6, WINDOW[1])
+    print(f"note: the window's last 0.5 us less its first: {1e3 * (late - early):+.2f} mV")
+
     result = {
         "vout_mean_v": mean,
+        "drift_mv": 1e3 * abs(late - early),
         "ripple_mvpp": 1e3 * measure.ripple_pp(t, vout, *WINDOW),
         "t_settle_us": 1e6 * settle,
         "vmax_dev_v": stress,

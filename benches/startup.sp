@@ -1,6 +1,8 @@
 orange-lift startup: enable to regulation, whole converter on transistors
 * Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-10; time steps set by the
-* truncation error and 0.2 ns. gmin 1e-10, 100 Newton iterations a time point and the 0.2 ns
+* truncation error and 0.2 ns. xtrtol 7: ngspice sets trtol to 1 when an XSPICE device is present
+* (here d_cosim and its bridges); xtrtol gives the analog circuit ngspice's own default, 7, back.
+* gmin 1e-10, 100 Newton iterations a time point and the 0.2 ns
 * cap on the step carry the run past
 * time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
 * Sparse 1.3 solves the matrix: KLU found it singular at the operating point at slow, 1.08 V,
@@ -12,7 +14,7 @@ orange-lift startup: enable to regulation, whole converter on transistors
 .include sg13g2_stdcell.spice
 .include $ROOT/build/stress_save.spice
 .model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp"]
-.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear
+.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear xtrtol=7
 .save v(vin) v(vout) v(vin_src) i(vvin) v(clk_src) i(vclk) v(vref_src) i(vref) v(en)
 .save v(xdut.hold) v(xdut.cal) v(xdut.ss_go) v(xdut.ph1) v(xdut.comp) v(xdut.vboot)
 .save v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)

@@ -38,7 +38,8 @@ XW_PB PB GND cparasitic c=20f
 XW_VB VBOOT GND cparasitic c=50f
 XW_kna kna GND cparasitic c=5f
 XW_knb knb GND cparasitic c=5f
-XCS1 clkb GND cparasitic c=1f
-XCS2 kna_x GND cparasitic c=1f
-XCS3 knb_x GND cparasitic c=1f
+XCS1 clkb GND cparasitic c=5f          $ input inverter to two NAND gates; with 1 fF its edge at fast lasted
+*                                        picoseconds and stopped runs at trtol 7 (doc/failures.md, section 9)
+XCS2 kna_x GND cparasitic c=5f
+XCS3 knb_x GND cparasitic c=5f
 .ends boot

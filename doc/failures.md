@@ -128,3 +128,15 @@ run by `orange_lift/model.py` as the model bench (`signoff sim signoff/orange-li
 | The model's line step at typical, 1.2 V, 0.5 mA gave 12.9 mV against 22.3 mV on the schematic (CI run of commit d2281b9), 42% apart. | The switch resistances were fixed at their values at the corner's supply; the model's deviation is steep in them (-100 ohm/V on R_PH1 alone gave 58 mV). | The core bench runs at the supply and 0.12 V above it, and both resistances are affine in VIN: 16.3 mV, 27% from the schematic's figure (a run outside signoff with the typical run's netlists, build/line-try). |
 | The model bench's rej_200k_db fits its two tone periods from 4 us, while the model's VOUT is still settling from its preset (time constant about 2.2 us): 23.26 dB at typical against 25.10 dB from a fit that starts at 20 us (make model-sweeps, which starts every window at 20 us; Cp 0.1 pF). The bench's vout_v (2.4996 V against 2.5004 V settled) carries the same tail. | The windows of orange_lift/model.py start at SETTLE = 4 us. | Not changed in the model bench yet: rejection is a stretch row, and its window is to move later together with the loop-margin windows, which were not checked for the same tail. |
 | model_agree at 54-68% at typical, slow and slow_hot (CI run of commit 6b2c6d0): the model's line step moved VOUT about half as far as the transistors', and in the opposite direction after the first cycle (cycle means, typical: the transistors' VOUT 10 mV up and COMP 8.5 mV down 0.5 us after the step up, the model's VOUT 8.6 mV down and COMP 7.4 mV up). | The core bench's reader took C2's PH1 charging from the fastest rise of Vc2 between 15 and 35 ns into the cycle; at the bench supply of typical, slow and slow_hot that was a 0.3 ns step at 30.5 ns, when PH2 turns on, not the charging at 22-27.5 ns (at 0.12 V above it, and at fast, the charging was faster and was found). C2's width came out 0.23 ns and its resistance 24 ohm, so the mean R_PH1 read 35 ohm (C1 alone: 46 ohm) and its change with VIN +17 ohm/V, where C1 and C2 both give about -70 ohm/V: at higher VIN the model moved less charge, the transistors more. | The search ends at 29 ns, before the bench's PH2 rises (unit test tests/test_model_core.py with such a step, which the old window fails). Replaying the model's line step on the CI run's own bench outputs: 20.9 mV against 26.4 at typical (21%), 20.5 against 31.2 at slow (34%), 26.0 against 30.4 at slow_hot (14%), fast unchanged at 14.3 against 19.9 (28%). With the lower loop gain the crossover at 1.08 V, 0.5 mA fell to 0.84-1.29 MHz, below the lowest injected tone (1.25 MHz), so a third set of tones (0.75, 1.75, 3.25 MHz) was added. loop_pm on the model bench (runs mfix-typ, mfix-slow, mfix-slow_hot, mfix-fast): 67.1 / 59.6 / 71.1 / 59.9 deg; the stretch row rejection fell to 13.8 / 12.4 / 12.0 / 18.2 dB (from 22.6 / 33.5 / 29.4 / 18.2), since the model's charge per cycle now rises with VIN as the transistors' does. |
+
+## 9. Run cost at ngspice's analog truncation tolerance
+
+ngspice sets trtol to 1 when an XSPICE device is in the deck (d_cosim and its bridges), against
+its analog default of 7; that is the largest single term of a whole-converter run's cost.
+Runs below are scratch copies of signoff's run folders of the startup and line benches (one
+ngspice a run, outside the project tree) unless a `signoff sim` run is named.
+
+| failure | cause | fix |
+|---|---|---|
+| With xtrtol 7 the startup runs stopped with 'timestep too small ... cause unrecorded' (a truncation-error collapse, not a Newton failure) at every fast point and at slow, 1.32 V, 0.5 mA: fast 1.32 V at 0.395 us (0.1 mA) and 1.496 us (0.5 mA), fast 1.08 V at 2.346 us (0.5 mA) and 3.877 us (0.1 mA), slow 1.32 V, 0.5 mA at 4.129 us (`signoff sim` runs xf and xs). | The stops during HOLD all come on a falling CLK edge with CLK at 0.69 V, where the doubler's input inverter (boot, XK0N/XK0P) switches its output clkb, a net with 1 fF of wire and two small gates: at fast its edge lasts a few picoseconds and no step meets the truncation error there. The logic's input bridge is not the cause: with its threshold moved from 0.5 to 0.3 VIN the run stops at the same 1.49556 us. Without the bench's 1 nH, with trap, with xtrtol 3 or with a 50 ps step cap the same points run past, each by changing the steps around that edge; a 2 pF pad capacitance on VIN and a 100 ohm shunt across the 1 nH do not (they move the stop to a later edge or leave it). | clkb and the doubler's NAND stack nodes (kna_x, knb_x) carry 5 fF of wire load, as the doubler's other short nets: all five points run past their stops (fast 1.32 V to 2.6 us, fast 1.08 V, 0.5 mA to 3 us, fast 1.08 V, 0.1 mA and slow 1.32 V, 0.5 mA to 4.6 us). The PWM comparator's digital nets (reset, clock, set pulse, latch and stack nodes) carry 5 fF as well, in place of 1-3 fF. |
+| The line bench with the tie-cell view of the logic (no XSPICE device, so trtol 7) stopped at 1.176 us, 'timestep too small ... trouble with node vin_l' (typical, run tie1). | The step before it was 0.2 ns long through the PWM comparator's reset edge (RSTB 1.18 -> 0.69 V), the shortest-pulse race of section 5: Newton fails from there at every step down to 2.5e-22 s. vin_l is the first node in ngspice's order that failed its test, not the device. With gear and a 10 ns step cap, gear and gmin 1e-10, or trap, the same copy runs to 3 us; KLU stops at the same point. | The comparator's digital nets with 5 fF (above). |
