@@ -5,12 +5,12 @@
 
 1. The whole converter on transistors runs benches/line.sp at this corner: the deck gets
    signoff's header and cell netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the kit's standard
-   cells and the project's root in place of $ROOT. benches/line.py reads its waveforms.
+   cells and the project's root in place of $ROOT. benches/line.py reads its waveforms. A run
+   that ngspice stops runs again with the logic's XSPICE view (below), and a note says so.
 2. The model's parameter benches run at the same corner, and the model runs the same step.
 3. line_err_pct compares the two peak deviations.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -21,18 +21,22 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "line.sp"
 
 
-def run_transistors(folder):
-    """benches/line.sp at this corner, the kit's standard cells in place of its own include."""
-    body = [text.replace("$ROOT", str(ROOT)) for text in DECK.read_text().splitlines()
-            if not re.match(r"\s*\.include\s+sg13g2_stdcell\.spice", text, re.IGNORECASE)]
-    try:
-        deck = model.signoff_deck(folder / "line_tran.sp", "\n".join(body) + "\n", cells=True)
-        text = model.run_ngspice(deck, "line")
-    except model.BenchError as error:
-        raise measure.MeasureError(f"the transistor run failed: {error}") from error
-    if re.search(r"[Tt]imestep too small|simulation\(s\) aborted", text):
-        raise measure.MeasureError(f"the transistor run stopped; see {deck.with_suffix('.log')}")
-    return line.figures()
+# Where ngspice stops the tie-cell run with 'timestep too small' (fast: doc/failures.md,
+# section 9), the same deck runs again with the logic's XSPICE view, cal_ctrl through d_cosim
+# holding the same settled outputs: ngspice then sets trtol to 1, as in the earlier CI runs.
+XSPICE_VIEW = [
+    (".include $ROOT/benches/cal_logic_settled.spice",
+     ".include $ROOT/spice/cal_logic.spice\n"
+     '.model cal_ctrl_vlog d_cosim simulation="ivlng" '
+     'sim_args=["$ROOT/build/cal_ctrl.vvp" "+settled_trim=16"] delay=10p'),
+]
+
+
+def run_transistors():
+    """benches/line.sp at this corner, rerun with the XSPICE view of the logic on a stop."""
+    fallback = [(old.replace("$ROOT", str(ROOT)), new.replace("$ROOT", str(ROOT)))
+                for old, new in XSPICE_VIEW]
+    return model.run_with_fallback(DECK, "line", fallback, line.figures)
 
 
 def run_model():
@@ -44,8 +48,7 @@ def run_model():
 
 
 def figures():
-    folder = bench.run_folder()
-    result = run_transistors(folder)
+    result = run_transistors()
     model_mv = run_model()
     result["model_line_dev_mv"] = model_mv
     if result["line_dev_mv"] <= 0:

@@ -7,8 +7,8 @@ Design review
 
 One table of every failing case found by the reviews: DR1-DR13 (first review of the plan,
 by reading and hand calculation), SR1-SR2 (second review of the plan), FC1-FC10 (review of the
-first cut, from schematic runs of the whole converter) and RV1-RV4 (review of the revised
-plan). Each row gives the case, its severity, the fix in the design, the run or test that
+first cut, from schematic runs of the whole converter), RV1-RV4 (review of the revised
+plan) and DC1-DC7 (review of the drawn core and the corners). Each row gives the case, its severity, the fix in the design, the run or test that
 shows it and its status. Runs are schematic simulations in ngspice; 'CI run' is the
 ``signoff run`` of ``.ci/run`` whose figures are in the README's results table, and a run
 named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of that name.
@@ -197,3 +197,45 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - About 2 uA (already in the first cut).
      - well_fwd_v in startup at every corner
      - handled for soft-start: 2 uA; the junction bias left after HOLD is FC7's
+   * - DC1
+     - The clock's return restarts the converter with no calibration and no soft-start: VOUT peaks at 2.643 V, C2T 0.65 V over S2c's VOUT well, 46 mA from VIN, VOUT 2.557 V 5 us later (typical, 1.2 V, 0.5 mA, CLK stopped 1.5 us).
+     - major
+     - LOSS resets cal_ctrl as EN low does, so a returning clock reruns wait, calibration and soft-start.
+     - clock-loss bench with the clock's return (peak VOUT, well_fwd_v, device stress, final VOUT)
+     - open: not built; cal_ctrl has no LOSS input and the clock-loss bench does not restart CLK (signoff/pending, clock_return)
+   * - DC2
+     - No power-on reset: with EN tied to VIN, or high before VIN is up, the sequencer is never reset.
+     - major
+     - A power-on reset into the logic's reset; unused state codes to WAIT; HOLD = hold or cal or LOSS in the top.
+     - logic bench's reset test with EN high from time zero; a startup run with EN tied to a ramping VIN
+     - open: not built (signoff/pending, power_on_reset)
+   * - DC3
+     - The bias bench cannot fail a reference that never starts.
+     - major
+     - Each output held to its design current in both cases, timed from fixed starts; a scratch run without the start-up device fails bias_start.
+     - bias rows; the scratch run
+     - open: not built (signoff/pending, bias_bench)
+   * - DC4
+     - A second regime at 1.2 V, outside every ripple row (91-103 mVpp at fast in the line bench's start); COMP swings a third of the ramp at typical, 1.32 V, 0.5 mA.
+     - major
+     - The line bench prints ripple before and after its steps, held to 75 mVpp; COMP's ripple well below the ramp with seg_select's longer pulses.
+     - line prints ripple_pre_mvpp, ripple_post_mvpp and ripple_mvpp (row line_ripple)
+     - @DC4@
+   * - DC5
+     - Entering HOLD from PH2 shoots through VIN, S2a, C1B, S1b to ground (estimated 0.5-1 ns at 35-50 mA an entry).
+     - major
+     - S1b's HOLD term waits for S2a to be off.
+     - clock-loss runs print phase_overlap from the stop and the peak VIN current
+     - open: not built (signoff/pending, hold_entry)
+   * - DC6
+     - The start-up window is not settled: VOUT falls 20 mV across 8.5-10 us at slow, 1.08 V, 0.1 mA.
+     - major
+     - The loop settled before the window at every point; startup prints the drift across the window, held to 10 mV.
+     - startup prints drift_mv (row drift)
+     - @DC6@
+   * - DC7
+     - The run cost does not fit CI's machine: 563 CPU-minutes for the converter's signoff run, CI 71-114 minutes on 8 cores.
+     - major
+     - The whole .ci/run within 240 CPU-minutes; benches in which the logic only holds its outputs take a tie-cell view, so ngspice keeps its analog trtol, once the collapse that stops such a run is mended; the extracted core merged.
+     - README: CPU minutes of each bench, the CI's total and wall time
+     - @DC7@

@@ -126,6 +126,42 @@ def run_ngspice(deck, name):
     return text
 
 
+def transistor_deck(source, replace=()):
+    """A bench deck's text for this corner: $ROOT filled in, its own stdcell include dropped
+    (signoff_deck adds the kit's), each (old, new) of replace applied once."""
+    body = [text.replace("$ROOT", str(ROOT)) for text in source.read_text().splitlines()
+            if not re.match(r"\s*\.include\s+sg13g2_stdcell\.spice", text, re.IGNORECASE)]
+    text = "\n".join(body) + "\n"
+    for old, new in replace:
+        if text.count(old) != 1:
+            raise BenchError(f"{source.name}: '{old}' is not in the deck once")
+        text = text.replace(old, new)
+    return text
+
+
+def run_with_fallback(source, name, fallback, figures):
+    """Run a whole-converter deck at ngspice's analog truncation tolerance; if ngspice stops it
+    with 'timestep too small', run it again with the fallback replacements (the XSPICE setting
+    of trtol 1) and say so. Any other failure, or a stop of the second run, is an error."""
+    here = folder()
+    for attempt, replace in enumerate(((), tuple(fallback))):
+        deck = signoff_deck(here / f"{name}_tran{attempt or ''}.sp",
+                            transistor_deck(source, replace), cells=True)
+        try:
+            run_ngspice(deck, name)
+        except BenchError as error:
+            log = deck.with_suffix(".log").read_text(errors="replace")
+            stop = re.search(r"Timestep too small; time = (\S+),", log)
+            if attempt == 0 and stop:
+                print(f"note: the run at trtol 7 stopped at {float(stop.group(1).rstrip(',')) * 1e6:.3f} us "
+                      f"('timestep too small'); the figures come from the rerun with "
+                      f"{', '.join(new for _, new in fallback)}")
+                continue
+            raise measure.MeasureError(f"the transistor run failed: {error}") from error
+        return figures()
+    raise measure.MeasureError("unreachable")
+
+
 def run_deck(name, replace=None, cells=False, tag=""):
     """Run benches/model/NAME.sp at the corner; returns its 'name = number' lines."""
     text = (DECKS / f"{name}.sp").read_text()

@@ -1,0 +1,30 @@
+# ------------------------------------------------------------------------------------------
+# startup_run.py  startup bench: the deck at ngspice's analog trtol, rerun at XSPICE's on a stop
+# ------------------------------------------------------------------------------------------
+"""Command bench `startup`.
+
+benches/startup.sp runs at this corner with signoff's header and cell netlist, the kit's
+standard cells and the project's root in place of $ROOT, at xtrtol 7 (ngspice's analog
+default). Where ngspice stops that run with 'timestep too small' (fast, 1.32 V: a truncation
+collapse at a switching edge, doc/failures.md, section 9), the same deck runs again at
+XSPICE's own trtol of 1, the setting that ran every point in the earlier CI runs. A note says
+which run the figures come from; benches/startup.py reads them.
+"""
+
+import sys
+from pathlib import Path
+
+from benches import startup
+from orange_lift import bench, measure, model
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "startup.sp"
+
+
+def main():
+    return bench.main(lambda: model.run_with_fallback(
+        DECK, "startup", [("xtrtol=7", "xtrtol=1")], startup.figures))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -139,4 +139,4 @@ ngspice a run, outside the project tree) unless a `signoff sim` run is named.
 | failure | cause | fix |
 |---|---|---|
 | With xtrtol 7 the startup runs stopped with 'timestep too small ... cause unrecorded' (a truncation-error collapse, not a Newton failure) at every fast point and at slow, 1.32 V, 0.5 mA: fast 1.32 V at 0.395 us (0.1 mA) and 1.496 us (0.5 mA), fast 1.08 V at 2.346 us (0.5 mA) and 3.877 us (0.1 mA), slow 1.32 V, 0.5 mA at 4.129 us (`signoff sim` runs xf and xs). | The stops during HOLD all come on a falling CLK edge with CLK at 0.69 V, where the doubler's input inverter (boot, XK0N/XK0P) switches its output clkb, a net with 1 fF of wire and two small gates: at fast its edge lasts a few picoseconds and no step meets the truncation error there. The logic's input bridge is not the cause: with its threshold moved from 0.5 to 0.3 VIN the run stops at the same 1.49556 us. Without the bench's 1 nH, with trap, with xtrtol 3 or with a 50 ps step cap the same points run past, each by changing the steps around that edge; a 2 pF pad capacitance on VIN and a 100 ohm shunt across the 1 nH do not (they move the stop to a later edge or leave it). | clkb and the doubler's NAND stack nodes (kna_x, knb_x) carry 5 fF of wire load, as the doubler's other short nets: all five points run past their stops (fast 1.32 V to 2.6 us, fast 1.08 V, 0.5 mA to 3 us, fast 1.08 V, 0.1 mA and slow 1.32 V, 0.5 mA to 4.6 us). The PWM comparator's digital nets (reset, clock, set pulse, latch and stack nodes) carry 5 fF as well, in place of 1-3 fF. |
-| The line bench with the tie-cell view of the logic (no XSPICE device, so trtol 7) stopped at 1.176 us, 'timestep too small ... trouble with node vin_l' (typical, run tie1). | The step before it was 0.2 ns long through the PWM comparator's reset edge (RSTB 1.18 -> 0.69 V), the shortest-pulse race of section 5: Newton fails from there at every step down to 2.5e-22 s. vin_l is the first node in ngspice's order that failed its test, not the device. With gear and a 10 ns step cap, gear and gmin 1e-10, or trap, the same copy runs to 3 us; KLU stops at the same point. | The comparator's digital nets with 5 fF (above). |
+| The line bench with the tie-cell view of the logic (no XSPICE device, so trtol 7) stopped at 1.176 us, 'timestep too small ... trouble with node vin_l' (typical, run tie1). | The step before it was 0.2 ns long through the PWM comparator's reset edge (RSTB 1.18 -> 0.69 V), the shortest-pulse race of section 5: Newton fails from there at every step down to 2.5e-22 s. vin_l is the first node in ngspice's order that failed its test, not the device. With gear and a 10 ns step cap, gear and gmin 1e-10, or trap, the same copy runs to 3 us; KLU stops at the same point. | The comparator's digital nets with 5 fF (above): the line run at typical runs to its end (`signoff sim` run m_line: line_dev 26.7 mV, eff 45.9%, 2.499 V, against 26.4 mV, 46.0%, 2.500 V with the XSPICE view at trtol 1 in the CI run of commit 6b2c6d0). With the doubler's loads alone it stopped at 7.83 us, again 'trouble with node vin_l' (run m2_line). |
