@@ -36,7 +36,8 @@ def run_transistors():
     """benches/line.sp at this corner, rerun with the XSPICE view of the logic on a stop."""
     fallback = [(old.replace("$ROOT", str(ROOT)), new.replace("$ROOT", str(ROOT)))
                 for old, new in XSPICE_VIEW]
-    return model.run_with_fallback(DECK, "line", fallback, line.figures)
+    return model.run_with_fallback(DECK, "line", fallback,
+                                   "the logic's XSPICE view (d_cosim, trtol 1)", line.figures)
 
 
 def run_model():

@@ -23,7 +23,8 @@ DECK = ROOT / "benches" / "startup.sp"
 
 def main():
     return bench.main(lambda: model.run_with_fallback(
-        DECK, "startup", [("xtrtol=7", "xtrtol=1")], startup.figures))
+        DECK, "startup", [("xtrtol=7", "xtrtol=1")], "XSPICE's trtol of 1 (xtrtol=1)",
+        startup.figures))
 
 
 if __name__ == "__main__":

@@ -148,7 +148,7 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - Shorter windows, fewer edges and devices in the core; at most 8 CPU-minutes a run, CI at most 45 minutes.
      - run times in the README, CI wall time
-     - open: on this machine a startup run takes 35-53 minutes (CI run of commit 6b2c6d0), with the same time points and iterations as the circuits of commit d2281b9 whose runs took 15-20; the CI takes about 2 hours. loadstep and clockloss start near the settled point (7.5 and 4 us) and the drawn core's configuration runs beside the converter's. Looser settings (trap, reltol 2e-3, chgtol 1e-13, xtrtol 2-3, a 1 ns step cap) cut 14-46% but stopped startup runs, most in the first cycles after HOLD, and KLU (7%) failed an operating point at slow (doc/failures.md, section 5), so none is used; 87% of the time is device evaluation at the switching edges
+     - open: about 15 CPU-minutes a startup run at ngspice's analog trtol (from 35-53 at XSPICE's trtol 1), with the collapses at the doubler's clock inverter and the PWM comparator's nets mended by wire loads (signoff run of commit e2c5129; DC7, doc/failures.md, section 9); against 8 a run and 45 minutes of CI this still misses: the README gives the CI's CPU sum and wall time
    * - FC7
      - Switch wells forward biased: S2b's source-well junction up to 0.24 V (C1T above VBOOT).
      - major
@@ -220,7 +220,7 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - The line bench prints ripple before and after its steps, held to 75 mVpp; COMP's ripple well below the ramp with seg_select's longer pulses.
      - line prints ripple_pre_mvpp, ripple_post_mvpp and ripple_mvpp (row line_ripple)
-     - @DC4@
+     - open: the line bench prints ripple_pre_mvpp, ripple_post_mvpp and ripple_mvpp (38.8 mVpp at typical, 35.6 at slow; signoff run of commit e2c5129, schematic); no row reads them yet, since fast, where the near-settled start found 91-103 mVpp, had not run through at trtol 7 (it reruns at trtol 1); COMP's swing at 1.32 V and seg_select are not touched (signoff/pending, seg_select)
    * - DC5
      - Entering HOLD from PH2 shoots through VIN, S2a, C1B, S1b to ground (estimated 0.5-1 ns at 35-50 mA an entry).
      - major
@@ -232,10 +232,10 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - The loop settled before the window at every point; startup prints the drift across the window, held to 10 mV.
      - startup prints drift_mv (row drift)
-     - @DC6@
+     - open: startup prints drift_mv and the project row drift holds it to 10 mV: 13.2 and 11.9 mV at slow, 1.32 V (0.1 and 0.5 mA), 9.9 mV at slow, 1.08 V, 0.1 mA, at most 8.7 mV elsewhere (signoff run of commit e2c5129, schematic; signoff/pending, drift); the start-up was not changed
    * - DC7
      - The run cost does not fit CI's machine: 563 CPU-minutes for the converter's signoff run, CI 71-114 minutes on 8 cores.
      - major
      - The whole .ci/run within 240 CPU-minutes; benches in which the logic only holds its outputs take a tie-cell view, so ngspice keeps its analog trtol, once the collapse that stops such a run is mended; the extracted core merged.
      - README: CPU minutes of each bench, the CI's total and wall time
-     - @DC7@
+     - partly: the collapses that stopped runs at ngspice's analog trtol were found at the doubler's clock inverter output (clkb, 1 fF) and the PWM comparator's digital nets and mended with 5 fF wire loads (doc/failures.md, section 9); the startup bench runs at xtrtol 7 and the line, loadstep and clock-loss benches with the tie-cell view (no XSPICE device): about 15 CPU-minutes a startup run against 35-53, every point but fast, 1.32 V through at trtol 7 (signoff run of commit e2c5129); those two startup points and the line run at fast still stop and rerun at trtol 1. The CI's CPU sum misses 240 minutes (README; signoff/pending, sim_cost); the extracted core is not in the whole-converter rows and not merged (signoff/pending, power_core_layout)

@@ -139,7 +139,31 @@ def transistor_deck(source, replace=()):
     return text
 
 
-def run_with_fallback(source, name, fallback, figures):
+def run_converter(deck, name):
+    """Run a whole-converter deck in its folder. Returns the time of a 'timestep too small' stop,
+    or None for a run to its end; any other failure is a BenchError. ngspice's warnings that
+    gmin stepping failed before source stepping completed are not failures: the operating point
+    is then source stepping's."""
+    log = deck.with_suffix(".log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                                stderr=subprocess.STDOUT, check=False)
+    text = log.read_text(errors="replace")
+    stop = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", text)
+    if stop:
+        return float(stop.group(1))
+    if result.returncode != 0:
+        raise BenchError(f"ngspice {name} exited with {result.returncode}; see {log}")
+    for line in text.splitlines():
+        if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "aborted" in line.lower() \
+                or ("failed" in line.lower() and "stepping failed" not in line.lower()):
+            raise BenchError(f"ngspice {name}: {line.strip()}; see {log}")
+    if "stepping failed" in text and "stepping completed" not in text:
+        raise BenchError(f"ngspice {name}: no operating point; see {log}")
+    return None
+
+
+def run_with_fallback(source, name, fallback, label, figures):
     """Run a whole-converter deck at ngspice's analog truncation tolerance; if ngspice stops it
     with 'timestep too small', run it again with the fallback replacements (the XSPICE setting
     of trtol 1) and say so. Any other failure, or a stop of the second run, is an error."""
@@ -148,17 +172,16 @@ def run_with_fallback(source, name, fallback, figures):
         deck = signoff_deck(here / f"{name}_tran{attempt or ''}.sp",
                             transistor_deck(source, replace), cells=True)
         try:
-            run_ngspice(deck, name)
+            stop = run_converter(deck, name)
         except BenchError as error:
-            log = deck.with_suffix(".log").read_text(errors="replace")
-            stop = re.search(r"Timestep too small; time = (\S+),", log)
-            if attempt == 0 and stop:
-                print(f"note: the run at trtol 7 stopped at {float(stop.group(1).rstrip(',')) * 1e6:.3f} us "
-                      f"('timestep too small'); the figures come from the rerun with "
-                      f"{', '.join(new for _, new in fallback)}")
-                continue
             raise measure.MeasureError(f"the transistor run failed: {error}") from error
-        return figures()
+        if stop is None:
+            return figures()
+        if attempt:
+            raise measure.MeasureError(f"the rerun stopped too, at {stop * 1e6:.3f} us "
+                                       f"('timestep too small'); see {deck.with_suffix('.log')}")
+        print(f"note: the run at trtol 7 stopped at {stop * 1e6:.3f} us ('timestep too small'); "
+              f"the figures come from the rerun with {label}")
     raise measure.MeasureError("unreachable")
 
 

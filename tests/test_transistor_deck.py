@@ -1,0 +1,31 @@
+"""transistor_deck: the text a whole-converter bench runs, and its fallback replacements."""
+
+import pytest
+
+from orange_lift import model
+
+
+def write(tmp_path, text):
+    path = tmp_path / "deck.sp"
+    path.write_text(text)
+    return path
+
+
+def test_root_filled_and_stdcell_include_dropped(tmp_path):
+    deck = write(tmp_path, "title\n.include $ROOT/spice/a.spice\n.include sg13g2_stdcell.spice\n"
+                           ".options gmin=1e-10 xtrtol=7\n.end\n")
+    text = model.transistor_deck(deck)
+    assert f".include {model.ROOT}/spice/a.spice" in text
+    assert "sg13g2_stdcell" not in text
+    assert "xtrtol=7" in text
+
+
+def test_fallback_replacement_applied_once(tmp_path):
+    deck = write(tmp_path, "title\n.options xtrtol=7\n.end\n")
+    assert ".options xtrtol=1\n" in model.transistor_deck(deck, [("xtrtol=7", "xtrtol=1")])
+
+
+def test_fallback_that_does_not_match_is_an_error(tmp_path):
+    deck = write(tmp_path, "title\n.options gmin=1e-10\n.end\n")
+    with pytest.raises(model.BenchError):
+        model.transistor_deck(deck, [("xtrtol=7", "xtrtol=1")])
