@@ -126,11 +126,35 @@ def run_ngspice(deck, name):
     return text
 
 
-def transistor_deck(source, replace=()):
+def header_params():
+    """Names of the parameters that signoff's header sets at this point (vdd, iload, ...)."""
+    text = Path(environment("SIGNOFF_HEADER")).read_text()
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.param\s+(\w+)\s*=", text)}
+
+
+def drop_params(line, names):
+    """A .param line less the assignments of the given names (the header's own win), or None
+    when nothing is left of it."""
+    if not re.match(r"\s*\.param\b", line, re.IGNORECASE):
+        return line
+    kept = [item for item in re.findall(r"(\w+\s*=\s*(?:\{[^}]*\}|\S+))", line)
+            if item.split("=")[0].strip().lower() not in names]
+    return ".param " + " ".join(kept) if kept else None
+
+
+def transistor_deck(source, replace=(), params=None):
     """A bench deck's text for this corner: $ROOT filled in, its own stdcell include dropped
-    (signoff_deck adds the kit's), each (old, new) of replace applied once."""
-    body = [text.replace("$ROOT", str(ROOT)) for text in source.read_text().splitlines()
-            if not re.match(r"\s*\.include\s+sg13g2_stdcell\.spice", text, re.IGNORECASE)]
+    (signoff_deck adds the kit's), its own values of the header's parameters dropped (signoff
+    sets vdd and the row's point there, as it does for a deck bench), each (old, new) of
+    replace applied once."""
+    names = header_params() if params is None else set(params)
+    body = []
+    for text in source.read_text().splitlines():
+        if re.match(r"\s*\.include\s+sg13g2_stdcell\.spice", text, re.IGNORECASE):
+            continue
+        text = drop_params(text.replace("$ROOT", str(ROOT)), names)
+        if text is not None:
+            body.append(text)
     text = "\n".join(body) + "\n"
     for old, new in replace:
         if text.count(old) != 1:
