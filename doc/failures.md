@@ -138,5 +138,8 @@ ngspice a run, outside the project tree) unless a `signoff sim` run is named.
 
 | failure | cause | fix |
 |---|---|---|
-| With xtrtol 7 the startup runs stopped with 'timestep too small ... cause unrecorded' (a truncation-error collapse, not a Newton failure) at every fast point and at slow, 1.32 V, 0.5 mA: fast 1.32 V at 0.395 us (0.1 mA) and 1.496 us (0.5 mA), fast 1.08 V at 2.346 us (0.5 mA) and 3.877 us (0.1 mA), slow 1.32 V, 0.5 mA at 4.129 us (`signoff sim` runs xf and xs). | The stops during HOLD all come on a falling CLK edge with CLK at 0.69 V, where the doubler's input inverter (boot, XK0N/XK0P) switches its output clkb, a net with 1 fF of wire and two small gates: at fast its edge lasts a few picoseconds and no step meets the truncation error there. The logic's input bridge is not the cause: with its threshold moved from 0.5 to 0.3 VIN the run stops at the same 1.49556 us. Without the bench's 1 nH, with trap, with xtrtol 3 or with a 50 ps step cap the same points run past, each by changing the steps around that edge; a 2 pF pad capacitance on VIN and a 100 ohm shunt across the 1 nH do not (they move the stop to a later edge or leave it). | clkb and the doubler's NAND stack nodes (kna_x, knb_x) carry 5 fF of wire load, as the doubler's other short nets: all five points run past their stops (fast 1.32 V to 2.6 us, fast 1.08 V, 0.5 mA to 3 us, fast 1.08 V, 0.1 mA and slow 1.32 V, 0.5 mA to 4.6 us). The PWM comparator's digital nets (reset, clock, set pulse, latch and stack nodes) carry 5 fF as well, in place of 1-3 fF. |
+| With xtrtol 7 the startup runs stopped with 'timestep too small ... cause unrecorded' (a truncation-error collapse, not a Newton failure) at every fast point and at slow, 1.32 V, 0.5 mA: fast 1.32 V at 0.395 us (0.1 mA) and 1.496 us (0.5 mA), fast 1.08 V at 2.346 us (0.5 mA) and 3.877 us (0.1 mA), slow 1.32 V, 0.5 mA at 4.129 us (`signoff sim` runs xf and xs). | The stops during HOLD all come on a falling CLK edge with CLK at 0.69 V, where the doubler's input inverter (boot, XK0N/XK0P) switches its output clkb, a net with 1 fF of wire and two small gates: at fast its edge lasts a few picoseconds and no step meets the truncation error there. The logic's input bridge is not the cause: with its threshold moved from 0.5 to 0.3 VIN the run stops at the same 1.49556 us. Without the bench's 1 nH, with trap, with xtrtol 3 or with a 50 ps step cap the same points run past, each by changing the steps around that edge; a 2 pF pad capacitance on VIN and a 100 ohm shunt across the 1 nH do not (they move the stop to a later edge or leave it). | clkb and the doubler's NAND stack nodes (kna_x, knb_x) carry 5 fF of wire load, as the doubler's other short nets: all five points run past their stops (fast 1.32 V to 2.6 us, fast 1.08 V, 0.5 mA to 3 us, fast 1.08 V, 0.1 mA and slow 1.32 V, 0.5 mA to 4.6 us). The PWM comparator's digital nets (reset, clock, set pulse, latch and stack nodes) carry 5 fF as well, in place of 1-3 fF. With both, whole 10 us runs at fast, 1.08 V, 0.1 mA and slow, 1.32 V, 0.5 mA ran to their ends in 15-16 CPU-minutes (`signoff sim` runs m_f108, m_s132). |
 | The line bench with the tie-cell view of the logic (no XSPICE device, so trtol 7) stopped at 1.176 us, 'timestep too small ... trouble with node vin_l' (typical, run tie1). | The step before it was 0.2 ns long through the PWM comparator's reset edge (RSTB 1.18 -> 0.69 V), the shortest-pulse race of section 5: Newton fails from there at every step down to 2.5e-22 s. vin_l is the first node in ngspice's order that failed its test, not the device. With gear and a 10 ns step cap, gear and gmin 1e-10, or trap, the same copy runs to 3 us; KLU stops at the same point. | The comparator's digital nets with 5 fF (above): the line run at typical runs to its end (`signoff sim` run m_line: line_dev 26.7 mV, eff 45.9%, 2.499 V, against 26.4 mV, 46.0%, 2.500 V with the XSPICE view at trtol 1 in the CI run of commit 6b2c6d0). With the doubler's loads alone it stopped at 7.83 us, again 'trouble with node vin_l' (run m2_line). |
+| The first CI try of the startup bench as a command (fresh clone of commit 6e4c194) ran every point at 0.5 mA: the 0.1 and 0.5 mA runs of each corner printed the same figures to the last digit. It was stopped after its first eight runs. | As a deck bench, signoff drops a deck's own values of the parameters it sets; a command writes its deck itself, and the deck's `.param iload=5e-4` came after the header's `.param iload=...`, so it won. The line bench, whose row sits at 0.5 mA, was not moved by it. | `orange_lift/model.py` drops from a whole-converter deck's .param lines every name that signoff's header sets (unit test tests/test_transistor_deck.py); the deck of a 0.1 mA point now holds only the header's value. |
+| With the tie-cell view and xtrtol 7, the signoff run of commit e2c5129 (fresh clone, every startup, line, loadstep and clock-loss point) stopped three runs: the startup runs at fast, 1.32 V (2.846 us at 0.1 mA, 4.275 us at 0.5 mA, 'cause unrecorded') and the line run at fast (0.725 us, 'trouble with node vin_l'); the other 14 startup points, three line corners, loadstep and clock-loss ran to their ends. | Not isolated: 2.846 us is a falling CLK edge during calibration, 4.275 us and 0.725 us lie 4.6 and 5.4 ns after a rising one, in the PWM pulse, as the stops mended above. | Not mended in the circuit. The startup and line benches are commands that rerun a stopped run at XSPICE's trtol of 1 (startup: xtrtol=1; line: the logic's d_cosim view), the setting that ran every point in the earlier CI runs, and print a note saying so (benches/startup_run.py, benches/line_run.py). A stop in the rerun fails the run. |
+
