@@ -5,8 +5,8 @@
 
 Every parameter comes from an ngspice run of benches/model/*.sp made here, in this run folder,
 at the corner that signoff set ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). The model then runs in Icarus
-(model/orange_lift.sv). `python3 -m orange_lift.model` prints rej_200k_db and loop_pm_deg;
-`python3 -m orange_lift.model line` prints the model's line_dev_mv for the line bench.
+(model/orange_lift.sv). `python3 -m orange_lift.model` prints rej_200k_db, loop_osc_points and
+loop_pm_deg; `python3 -m orange_lift.model line` prints the model's line_dev_mv for the line bench.
 """
 
 import math
@@ -61,6 +61,10 @@ LINE_END = LINE_DOWN + 3e-6
 
 class BenchError(Exception):
     """A simulation or fit of the model bench that failed."""
+
+
+class Oscillation(BenchError):
+    """The loop oscillates at half the clock: a measured outcome, with no phase margin."""
 
 
 # ---- Run folder and ngspice ----------------------------------------------------------------
@@ -503,7 +507,7 @@ def alternation(record, t_start, t_end, point):
     charge = np.diff(np.interp(edges, record["time"], record["q_in"]))
     even, odd = charge[0::2].mean(), charge[1::2].mean()
     if abs(even - odd) > ALTERNATION * charge.mean():
-        raise BenchError(f"{point}: the input charge alternates between {even * 1e12:.1f} and "
+        raise Oscillation(f"{point}: the input charge alternates between {even * 1e12:.1f} and "
                          f"{odd * 1e12:.1f} pC a cycle: the loop oscillates at half the clock")
 
 
@@ -561,21 +565,33 @@ def main(argv):
         print(f"eff_stage_pct = {100 * vout ** 2 / (2.5 / iload) / p_in:.4g}")
         print(f"rej_200k_db = {rejection_db:.4g}")
 
-        margins, failures = [], []
+        # A point whose loop oscillates at half the clock is counted (loop_osc_points) and has
+        # no margin, so loop_pm_deg is then not printed; any other failure stops the bench.
+        margins, failures, oscillating = [], [], []
         for supply in LOOP_VIN:
             for load in LOOP_LOAD:
+                point = f"{supply:.2f} V, {load * 1e3:.1f} mA"
                 try:
                     crossover, margin = loop_margin(binary, supply, load)
-                except (BenchError, measure.MeasureError) as error:
-                    print(f"note: {supply:.2f} V, {load * 1e3:.1f} mA: no margin: {error}")
-                    failures.append(f"{supply:.2f} V, {load * 1e3:.1f} mA")
+                except Oscillation as error:
+                    print(f"note: {point}: no margin: {error}")
+                    oscillating.append(point)
                     continue
-                print(f"note: {supply:.2f} V, {load * 1e3:.1f} mA: crossover "
+                except (BenchError, measure.MeasureError) as error:
+                    print(f"note: {point}: no margin: {error}")
+                    failures.append(point)
+                    continue
+                print(f"note: {point}: crossover "
                       f"{crossover / 1e6:.3f} MHz, phase margin {margin:.2f} deg")
                 margins.append(margin)
         if failures:
             raise BenchError(f"no phase margin at {', '.join(failures)}")
-        print(f"loop_pm_deg = {min(margins):.4g}")
+        print(f"loop_osc_points = {len(oscillating)}")
+        if oscillating:
+            print(f"note: loop_pm_deg is not printed: the loop oscillates at half the clock at "
+                  f"{', '.join(oscillating)}")
+        else:
+            print(f"loop_pm_deg = {min(margins):.4g}")
     except (BenchError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
