@@ -82,7 +82,7 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - Crossover 0.7-2.5 MHz, OTA GBW at least 30 MHz, feed-forward capacitor, loop delay at most 30 ns.
      - ota_pm; loop_pm (model)
-     - handled on the model: with Cp 0.3 pF in the type-II network (was 0.1 pF) and the core bench's reader mended (doc/failures.md, section 8), loop_pm is 67.12 deg at typical, 59.57 at slow, 71.07 at slow_hot and 59.92 at fast, worst over 1.08-1.32 V and 0.1-0.5 mA, crossover 0.84-4.3 MHz (model bench runs mfix-typ, mfix-slow, mfix-slow_hot, mfix-fast; 30.4, 20.3, 36.7 deg and no steady loop at fast with 0.1 pF); the planted fault ramp_resistor_double_length takes it to 34.5 deg at typical and to a loop that alternates between cycles at slow and fast, 1.32 V, where the model bench prints no margin: signoff counted that as a crash, not a catch of loop_pm (CI run of commit 555c18a; a listed miss in signoff/pending), so the bench now counts such points (row loop_osc, 0 on the unpatched model at typical, signoff sim of the model bench) and the same patch is registered a second time against loop_osc (2 points at slow on a patched copy, run in build/signoff/orange-lift.sim.model of that copy); ota_pm in the CI run (README, section 2)
+     - handled on the model: with Cp 0.3 pF in the type-II network (was 0.1 pF) and the core bench's reader mended (doc/failures.md, section 8), loop_pm is 67.12 deg at typical, 59.57 at slow, 71.07 at slow_hot and 59.92 at fast, worst over 1.08-1.32 V and 0.1-0.5 mA, crossover 0.84-4.3 MHz (model bench runs mfix-typ, mfix-slow, mfix-slow_hot, mfix-fast; 30.4, 20.3, 36.7 deg and no steady loop at fast with 0.1 pF); the planted fault ramp_resistor_double_length takes it to 34.5 deg at typical and to a loop that alternates between cycles at slow and fast, 1.32 V, where the model bench prints no margin. In the CI run of commit 555c18a the bench exited 1 there and signoff did not count the fault as caught; the bench now counts such points (row loop_osc: 0 on the unpatched model at every corner, CI run of commit 242e033) and prints no loop_pm_deg for them, and in the CI run of commit 242e033 the fault is caught by loop_pm. The same patch registered against loop_osc (2 points at slow) is not caught: at fast the patched loop's gain scatters at 0.1 mA and the bench stops (a listed miss in signoff/pending); ota_pm in the CI run (README, section 2)
    * - DR11
      - The line step has no margin against 60 mV.
      - major
@@ -148,7 +148,7 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - Shorter windows, fewer edges and devices in the core; at most 8 CPU-minutes a run, CI at most 45 minutes.
      - run times in the README, CI wall time
-     - open: 9-15 minutes a startup run at ngspice's analog trtol (from 35-53 at XSPICE's trtol 1), with the collapses at the doubler's clock inverter and the PWM comparator's nets mended by wire loads (CI run of commit 555c18a; DC7, doc/failures.md, section 9); CI took 47 minutes of wall time on 8 cores and 307.3 CPU-minutes against the budget of 240: the README gives the CI's CPU sum and wall time
+     - open: 9-15 minutes a startup run at ngspice's analog trtol (from 35-53 at XSPICE's trtol 1), with the collapses at the doubler's clock inverter and the PWM comparator's nets mended by wire loads (CI run of commit 555c18a; DC7, doc/failures.md, section 9); CI took 47 minutes of wall time on 8 cores and 307.3 CPU-minutes against the budget of 240 (51 minutes and 335.2 CPU-minutes in the CI run of commit 242e033): the README gives the CI's CPU sum and wall time
    * - FC7
      - Switch wells forward biased: S2b's source-well junction up to 0.24 V (C1T above VBOOT).
      - major
@@ -220,7 +220,7 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - The line bench prints ripple before and after its steps, held to 75 mVpp; COMP's ripple well below the ramp with seg_select's longer pulses.
      - line prints ripple_pre_mvpp, ripple_post_mvpp and ripple_mvpp (row line_ripple)
-     - partly: the line bench prints ripple_pre_mvpp, ripple_post_mvpp and ripple_mvpp, and the project row line_ripple holds the larger to 75 mVpp: 38.8 / 35.6 / 37.5 / 48.0 mVpp before the steps and 38.1 / 34.2 / 32.0 / 45.1 after them at typical / slow / slow_hot / fast (CI run of commit 555c18a, schematic; fast from the rerun at trtol 1), where the near-settled start of an earlier line deck had found 91-103 mVpp at fast; efficiency is read in the regime the line run holds before its steps. COMP's swing at 1.32 V and seg_select are not touched (signoff/pending, seg_select)
+     - partly: the line bench prints ripple_pre_mvpp, ripple_post_mvpp and ripple_mvpp, and the project row line_ripple holds the larger to 75 mVpp: 38.8 / 35.6 / 37.5 / 48.0 mVpp before the steps and 38.1 / 34.2 / 32.0 / 45.1 after them at typical / slow / slow_hot / fast (CI runs of commits 555c18a and 242e033, the same figures, schematic; fast from the rerun at trtol 1), where the near-settled start of an earlier line deck had found 91-103 mVpp at fast; efficiency is read in the regime the line run holds before its steps. COMP's swing at 1.32 V and seg_select are not touched (signoff/pending, seg_select)
    * - DC5
      - Entering HOLD from PH2 shoots through VIN, S2a, C1B, S1b to ground (estimated 0.5-1 ns at 35-50 mA an entry).
      - major
@@ -238,4 +238,4 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - The whole .ci/run within 240 CPU-minutes; benches in which the logic only holds its outputs take a tie-cell view, so ngspice keeps its analog trtol, once the collapse that stops such a run is mended; the extracted core merged.
      - README: CPU minutes of each bench, the CI's total and wall time
-     - partly: the collapses that stopped runs at ngspice's analog trtol were found at the doubler's clock inverter output (clkb, 1 fF) and the PWM comparator's digital nets and mended with 5 fF wire loads (doc/failures.md, section 9); the startup bench runs at xtrtol 7 and the line, loadstep and clock-loss benches with the tie-cell view (no XSPICE device): 9-15 minutes a startup run against 35-53, every point but fast, 1.32 V through at trtol 7 (CI run of commit 555c18a); those two startup points and the line run at fast still stop and rerun at trtol 1 (18-21 minutes each). The CI's CPU sum, 307.3 minutes in that run, misses 240 (README; signoff/pending, sim_cost); the extracted core is not in the whole-converter rows and not merged (signoff/pending, power_core_layout)
+     - partly: the collapses that stopped runs at ngspice's analog trtol were found at the doubler's clock inverter output (clkb, 1 fF) and the PWM comparator's digital nets and mended with 5 fF wire loads (doc/failures.md, section 9); the startup bench runs at xtrtol 7 and the line, loadstep and clock-loss benches with the tie-cell view (no XSPICE device): 9-15 minutes a startup run against 35-53, every point but fast, 1.32 V through at trtol 7 (CI run of commit 555c18a); those two startup points and the line run at fast still stop and rerun at trtol 1 (18-21 minutes each). The CI's CPU sum, 307.3 minutes in that run and 335.2 in the CI run of commit 242e033, misses 240 (README; signoff/pending, sim_cost); the extracted core is not in the whole-converter rows and not merged (signoff/pending, power_core_layout)

@@ -143,3 +143,4 @@ ngspice a run, outside the project tree) unless a `signoff sim` run is named.
 | The first CI try of the startup bench as a command (fresh clone of commit 6e4c194) ran every point at 0.5 mA: the 0.1 and 0.5 mA runs of each corner printed the same figures to the last digit. It was stopped after its first eight runs. | As a deck bench, signoff drops a deck's own values of the parameters it sets; a command writes its deck itself, and the deck's `.param iload=5e-4` came after the header's `.param iload=...`, so it won. The line bench, whose row sits at 0.5 mA, was not moved by it. | `orange_lift/model.py` drops from a whole-converter deck's .param lines every name that signoff's header sets (unit test tests/test_transistor_deck.py); the deck of a 0.1 mA point now holds only the header's value. |
 | With the tie-cell view and xtrtol 7, the signoff run of commit e2c5129 (fresh clone, every startup, line, loadstep and clock-loss point) stopped three runs: the startup runs at fast, 1.32 V (2.846 us at 0.1 mA, 4.275 us at 0.5 mA, 'cause unrecorded') and the line run at fast (0.725 us, 'trouble with node vin_l'); the other 14 startup points, three line corners, loadstep and clock-loss ran to their ends. | Not isolated: 2.846 us is a falling CLK edge during calibration, 4.275 us and 0.725 us lie 4.6 and 5.4 ns after a rising one, in the PWM pulse, as the stops mended above. | Not mended in the circuit. The startup and line benches are commands that rerun a stopped run at XSPICE's trtol of 1 (startup: xtrtol=1; line: the logic's d_cosim view), the setting that ran every point in the earlier CI runs, and print a note saying so (benches/startup_run.py, benches/line_run.py). A stop in the rerun fails the run. |
 
+| The CI run of commit 555c18a ended SIGNOFF FAIL on the planted model fault ramp_resistor_double_length: on the patched copy the loop oscillates at half the clock at slow, 1.32 V, the model bench printed no margin there and exited 1, and signoff counts a run that stops as a crash, not a catch of loop_pm. | An oscillating loop is a measured outcome, not a failed run: the model bench now counts such points (loop_osc_points, row loop_osc, 0 on the unpatched model at every corner) and prints no loop_pm_deg when there are any; other fit failures still stop it. In the CI run of commit 242e033 the fault is caught by loop_pm. Registered a second time against loop_osc it is not caught: at fast the patched loop's gain scatters at 0.1 mA and the bench stops (listed in signoff/pending). |

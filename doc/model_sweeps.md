@@ -18,7 +18,7 @@ parameters of one model bench run; none comes from a transistor simulation.
    than the model's sources, decks or netlists. It compiles the model once into
    `build/sweeps/` and first repeats the model bench's own 200 kHz run with the bench's own
    functions: rej_200k_db, vout_v and eff_stage_pct must come out as the bench printed them
-   (22.644 against 22.64 dB, 2.4997 against 2.4997 V, 61.606 against 61.61%), which shows that the
+   (13.778 against 13.78 dB, 2.5017 against 2.5017 V, 61.718 against 61.72%), which shows that the
    parameters carried over. Then it runs the sweeps below, writes `build/sweeps/model_sweeps.md`
    (generated) and the two plots, and exits non-zero on any failed run or fit.
 3. Copies `model_regulation.png` and `model_rejection.png` to `doc/plots/` (under 100 kB each,
@@ -27,13 +27,17 @@ parameters of one model bench run; none comes from a transistor simulation.
 ## Source of the figures
 
 - Parameters: model bench run
-  `build/signoff/orange-lift.sim.model/spec/model/typical_iload_0.0005_vdd_1.2`, 2026-12-24
-  08:36 UTC (the circuits of commit 6b2c6d0, Cp 0.3 pF; schematics, typical), with the core
-  bench's reader of commit 24eec57, which takes PH1's charging of each flying capacitor from
-  before the bench's PH2 rises (doc/failures.md, section 8). Among them: r_ph1 45.4 ohm,
-  r_ph1_per_v -69 ohm/V, c_p 0.30 pF, r_f 512 kohm, c_f 4.0 pF, a0_db 67.0.
-- Sweeps: run `build/sweeps`, 2026-12-24 08:36 UTC, 652 s wall on one core beside other runs,
+  `build/signoff/orange-lift.sim.model/spec/model/typical_iload_0.0005_vdd_1.2`, 2026-12-25
+  01:40 UTC (the circuits of commit 242e033, with the 5 fF wire loads on the PWM comparator's
+  and the doubler's nets; schematics, typical), with the core bench's reader of commit
+  24eec57, which takes PH1's charging of each flying capacitor from before the bench's PH2
+  rises (doc/failures.md, section 8). Among them: r_ph1 45.3 ohm, r_ph1_per_v -69 ohm/V,
+  t_cmp 1.96 ns, c_p 0.30 pF, r_f 512 kohm, c_f 4.0 pF, a0_db 67.0.
+- Sweeps: run `build/sweeps`, 2026-12-25 01:41 UTC, 355 s wall on one core beside a CI run,
   plus the model bench run of step 1.
+- The version before it (2026-12-24 08:36 UTC, the circuits of commit 6b2c6d0, without those
+  wire loads) gave the same VOUT and stage efficiency to the digits below and rejection
+  0.01-0.03 dB higher.
 - The earlier version of these sweeps (2026-12-24 03:39 UTC) ran on the reader before that
   repair (r_ph1 35.0 ohm, rising with VIN): VOUT within 0.1 mV and the stage efficiency within
   0.1 point of the figures below, but rejection 41.6 dB at 10 kHz, 24.3 dB at 200 kHz and
@@ -49,7 +53,7 @@ from 20 us it is within 10 uV (the drift column below). A 10 us average from
 regulation, and a sine fit from 4 us sees the settling beside the tone. Every window here
 starts at 20 us (`sweeps.SETTLE`); the drift column (VOUT's mean over the window's second half
 less its first) shows the points settled. The model bench's own rejection fits from 4 us: at
-200 kHz it gives 13.78 dB where the settled fit gives 14.91 dB (the cross in the rejection plot).
+200 kHz it gives 13.78 dB where the settled fit gives 14.90 dB (the cross in the rejection plot).
 
 ## Line and load
 
@@ -98,15 +102,15 @@ each half of the window; a run whose halves differ by more than 3 dB fails. They
 
 | tone (kHz) | rejection (dB) | output tone (uV) | window (us) |
 |---|---|---|---|
-| 10 | 31.43 | 268.4 | 200 |
-| 20 | 25.65 | 521.7 | 100 |
-| 50 | 19.09 | 1110.1 | 40 |
-| 100 | 16.07 | 1572.8 | 20 |
-| 200 | 14.91 | 1797.8 | 10 |
-| 500 | 14.97 | 1785.4 | 10 |
-| 1000 | 15.03 | 1772.9 | 10 |
-| 2000 | 13.57 | 2095.9 | 10 |
-| 5000 | 11.54 | 2649.6 | 10 |
+| 10 | 31.42 | 268.7 | 200 |
+| 20 | 25.64 | 522.2 | 100 |
+| 50 | 19.08 | 1111.1 | 40 |
+| 100 | 16.06 | 1574.3 | 20 |
+| 200 | 14.90 | 1799.6 | 10 |
+| 500 | 14.96 | 1787.4 | 10 |
+| 1000 | 15.01 | 1775.3 | 10 |
+| 2000 | 13.56 | 2099.4 | 10 |
+| 5000 | 11.52 | 2654.7 | 10 |
 
 From 10 to 100 kHz the rejection falls by about 15 dB, with the loop gain. From 100 kHz to
 1 MHz it stays near 15-16 dB: the type-II network's zero is near 78 kHz (Rf Cf = 512 kohm x
