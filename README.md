@@ -128,7 +128,9 @@ creation to its last file; one core a run, so near its CPU time; in its first 10
 | the drawn core's configuration (DRC, LVS, extraction, open-loop runs, its fault) | 1 | 515 s in all |
 
 In all the whole `.ci/run` took 335.2 CPU-minutes (bash's `times` over its children, printed
-at its end) and 3075 s of wall time; `signoff run` of orange-lift took 3070 s of it. That is
+at its end) and 3075 s of wall time; `signoff run` of orange-lift took 3070 s of it. The CI run
+of commit 2cfe388 (the same circuits, benches and figures, ended SIGNOFF OPEN on both
+configurations) took 300.1 CPU-minutes and 2678 s, with nothing else on the cores. That is
 over the budget of 240 CPU-minutes (`signoff/pending`, sim_cost): each whole-converter run
 costs 9-16 minutes against 8. Since the CI run of commit 6b2c6d0 (984 CPU-minutes, 138
 minutes of wall time) the runs use ngspice's analog truncation tolerance: the startup bench
