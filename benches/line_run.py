@@ -58,5 +58,12 @@ def figures():
     return result
 
 
+def main():
+    status = bench.main(figures)
+    print(f"note: {model.cpu_seconds():.0f} s of CPU in this command and its ngspice, iverilog "
+          "and vvp runs")
+    return status
+
+
 if __name__ == "__main__":
-    sys.exit(bench.main(figures))
+    sys.exit(main())

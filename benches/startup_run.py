@@ -22,9 +22,11 @@ DECK = ROOT / "benches" / "startup.sp"
 
 
 def main():
-    return bench.main(lambda: model.run_with_fallback(
+    status = bench.main(lambda: model.run_with_fallback(
         DECK, "startup", [("xtrtol=7", "xtrtol=1")], "XSPICE's trtol of 1 (xtrtol=1)",
         startup.figures))
+    print(f"note: {model.cpu_seconds():.0f} s of CPU in this command and its ngspice runs")
+    return status
 
 
 if __name__ == "__main__":

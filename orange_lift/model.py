@@ -12,6 +12,7 @@ loop_pm_deg; `python3 -m orange_lift.model line` prints the model's line_dev_mv 
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -115,8 +116,10 @@ def signoff_deck(path, text, cells=False):
     return path
 
 
-def run_ngspice(deck, name):
-    """Run a deck in its folder; its log's text, or BenchError on any sign of failure."""
+def run_ngspice(deck, name, stepping=False):
+    """Run a deck in its folder; its log's text, or BenchError on any sign of failure. With
+    stepping, ngspice's warnings that gmin stepping failed are not failures where source
+    stepping then completed: the operating point is source stepping's."""
     log = deck.with_suffix(".log")
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
@@ -125,8 +128,14 @@ def run_ngspice(deck, name):
     if result.returncode != 0:
         raise BenchError(f"ngspice {name} exited with {result.returncode}; see {log}")
     for line in text.splitlines():
-        if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "failed" in line.lower():
+        lower = line.lower()
+        if stepping and "stepping failed" in lower:
+            continue
+        if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "failed" in lower \
+                or "aborted" in lower:
             raise BenchError(f"ngspice {name}: {line.strip()}; see {log}")
+    if stepping and "stepping failed" in text and "stepping completed" not in text:
+        raise BenchError(f"ngspice {name}: no operating point; see {log}")
     return text
 
 
@@ -168,27 +177,20 @@ def transistor_deck(source, replace=(), params=None):
 
 
 def run_converter(deck, name):
-    """Run a whole-converter deck in its folder. Returns the time of a 'timestep too small' stop,
-    or None for a run to its end; any other failure is a BenchError. ngspice's warnings that
-    gmin stepping failed before source stepping completed are not failures: the operating point
-    is then source stepping's."""
-    log = deck.with_suffix(".log")
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
-                                stderr=subprocess.STDOUT, check=False)
-    text = log.read_text(errors="replace")
+    """Run a whole-converter deck in its folder (run_ngspice, gmin stepping's warnings allowed).
+    Returns the time of a 'timestep too small' stop, or None for a run to its end; any other
+    failure is a BenchError."""
+    try:
+        text = run_ngspice(deck, name, stepping=True)
+    except BenchError:
+        text = deck.with_suffix(".log").read_text(errors="replace")
+        if "Timestep too small" not in text:
+            raise
     stop = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", text)
-    if stop:
-        return float(stop.group(1))
-    if result.returncode != 0:
-        raise BenchError(f"ngspice {name} exited with {result.returncode}; see {log}")
-    for line in text.splitlines():
-        if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "aborted" in line.lower() \
-                or ("failed" in line.lower() and "stepping failed" not in line.lower()):
-            raise BenchError(f"ngspice {name}: {line.strip()}; see {log}")
-    if "stepping failed" in text and "stepping completed" not in text:
-        raise BenchError(f"ngspice {name}: no operating point; see {log}")
-    return None
+    if "Timestep too small" in text and not stop:
+        raise BenchError(f"ngspice {name}: a 'timestep too small' stop without its time; "
+                         f"see {deck.with_suffix('.log')}")
+    return float(stop.group(1)) if stop else None
 
 
 def run_with_fallback(source, name, fallback, label, figures):
@@ -544,8 +546,15 @@ def model_line_dev_mv():
 
 # ---- Command -----------------------------------------------------------------------------------
 
+def cpu_seconds():
+    """User and system CPU of this process and of the children it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), \
+        resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(argv):
-    started = time.process_time(), time.time()
+    started = time.time()
     try:
         if argv[1:] == ["line"]:
             print(f"model_line_dev_mv = {model_line_dev_mv():.4g}")
@@ -595,9 +604,8 @@ def main(argv):
     except (BenchError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    cpu = time.process_time() - started[0]
-    print(f"note: {time.time() - started[1]:.0f} s wall, {cpu:.0f} s in this process "
-          "(ngspice and vvp run as children)")
+    print(f"note: {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s of CPU in this "
+          "command and the ngspice, iverilog and vvp runs it waited for")
     return 0
 
 
