@@ -18,7 +18,8 @@ RTL   := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
 
 all: build
 
-build: build/cal_ctrl.vvp build/stress_save.spice build/gds/power_core.gds build/spice/power_core.spice
+build: build/cal_ctrl.vvp build/stress_save.spice build/gds/power_core.gds build/spice/power_core.spice \
+       build/merged/power_core.spice
 
 build/cal_ctrl.vvp: $(RTL)
 	@mkdir -p build
@@ -38,6 +39,12 @@ build/gds/power_core.gds: layout/power_core.py spice/power_core.spice
 build/spice/power_core.spice: spice/power_core.spice
 	@mkdir -p build/spice
 	grep -v -i -E '^X\S+\s+\S+\s+\S+\s+cparasitic\b' $< > $@.tmp && mv $@.tmp $@
+
+# The drawn core as the converter's benches simulate it: Magic's netlist (signoff extract, one
+# device a finger, one cap_cmim a unit) with parallel fingers and units merged
+build/merged/power_core.spice: build/gds/power_core.gds build/spice/power_core.spice orange_lift/merge.py
+	signoff extract signoff/power_core.toml power_core
+	$(PYTHON) -m orange_lift.merge build/extracted/power_core.spice $@
 
 # SIGNOFF_FLAGS=-j2 keeps a shared machine's cores for others
 layout: build/gds/power_core.gds build/spice/power_core.spice
