@@ -21,7 +21,9 @@ def figures():
     mean = measure.mean_between(t, vout, *WINDOW)
     starts, means = bench.cycles(waves, "v(vout)", bench.EN_RISE, WINDOW[1])
     settle, settled = measure.settle_time(starts, means, bench.PERIOD, mean, 0.02, bench.EN_RISE)
-    stress, device, pair = measure.device_stress(devices(), waves)
+    stressed = devices()
+    bench.check_probes({node for _, terminals in stressed for node in terminals})
+    stress, device, pair = measure.device_stress(stressed, waves)
     print(f"note: highest device voltage {stress:.3f} V on {device} between {pair[0]} and {pair[1]}")
     if not settled:
         print("note: the output had not settled within 2% by the end of the run")

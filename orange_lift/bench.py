@@ -27,6 +27,32 @@ def load(name):
     return measure.read_raw(run_folder() / name)
 
 
+def simulated_netlist():
+    """Text of the cells' netlist that this run simulated: signoff's $SIGNOFF_NETLIST for a
+    command bench, the run folder's cells.spice for a deck."""
+    path = os.environ.get("SIGNOFF_NETLIST") or str(run_folder() / "cells.spice")
+    if not Path(path).is_file():
+        raise measure.MeasureError(f"{path}: the simulated netlist is missing")
+    return Path(path).read_text()
+
+
+def check_probes(probed):
+    """Every probed node inside the core is a net of the core that ran (nodes.check_core_probes)."""
+    from orange_lift import nodes
+    return nodes.check_core_probes(probed, simulated_netlist())
+
+
+def check_deck_log():
+    """A deck's ngspice log (run.log) must not hold an .ic on a node that the netlist lacks,
+    which ngspice ignores with a warning."""
+    path = run_folder() / "run.log"
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: the deck's log is missing")
+    for line in path.read_text(errors="replace").splitlines():
+        if "non-existent node" in line.lower():
+            raise measure.MeasureError(f"ngspice: {line.strip()}")
+
+
 def wave(waves, name):
     key = name.lower()
     if key not in waves:

@@ -323,34 +323,41 @@ def read_subckts(paths):
         path = Path(path)
         if not path.is_file():
             raise MeasureError(f"{path}: no such netlist")
-        logical = []
-        for raw in path.read_text().splitlines():
-            line = re.split(r";|\s\$\s|\s\$$", raw)[0].rstrip()
-            if not line.strip() or line.lstrip().startswith("*"):
-                continue
-            if line.lstrip().startswith("+"):
-                if not logical:
-                    raise MeasureError(f"{path}: continuation line first")
-                logical[-1] += " " + line.lstrip()[1:]
-            else:
-                logical.append(line.strip())
-        current = None
-        for line in logical:
-            tokens = line.lower().split()
-            if tokens[0] == ".subckt":
-                if current is not None:
-                    raise MeasureError(f"{path}: nested .subckt {tokens[1]}")
-                ports = [token for token in tokens[2:] if "=" not in token]
-                current = (tokens[1], ports, [])
-            elif tokens[0] == ".ends":
-                if current is None:
-                    raise MeasureError(f"{path}: .ends without .subckt")
-                subckts[current[0]] = (current[1], current[2])
-                current = None
-            elif current is not None and not tokens[0].startswith("."):
-                current[2].append(tokens)
-        if current is not None:
-            raise MeasureError(f"{path}: .subckt {current[0]} has no .ends")
+        subckts.update(read_subckts_text(path.read_text(), str(path)))
+    return subckts
+
+
+def read_subckts_text(text, path="netlist"):
+    """Subcircuits of one SPICE text, as read_subckts."""
+    subckts = {}
+    logical = []
+    for raw in text.splitlines():
+        line = re.split(r";|\s\$\s|\s\$$", raw)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not logical:
+                raise MeasureError(f"{path}: continuation line first")
+            logical[-1] += " " + line.lstrip()[1:]
+        else:
+            logical.append(line.strip())
+    current = None
+    for line in logical:
+        tokens = line.lower().split()
+        if tokens[0] == ".subckt":
+            if current is not None:
+                raise MeasureError(f"{path}: nested .subckt {tokens[1]}")
+            ports = [token for token in tokens[2:] if "=" not in token]
+            current = (tokens[1], ports, [])
+        elif tokens[0] == ".ends":
+            if current is None:
+                raise MeasureError(f"{path}: .ends without .subckt")
+            subckts[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None and not tokens[0].startswith("."):
+            current[2].append(tokens)
+    if current is not None:
+        raise MeasureError(f"{path}: .subckt {current[0]} has no .ends")
     return subckts
 
 

@@ -105,6 +105,47 @@ def instance_line(netlist, cell, name, nodes):
     raise BenchError(f"{cell} has no device {name}")
 
 
+CAPACITORS = ("cap_cmim", "cparasitic")
+
+
+def capacitor_lines(netlist, cell, plate, node, tag, to=None, besides=None):
+    """The capacitors of a cell on one net, moved between node and ground and renamed by tag.
+
+    With to, the capacitors between plate and that net (a flying capacitor and what the
+    extraction puts beside it); with besides, those from plate to any net but that one (its
+    plate parasitic, to ground and to the wiring around it). Capacitors are found by net, not
+    by instance name, so the schematic (cap_cmim, cparasitic) and the drawn core's extracted
+    netlist (cap_cmim, Magic's C elements) are read alike.
+    """
+    if (to is None) == (besides is None):
+        raise BenchError("capacitor_lines takes one of to and besides")
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", netlist)
+    if not match:
+        raise BenchError(f"cell {cell} is not in the netlist")
+    plate, partner = plate.lower(), (to or besides).lower()
+    found = []
+    for line in match.group(1).splitlines()[1:]:
+        words = line.split("$")[0].split()
+        if not words or words[0][0] not in "xXcC":
+            continue
+        if words[0][0] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) != 3 or plain[-1].lower() not in CAPACITORS:
+                continue
+        terminals = [net.lower() for net in words[1:3]]
+        if plate not in terminals or terminals[0] == terminals[1]:
+            continue
+        far = terminals[1 - terminals.index(plate)]
+        if (far == partner) != (to is not None):
+            continue
+        placed = [node if net == plate else "0" for net in terminals]
+        found.append(" ".join([f"{words[0]}_{tag}"] + placed + words[3:]))
+    if not found:
+        where = f"to {to}" if to else f"besides {besides}"
+        raise BenchError(f"{cell} has no capacitor on {plate} {where}")
+    return "\n".join(found)
+
+
 def signoff_deck(path, text, cells=False):
     """Write a deck: its title, signoff's header and cells (and the kit's standard cells), its body."""
     title, body = text.split("\n", 1)
@@ -132,7 +173,7 @@ def run_ngspice(deck, name, stepping=False):
         if stepping and "stepping failed" in lower:
             continue
         if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "failed" in lower \
-                or "aborted" in lower:
+                or "aborted" in lower or "non-existent node" in lower:
             raise BenchError(f"ngspice {name}: {line.strip()}; see {log}")
     if stepping and "stepping failed" in text and "stepping completed" not in text:
         raise BenchError(f"ngspice {name}: no operating point; see {log}")
@@ -245,10 +286,10 @@ def need(figures, names, bench):
 def passives():
     netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
     replace = {
-        "C1": instance_line(netlist, "power_core", "XC1", ["n1", "0"]),
-        "C2": instance_line(netlist, "power_core", "XC2", ["n2", "0"]),
-        "C1P": instance_line(netlist, "power_core", "XC1P", ["n3", "0"]),
-        "C2P": instance_line(netlist, "power_core", "XC2P", ["n4", "0"]),
+        "C1": capacitor_lines(netlist, "power_core", "c1t", "n1", "c1", to="c1b"),
+        "C2": capacitor_lines(netlist, "power_core", "c2t", "n2", "c2", to="c2b"),
+        "C1P": capacitor_lines(netlist, "power_core", "c1b", "n3", "c1p", besides="c1t"),
+        "C2P": capacitor_lines(netlist, "power_core", "c2b", "n4", "c2p", besides="c2t"),
         "CF": instance_line(netlist, "error_amp", "XCF", ["n6", "0"]),
         "CP": instance_line(netlist, "error_amp", "XCP", ["n7", "0"]),
         "RF": instance_line(netlist, "error_amp", "XRF", ["n8", "0", "0"]),

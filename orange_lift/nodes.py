@@ -6,7 +6,7 @@
 import sys
 from pathlib import Path
 
-from orange_lift.measure import converter_devices, stress_nodes
+from orange_lift.measure import MeasureError, converter_devices, read_subckts_text, stress_nodes
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_NODES = {"vin": "vin", "vout": "vout", "gnd": "0", "clk": "clk", "en": "en",
@@ -28,6 +28,32 @@ def switches():
         if path[-2] == "xcore" and path[-1].startswith("xs"):
             found[path[-1][2]].append(device)
     return found["0"], found["1"], found["2"]
+
+
+def core_nets(netlist):
+    """Nets of .subckt power_core in a netlist's text (ports and every device terminal)."""
+    subckts = read_subckts_text(netlist)
+    if "power_core" not in subckts:
+        raise MeasureError("the simulated netlist has no subcircuit power_core")
+    ports, lines = subckts["power_core"]
+    nets = set(ports)
+    for tokens in lines:
+        plain = [token for token in tokens[1:] if "=" not in token]
+        nets.update(plain[:-1] if tokens[0][0] == "x" else plain[:2])
+    return nets
+
+
+def check_core_probes(nodes, netlist, instance="xdut.xcore"):
+    """Fail unless every probed node inside the core instance is a net of the simulated core:
+    the drawn core's extracted netlist keeps the schematic's net names, and a probe of a net it
+    lacks would otherwise read nothing."""
+    nets = core_nets(netlist)
+    prefix = instance + "."
+    missing = sorted(node for node in nodes if node.startswith(prefix)
+                     and node[len(prefix):] not in nets)
+    if missing:
+        raise MeasureError(f"the simulated power_core has no net for {', '.join(missing)}")
+    return len([node for node in nodes if node.startswith(prefix)])
 
 
 def main():

@@ -1,7 +1,9 @@
 orange-lift model bench: capacitors and resistors of the loop and the stage
-* Each instance line is copied from the cells' netlist by the runner (@C1@ and the like), so the
-* kit's corner and temperature models give the values: capacitance from the current at 1 MHz,
-* resistance from the operating point. The divider is its own cell between 2.5 V and 0.8 V.
+* The runner copies the devices in from the cells' netlist (@C1@ and the like), so the kit's
+* corner and temperature models give the values: capacitance from the current at 1 MHz,
+* resistance from the operating point. The core's capacitors are taken by net, so on the drawn
+* core C1 holds the MIM units with the plate-to-plate capacitance beside them, and C1P every
+* extracted capacitance from C1B to other nets. The divider is its own cell between 2.5 V and 0.8 V.
 V1     n1 0 dc 0 ac 1
 @C1@
 V2     n2 0 dc 0 ac 1
