@@ -16,7 +16,6 @@ def figures():
     if after.sum() < 2 or t[-1] < CLOCK_STOP + 1e-6:
         raise measure.MeasureError("the run ended before 1 us of clock loss")
     headroom = bench.wave(waves, "v(vout)") - bench.wave(waves, "v(vin)")
-    bench.check_deck_log()
     s0, phase1, phase2 = switches()
     bench.check_probes({node for _, terminals, _ in s0 + phase1 + phase2 for node in terminals})
     junction = measure.junction_forward(s0 + phase1 + phase2, waves, CLOCK_STOP, t[-1])

@@ -43,6 +43,5 @@ alter @ven[pwl] = [ 0 $&vdd_en 100n $&vdd_en 101n $&vdd_en ]
 tran 0.2n 8.02u
 set filetype=binary
 write line.raw
-rusage totcputime
 .endc
 .end

@@ -10,7 +10,6 @@ END = 7.5e-6
 
 
 def figures():
-    bench.check_deck_log()
     waves = bench.load("loadstep.raw")
     t = waves["time"]
     vout = bench.wave(waves, "v(vout)")

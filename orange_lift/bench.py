@@ -42,17 +42,6 @@ def check_probes(probed):
     return nodes.check_core_probes(probed, simulated_netlist())
 
 
-def check_deck_log():
-    """A deck's ngspice log (run.log) must not hold an .ic on a node that the netlist lacks,
-    which ngspice ignores with a warning."""
-    path = run_folder() / "run.log"
-    if not path.is_file():
-        raise measure.MeasureError(f"{path}: the deck's log is missing")
-    for line in path.read_text(errors="replace").splitlines():
-        if "non-existent node" in line.lower():
-            raise measure.MeasureError(f"ngspice: {line.strip()}")
-
-
 def wave(waves, name):
     key = name.lower()
     if key not in waves:

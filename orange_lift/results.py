@@ -97,7 +97,7 @@ def table(spec_files, spec_dir, run):
     for spec in specs:
         bench_name, figure = spec["figure"].split(".", 1)
         bench_dir = Path(spec_dir) / bench_name
-        cells, ran = [], False
+        cells, ran, folders = [], False, []
         for corner in CORNERS:
             values, missing = [], 0
             runs = sorted(bench_dir.iterdir()) if bench_dir.is_dir() else []
@@ -105,6 +105,7 @@ def table(spec_files, spec_dir, run):
                 folder_corner, params = folder_point(folder.name)
                 if folder_corner != corner or not wanted(spec, corner, params):
                     continue
+                folders.append(folder)
                 value = printed(folder, figure)
                 if value is None:
                     missing += 1
@@ -130,21 +131,38 @@ def table(spec_files, spec_dir, run):
             cells.append(text)
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {source(spec['figure']) if ran else 'not run'} |")
+                     + " | ".join(cells) + f" | {source(spec['figure'], folders) if ran else 'not run'} |")
     return "\n".join(lines) + "\n"
 
 
-# where a row's figure comes from, by bench; the rest are transistor benches on the schematic
+# where a row's figure comes from, by bench; the rest are transistor benches, on the schematic
+# or, where the runs simulated the drawn core's extracted netlist, on that
 SOURCES = {
     "model": "model",
-    "line.line_err_pct": "model against schematic",
+    "line.line_err_pct": "model against {}",
     "logic": "RTL in Icarus",
     "flow": "routed logic (OpenROAD)",
 }
+EXTRACTED = "extracted core"
+EXTRACTED_MARK = "* power_core, extracted by the project"
 
 
-def source(figure):
-    return SOURCES.get(figure, SOURCES.get(figure.split(".", 1)[0], "schematic"))
+def transistors(folders):
+    """'extracted core' when every run simulated power_core's extracted netlist (its cells.spice
+    says so), 'schematic' when none did; a mix is named as such."""
+    drawn = [(folder / "cells.spice").is_file()
+             and EXTRACTED_MARK in (folder / "cells.spice").read_text(errors="replace")
+             for folder in folders]
+    if drawn and all(drawn):
+        return EXTRACTED
+    return "schematic" if not any(drawn) else f"{EXTRACTED} in {sum(drawn)} of {len(drawn)} runs"
+
+
+def source(figure, folders=()):
+    name = SOURCES.get(figure, SOURCES.get(figure.split(".", 1)[0]))
+    if name is None:
+        return transistors(folders)
+    return name.format(transistors(folders)) if "{}" in name else name
 
 
 BEGIN = "<!-- results begin -->"

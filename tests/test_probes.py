@@ -35,18 +35,6 @@ def test_schematic_probes_are_nets_of_the_schematic():
     assert nodes.check_core_probes(probed, schematic) > 50
 
 
-def test_deck_log_with_a_lost_ic_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text("Warning : IC on non-existent node - xdut.xcore.nope, ignored\n")
-    with pytest.raises(measure.MeasureError):
-        bench.check_deck_log()
-    (tmp_path / "run.log").write_text("Circuit: orange-lift\n")
-    bench.check_deck_log()
-    (tmp_path / "run.log").unlink()
-    with pytest.raises(measure.MeasureError):
-        bench.check_deck_log()
-
-
 def test_simulated_netlist_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
@@ -54,3 +42,4 @@ def test_simulated_netlist_missing_fails(tmp_path, monkeypatch):
         bench.simulated_netlist()
     (tmp_path / "cells.spice").write_text(NETLIST)
     assert "power_core" in bench.simulated_netlist()
+

@@ -92,3 +92,23 @@ def test_command_bench_figure_and_its_source(tmp_path):
     found = rows(specs, spec_dir)
     assert found["loop"][6] == "52.5" and found["loop"][7] == "model |"
     assert found["agree"][6] == "41 *" and found["agree"][7] == "model against schematic |"
+
+
+def test_source_follows_the_simulated_core(tmp_path):
+    specs = tmp_path / "specs.toml"
+    specs.write_text('[[spec]]\nname = "mean"\nfigure = "startup.vout_mean_v"\nmin = 2.45\n'
+                     '[[spec]]\nname = "agree"\nfigure = "line.line_err_pct"\nmax = 30\n')
+    spec_dir = tmp_path / "spec"
+    for bench, text, point in (("startup", "vout_mean_v = 2.5\n", "typical_iload_0.0001_vdd_1.08"),
+                               ("startup", "vout_mean_v = 2.49\n", "slow_iload_0.0001_vdd_1.08"),
+                               ("line", "line_err_pct = 12\n", "typical_iload_0.0005_vdd_1.2")):
+        path = spec_dir / bench / point
+        path.mkdir(parents=True)
+        (path / "command.log").write_text(text)
+        (path / "cells.spice").write_text("* The cells of bench x\n* power_core, extracted by the project\n")
+    found = rows(specs, spec_dir)
+    assert found["mean"][-1] == "extracted core |"
+    assert found["agree"][-1] == "model against extracted core |"
+    (spec_dir / "startup" / "slow_iload_0.0001_vdd_1.08" / "cells.spice").write_text("* power_core\n")
+    found = rows(specs, spec_dir)
+    assert found["mean"][-1] == "extracted core in 1 of 2 runs |"

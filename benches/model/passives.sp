@@ -1,5 +1,5 @@
 orange-lift model bench: capacitors and resistors of the loop and the stage
-* The runner copies the devices in from the cells' netlist (@C1@ and the like), so the kit's
+* The runner copies the devices in from the cells' netlist (the lines named between @ signs), so the kit's
 * corner and temperature models give the values: capacitance from the current at 1 MHz,
 * resistance from the operating point. The core's capacitors are taken by net, so on the drawn
 * core C1 holds the MIM units with the plate-to-plate capacitance beside them, and C1P every
