@@ -72,25 +72,27 @@ XM33 D2 S2 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XM34 D2 S2 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire load
-XP1 E GND cparasitic c=2f
-XP2 EB GND cparasitic c=2f
-XP3 A1 GND cparasitic c=2f
-XP4 A2 GND cparasitic c=2f
+XP1 E GND cparasitic c=5f
+XP2 EB GND cparasitic c=5f
+XP3 A1 GND cparasitic c=5f
+XP4 A2 GND cparasitic c=5f
 XP5 S1 GND cparasitic c=2f
 XP6 S2 GND cparasitic c=2f
-XP7 D1 GND cparasitic c=2f
-XP8 D2 GND cparasitic c=2f
+XP7 D1 GND cparasitic c=5f
+XP8 D2 GND cparasitic c=5f
 XP9 IB GND cparasitic c=5f
 
 * wire loads of the short internal nets
-* Every net carries some capacitance; a net with none stalls the transient at a fast edge.
-XCS1 PWMB GND cparasitic c=1f
-XCS2 EP GND cparasitic c=1f
-XCS3 A1P GND cparasitic c=1f
-XCS4 A2P GND cparasitic c=1f
-XCS9 A2Q GND cparasitic c=1f
-XCS5 B1 GND cparasitic c=1f
-XCS6 B2 GND cparasitic c=1f
+* Every net carries some capacitance; a net with none stalls the transient at a fast edge. The
+* logic nets carry 5 fF, a few tens of um of wire each, as a drawn cell would give them: with
+* 1-2 fF the step collapsed at trtol 7 between PH2's fall and PH1's rise (typical, 1.32 V).
+XCS1 PWMB GND cparasitic c=5f
+XCS2 EP GND cparasitic c=5f
+XCS3 A1P GND cparasitic c=5f
+XCS4 A2P GND cparasitic c=5f
+XCS9 A2Q GND cparasitic c=5f
+XCS5 B1 GND cparasitic c=5f
+XCS6 B2 GND cparasitic c=5f
 XCS7 S1P GND cparasitic c=1f
 XCS8 S2P GND cparasitic c=1f
 XCS10 HOLDB GND cparasitic c=1f
