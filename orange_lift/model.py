@@ -13,6 +13,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -157,6 +158,21 @@ def signoff_deck(path, text, cells=False):
     return path
 
 
+def case_safe_images(text, here):
+    """The deck's text with each co-simulation image of a d_cosim sim_args whose path has
+    capitals copied into the run folder under a lowercase name and named so. ngspice lowercases
+    the sim_args (quotes or not), so from a checkout under such a path Icarus found no image and
+    the logic's outputs stayed low with no error: HOLD ended at 22 ns and no calibration ran.
+    ngspice runs in the run folder, where the bare name is found."""
+    def local(match):
+        image = Path(match[1])
+        if match[1] == match[1].lower():
+            return match[0]
+        shutil.copyfile(image, here / image.name.lower())
+        return match[0].replace(match[1], image.name.lower())
+    return re.sub(r'sim_args=\[\s*"([^"]+\.vvp)"', local, text)
+
+
 def run_ngspice(deck, name, stepping=False):
     """Run a deck in its folder; its log's text, or BenchError on any sign of failure. With
     stepping, ngspice's warnings that gmin stepping failed are not failures where source
@@ -173,7 +189,9 @@ def run_ngspice(deck, name, stepping=False):
         if stepping and "stepping failed" in lower:
             continue
         if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "failed" in lower \
-                or "aborted" in lower or "non-existent node" in lower:
+                or "aborted" in lower or "non-existent node" in lower \
+                or "unable to open input file" in lower \
+                or "mismatched xspice/co-simulator" in lower:
             raise BenchError(f"ngspice {name}: {line.strip()}; see {log}")
     if stepping and "stepping failed" in text and "stepping completed" not in text:
         raise BenchError(f"ngspice {name}: no operating point; see {log}")
@@ -241,7 +259,7 @@ def run_with_fallback(source, name, fallback, label, figures):
     here = folder()
     for attempt, replace in enumerate(((), tuple(fallback))):
         deck = signoff_deck(here / f"{name}_tran{attempt or ''}.sp",
-                            transistor_deck(source, replace), cells=True)
+                            case_safe_images(transistor_deck(source, replace), here), cells=True)
         try:
             stop = run_converter(deck, name)
         except BenchError as error:

@@ -36,3 +36,17 @@ def test_header_parameters_win_over_the_deck_s_own(tmp_path):
     text = model.transistor_deck(deck, params=["vdd", "iload"])
     assert "iload" not in text and "vdd" not in text
     assert ".param line_step=0 t_up={2*1u}" in text
+
+
+def test_image_under_a_path_with_capitals_is_copied_beside_the_deck(tmp_path):
+    source = tmp_path / "Checkout" / "cal_ctrl.vvp"
+    source.parent.mkdir()
+    source.write_text("image")
+    run = tmp_path / "run"
+    run.mkdir()
+    text = f'.model m d_cosim simulation="ivlng" sim_args=["{source}" "+x=1"]\n'
+    assert model.case_safe_images(text, run) == \
+        '.model m d_cosim simulation="ivlng" sim_args=["cal_ctrl.vvp" "+x=1"]\n'
+    assert (run / "cal_ctrl.vvp").read_text() == "image"
+    lower = '.model m d_cosim sim_args=["/work/main/build/cal_ctrl.vvp"]\n'
+    assert model.case_safe_images(lower, run) == lower
