@@ -26,14 +26,16 @@ orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter 
 * gmin is the default 1e-12 here, not the startup bench's 1e-10: with 1e-10 the run at slow
 * stops at 1.03 us ('timestep too small', the PWM comparator's RSTB mid-edge), with 1e-12 it
 * runs on (doc/failures.md).
-* Sparse 1.3 solves the matrix: KLU found it singular at the operating point at slow, 1.08 V,
-* 0.1 mA (ngspice named node SAW_CLK) and the run stopped there (doc/failures.md).
+* KLU solves the matrix: on the drawn core it took the same time points as Sparse 1.3 in 15%
+* less CPU (typical, 1.08 V, 0.5 mA, 5 us of this deck: 339 against 401 s, VOUT within 0.43 mV),
+* and at slow, 1.08 V, 0.1 mA source stepping finds the operating point with either, where an
+* earlier schematic had stopped KLU there (doc/failures.md, section 10).
 .param iload=5e-4 line_step=0.12 t_up=2u t_down=5u clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
 .include $ROOT/benches/cal_logic_settled.spice
 .include sg13g2_stdcell.spice
-.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12 rshunt=1e10 itl4=100 method=gear
+.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12 rshunt=1e10 itl4=100 method=gear klu
 .include $ROOT/benches/settled.spice
 .save v(vin) v(vout) v(vin_src) i(vvin) v(clk_src) i(vclk) v(vref_src) i(vref) i(vload)
 .save v(xdut.comp) v(xdut.vboot) v(xdut.ss_go) v(xdut.hold)

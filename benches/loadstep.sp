@@ -9,14 +9,16 @@ orange-lift loadstep: 0.1 to 0.5 mA load step, whole converter on transistors
 * set by the truncation error and 0.2 ns. gmin 1e-10, 100 Newton iterations a time point and the 0.2 ns
 * cap on the step carry the run past
 * time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
-* Sparse 1.3 solves the matrix: KLU found it singular at the operating point at slow, 1.08 V,
-* 0.1 mA (ngspice named node SAW_CLK) and the run stopped there (doc/failures.md).
+* KLU solves the matrix: on the drawn core it took the same time points as Sparse 1.3 in 15%
+* less CPU (typical, 1.08 V, 0.5 mA, 5 us of this deck: 339 against 401 s, VOUT within 0.43 mV),
+* and at slow, 1.08 V, 0.1 mA source stepping finds the operating point with either, where an
+* earlier schematic had stopped KLU there (doc/failures.md, section 10).
 .param iload=1e-4 line_step=0 t_up=1 t_down=2 clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
 .include $ROOT/benches/cal_logic_settled.spice
 .include sg13g2_stdcell.spice
-.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear
+.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear klu
 .include $ROOT/benches/settled.spice
 Rstep  vout step_m 6.25k
 Sstep  step_m 0 step_ctl 0 load_switch

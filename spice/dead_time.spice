@@ -55,10 +55,8 @@ XM31 S2 PH2 S2P VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XM32 S2 PH2 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC2 S2 GND cap_cmim w=3u l=3u
 * Start-up: PH1 waits longer after PH2 for the first microsecond or so after HOLD. While VOUT is
-* still low (1.0-1.8 V) S2c's VOUT-domain driver turns it off late: on the schematic up to 4.2 ns
-* after the PH1 switches turn on (slow, 1.08 V); on the drawn core, whose shifter node l3an carries
-* 48 fF, g2ca reached VOUT - 0.65 V 14.4 ns after PH2 fell, 3.2 ns after PH1 turned on with 75 fF
-* here (typical, 1.08 V, 0.5 mA). 150 fF on S2 adds about 17 ns; its switch's gate EXT is charged to VIN
+* still low (1.0-1.8 V) S2c's VOUT-domain driver turns it off up to 4.2 ns after the PH1 switches
+* turn on (slow, 1.08 V). 75 fF on S2 adds about 9 ns; its switch's gate EXT is charged to VIN
 * while HOLD and falls with 0.6 us after it, so the extra delay fades out without a step
 * (switched off at once, it moved VOUT by 25 mV for 4 us; with 2 us, COMP still drifted
 * when the window opened and VOUT sat 70 mV high; both at slow, 1.08 V).
@@ -68,8 +66,8 @@ XMEP EXT HOLDB VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMEN EXR HOLDB GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ no current while HOLD or disabled
 XRE EXT EXR GND rhigh w=0.5u l=500u                                                             $ about 1 Mohm
 XCE EXT GND cap_cmim w=20u l=20u                                                                $ 0.6 pF: 0.6 us with 1 Mohm
-XMRS S2 EXT S2X GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 um: about 2 kohm against 150 fF
-XC2X S2X GND cap_cmim w=10u l=10u                                                        $ 150 fF: 17 ns at 6 uA to D2's threshold
+XMRS S2 EXT S2X GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 um: about 2 kohm against 75 fF
+XC2X S2X GND cap_cmim w=7u l=7u                                                          $ 73.5 fF
 XM33 D2 S2 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM34 D2 S2 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
