@@ -45,7 +45,11 @@ XM24 PH2 B2 GND GND sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u 
 XM25 S1P IB VIN VIN sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ 6 uA starved pull-up
 XM26 S1 PH1 S1P VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM27 S1 PH1 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC1 S1 GND cap_cmim w=3u l=3u                                                           $ 13.5 fF: about 2 ns to the threshold
+* 19.4 fF: PH2 waits about 3 ns after PH1, as PH1 after PH2. With 13.5 fF (2.2 ns at slow_hot,
+* 1.08 V) S1b's turn-off, through S1a's VBOOT shifter and a VIN-domain hv inverter, ended
+* 0.15 ns before S2c turned on in each cycle on the drawn core, and 0.18 ns after it in the
+* first cycle after HOLD, with VOUT near 1 V.
+XC1 S1 GND cap_cmim w=3.6u l=3.6u
 XM28 D1 S1 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM29 D1 S1 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -53,7 +57,9 @@ XM29 D1 S1 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XM30 S2P IB VIN VIN sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XM31 S2 PH2 S2P VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM32 S2 PH2 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC2 S2 GND cap_cmim w=3u l=3u
+* 19.4 fF: PH1 waits about 3 ns after PH2 (2.2 ns with 13.5 fF at slow_hot, 1.08 V). On the drawn
+* core S2b's turn-off through its VBOOT shifter lagged S1b's turn-on by 0.21 ns there, each cycle.
+XC2 S2 GND cap_cmim w=3.6u l=3.6u
 * Start-up: PH1 waits longer after PH2 for the first microsecond or so after HOLD. While VOUT is
 * still low (1.0-1.8 V) S2c's VOUT-domain driver turns it off up to 4.2 ns after the PH1 switches
 * turn on (slow, 1.08 V). 75 fF on S2 adds about 9 ns; its switch's gate EXT is charged to VIN
