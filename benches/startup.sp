@@ -8,7 +8,9 @@ orange-lift startup: enable to regulation, whole converter on transistors
 * KLU solves the matrix: on the drawn core it took the same time points as Sparse 1.3 in 15%
 * less CPU (typical, 1.08 V, 0.5 mA, 5 us of this deck: 339 against 401 s, VOUT within 0.43 mV),
 * and at slow, 1.08 V, 0.1 mA source stepping finds the operating point with either, where an
-* earlier schematic had stopped KLU there (doc/failures.md, section 10).
+* earlier schematic had stopped KLU there. At slow, 1.08 V, 0.5 mA KLU finds none (gmin and
+* source stepping fail, CI run of commit a7c6afe) where Sparse 1.3 does: the command then runs
+* this deck with Sparse 1.3 and says so (benches/startup_run.py; doc/failures.md, section 10).
 .param iload=5e-4 line_step=0 t_up=1 t_down=2 clk_pulses=0
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice

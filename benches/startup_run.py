@@ -7,7 +7,8 @@ benches/startup.sp runs at this corner with signoff's header and cell netlist, t
 standard cells and the project's root in place of $ROOT, at xtrtol 7 (ngspice's analog
 default). Where ngspice stops that run with 'timestep too small' (fast, 1.32 V: a truncation
 collapse at a switching edge, doc/failures.md, section 9), the same deck runs again at
-XSPICE's own trtol of 1, the setting that ran every point in the earlier CI runs. A note says
+XSPICE's own trtol of 1, the setting that ran every point in the earlier CI runs. Where KLU
+finds no operating point, the deck runs again with ngspice's default solver. A note says
 which run the figures come from; benches/startup.py reads them.
 """
 

@@ -52,7 +52,7 @@ RAMP_FIRST_RISE = 20.5e-9  # the ramp bench's CLK, 50% of its first rise
 RAMP_STEP = 500e-9  # its VIN step starts
 CORE_PH1 = 6e-9  # PH1 at the core bench's phase input, 50% to 50%
 CORE_PH1_RISE = 20.5e-9  # its 50% rise in each cycle
-PH1_WINDOW_END = 29e-9  # PH1's charging is sought before the bench's PH2 rises
+PH1_WINDOW_END = 30.5e-9  # PH1's charging is sought before PH2's switches turn on
 DEAD_TIME_GATES = 1e-9  # the dead-time generator's own gate delay, not simulated here
 LINE_STEP = 0.12
 LINE_EDGE = 100e-9
@@ -176,7 +176,8 @@ def case_safe_images(text, here):
 def run_ngspice(deck, name, stepping=False):
     """Run a deck in its folder; its log's text, or BenchError on any sign of failure. With
     stepping, ngspice's warnings that gmin stepping failed are not failures where source
-    stepping then completed: the operating point is source stepping's."""
+    stepping then completed, or where source stepping failed too and ngspice's transient
+    operating point (its last method) finished: the operating point is that method's."""
     log = deck.with_suffix(".log")
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
@@ -193,9 +194,15 @@ def run_ngspice(deck, name, stepping=False):
                 or "unable to open input file" in lower \
                 or "mismatched xspice/co-simulator" in lower:
             raise BenchError(f"ngspice {name}: {line.strip()}; see {log}")
-    if stepping and "stepping failed" in text and "stepping completed" not in text:
+    if stepping and "stepping failed" in text and "stepping completed" not in text \
+            and not operating_point_by_transient(text):
         raise BenchError(f"ngspice {name}: no operating point; see {log}")
     return text
+
+
+def operating_point_by_transient(text):
+    """Whether ngspice's transient operating point started and finished successfully."""
+    return "Transient op started" in text and "Transient op finished successfully" in text
 
 
 def header_params():
@@ -235,10 +242,14 @@ def transistor_deck(source, replace=(), params=None):
     return text
 
 
+class NoOperatingPoint(BenchError):
+    """ngspice found no operating point before the transient's first step."""
+
+
 def run_converter(deck, name):
     """Run a whole-converter deck in its folder (run_ngspice, gmin stepping's warnings allowed).
-    Returns the time of a 'timestep too small' stop, or None for a run to its end; any other
-    failure is a BenchError."""
+    Returns the time of a 'timestep too small' stop, or None for a run to its end; no operating
+    point is a NoOperatingPoint, any other failure a BenchError."""
     try:
         text = run_ngspice(deck, name, stepping=True)
     except BenchError:
@@ -247,31 +258,52 @@ def run_converter(deck, name):
             raise
     stop = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", text)
     if "Timestep too small" in text and not stop:
+        if "Transient op failed" in text and "initial timepoint" in text:
+            raise NoOperatingPoint(f"ngspice {name}: no operating point ('Transient op "
+                                   f"failed'); see {deck.with_suffix('.log')}")
         raise BenchError(f"ngspice {name}: a 'timestep too small' stop without its time; "
                          f"see {deck.with_suffix('.log')}")
     return float(stop.group(1)) if stop else None
 
 
+KLU = (" klu ", " ")  # the options' KLU, replaced by ngspice's default solver, Sparse 1.3
+
+
 def run_with_fallback(source, name, fallback, label, figures):
     """Run a whole-converter deck at ngspice's analog truncation tolerance; if ngspice stops it
     with 'timestep too small', run it again with the fallback replacements (the XSPICE setting
-    of trtol 1) and say so. Any other failure, or a stop of the second run, is an error."""
+    of trtol 1) and say so. Where KLU finds no operating point (gmin and source stepping fail
+    with it at some points, doc/failures.md, section 10), the same deck runs with Sparse 1.3,
+    once, and a note says so. Any other failure, a second stop or a second missing operating
+    point is an error."""
     here = folder()
-    for attempt, replace in enumerate(((), tuple(fallback))):
+    replace, attempt, stopped, resolved = [], 0, False, False
+    while True:
         deck = signoff_deck(here / f"{name}_tran{attempt or ''}.sp",
-                            case_safe_images(transistor_deck(source, replace), here), cells=True)
+                            case_safe_images(transistor_deck(source, tuple(replace)), here),
+                            cells=True)
+        attempt += 1
         try:
             stop = run_converter(deck, name)
+        except NoOperatingPoint as error:
+            if resolved or KLU[0] not in deck.read_text():
+                raise measure.MeasureError(f"the transistor run failed: {error}") from error
+            resolved = True
+            replace.append(KLU)
+            print("note: with KLU ngspice found no operating point; the run is repeated with "
+                  "its default solver, Sparse 1.3")
+            continue
         except BenchError as error:
             raise measure.MeasureError(f"the transistor run failed: {error}") from error
         if stop is None:
             return figures()
-        if attempt:
+        if stopped:
             raise measure.MeasureError(f"the rerun stopped too, at {stop * 1e6:.3f} us "
                                        f"('timestep too small'); see {deck.with_suffix('.log')}")
+        stopped = True
+        replace.extend(fallback)
         print(f"note: the run at trtol 7 stopped at {stop * 1e6:.3f} us ('timestep too small'); "
               f"the figures come from the rerun with {label}")
-    raise measure.MeasureError("unreachable")
 
 
 def run_deck(name, replace=None, cells=False, tag=""):
@@ -346,9 +378,10 @@ def core_resistances(c1, c2, step=0.0):
     for start in (200e-9, 250e-9):
         for vc, cap in ((vc1, c1), (vc2, c2)):
             # PH1's charging lies between its phase input's rise (20.5 ns into the cycle) and
-            # PH2's rise at 29.5 ns; a window to 35 ns also took in a 0.3 ns step of Vc2 at
+            # PH2's switches turning on; a window to 35 ns also took in a 0.3 ns step of Vc2 at
             # PH2's turn-on, faster than the charging, at the bench supply of every corner but
-            # fast (doc/failures.md).
+            # fast (doc/failures.md). On the drawn core PH1's charging ends 27.8-29.3 ns into
+            # the cycle (29.3 at slow_hot) and PH2's turn-on moves Vc1 and Vc2 from 31.3 ns on.
             begin, end = conduction(t, vc, start + 15e-9, start + PH1_WINDOW_END, 1)
             inside = np.flatnonzero((t >= begin) & (t <= end))
             current = cap * np.gradient(vc, t)[inside]

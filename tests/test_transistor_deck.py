@@ -50,3 +50,78 @@ def test_image_under_a_path_with_capitals_is_copied_beside_the_deck(tmp_path):
     assert (run / "cal_ctrl.vvp").read_text() == "image"
     lower = '.model m d_cosim sim_args=["/work/main/build/cal_ctrl.vvp"]\n'
     assert model.case_safe_images(lower, run) == lower
+
+
+def failed_run(monkeypatch, tmp_path, log_text):
+    """run_converter on a deck whose ngspice run failed with the given log."""
+    deck = tmp_path / "startup_tran.sp"
+    deck.write_text("title\n.end\n")
+    deck.with_suffix(".log").write_text(log_text)
+
+    def failing(*args, **kwargs):
+        raise model.BenchError("ngspice startup: tran simulation(s) aborted")
+    monkeypatch.setattr(model, "run_ngspice", failing)
+    return deck
+
+
+def test_stop_in_the_run_gives_its_time(monkeypatch, tmp_path):
+    deck = failed_run(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small; time = "
+                      "9.07732e-06, timestep = 2.5e-22: cause unrecorded.\n")
+    assert model.run_converter(deck, "startup") == pytest.approx(9.07732e-06)
+
+
+def test_missing_operating_point_is_its_own_error(monkeypatch, tmp_path):
+    deck = failed_run(monkeypatch, tmp_path, "Error: Transient op failed, timestep too small\n"
+                      "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with "
+                      "node \"vin_l\"\n")
+    with pytest.raises(model.NoOperatingPoint):
+        model.run_converter(deck, "startup")
+
+
+def test_stop_without_time_or_operating_point_message_fails(monkeypatch, tmp_path):
+    deck = failed_run(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(model.BenchError) as caught:
+        model.run_converter(deck, "startup")
+    assert not isinstance(caught.value, model.NoOperatingPoint)
+
+
+def test_klu_replacement_matches_the_startup_deck():
+    text = (model.ROOT / "benches" / "startup.sp").read_text()
+    assert text.count(model.KLU[0]) == 1
+
+
+STEPPING = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+            "Note: Starting source stepping\n")
+
+
+def ngspice_log(monkeypatch, tmp_path, log_text):
+    """run_ngspice on a deck whose ngspice exits 0 and writes the given log."""
+    deck = tmp_path / "startup_tran.sp"
+    deck.write_text("title\n.end\n")
+
+    class Done:
+        returncode = 0
+
+    def fake(args, cwd, stdout, **kwargs):
+        stdout.write(log_text)
+        return Done()
+    monkeypatch.setattr(model.subprocess, "run", fake)
+    return deck
+
+
+def test_operating_point_by_source_stepping(monkeypatch, tmp_path):
+    deck = ngspice_log(monkeypatch, tmp_path, STEPPING + "Note: Source stepping completed\n")
+    assert "completed" in model.run_ngspice(deck, "startup", stepping=True)
+
+
+def test_operating_point_by_transient_op(monkeypatch, tmp_path):
+    deck = ngspice_log(monkeypatch, tmp_path, STEPPING + "Warning: source stepping failed\n"
+                       "Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert "finished" in model.run_ngspice(deck, "startup", stepping=True)
+
+
+def test_no_operating_point_when_every_method_failed(monkeypatch, tmp_path):
+    deck = ngspice_log(monkeypatch, tmp_path, STEPPING + "Warning: source stepping failed\n")
+    with pytest.raises(model.BenchError):
+        model.run_ngspice(deck, "startup", stepping=True)
