@@ -8,10 +8,14 @@ Design review
 One table of every failing case found by the reviews: DR1-DR13 (first review of the plan,
 by reading and hand calculation), SR1-SR2 (second review of the plan), FC1-FC10 (review of the
 first cut, from schematic runs of the whole converter), RV1-RV4 (review of the revised
-plan) and DC1-DC7 (review of the drawn core and the corners). Each row gives the case, its severity, the fix in the design, the run or test that
-shows it and its status. Runs are schematic simulations in ngspice; 'CI run' is the
+plan), DC1-DC7 (review of the drawn core and the corners) and FR1-FR10 (review of the landed
+converter). Each row gives the case, its severity, the fix in the design, the run or test that
+shows it and its status. Runs up to DC7 are schematic simulations in ngspice; from FR3 on the
+whole-converter runs simulate the extracted layout of the power core (Magic's netlist merged by
+``orange_lift/merge.py``) with every other block on its schematic. 'CI run' is the
 ``signoff run`` of ``.ci/run`` whose figures are in the README's results table, and a run
-named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of that name.
+named by its folder (for example ``build/s-typ`` or ``s4-typ``) is a ``signoff sim`` run of that
+name.
 
 .. list-table::
    :header-rows: 1
@@ -238,4 +242,64 @@ named by its folder (for example ``build/s-typ``) is a ``signoff sim`` run of th
      - major
      - The whole .ci/run within 240 CPU-minutes; benches in which the logic only holds its outputs take a tie-cell view, so ngspice keeps its analog trtol, once the collapse that stops such a run is mended; the extracted core merged.
      - README: CPU minutes of each bench, the CI's total and wall time
-     - partly: the collapses that stopped runs at ngspice's analog trtol were found at the doubler's clock inverter output (clkb, 1 fF) and the PWM comparator's digital nets and mended with 5 fF wire loads (doc/failures.md, section 9); the startup bench runs at xtrtol 7 and the line, loadstep and clock-loss benches with the tie-cell view (no XSPICE device): 9-15 minutes a startup run against 35-53, every point but fast, 1.32 V through at trtol 7 (CI run of commit 555c18a); those two startup points and the line run at fast still stop and rerun at trtol 1 (18-21 minutes each). The CI's CPU sum, 307.3 minutes in that run and 335.2 in the CI run of commit 242e033, misses 240 (README; signoff/pending, sim_cost); the extracted core is not in the whole-converter rows and not merged (signoff/pending, power_core_layout)
+     - partly: the whole-converter runs keep ngspice's analog trtol (the collapses mended by 5 fF wire loads on the doubler's, the PWM comparator's and the dead-time generator's short nets; doc/failures.md, sections 9 and 10), no point reran at trtol 1, and the extracted core is merged (379 MOS into 149, 50 cap_cmim units into 2) and in every whole-converter row, at the schematic's cost (655 against 664 CPU-seconds, runs s8-typ and s8-sch-typ). The CI's CPU sum, 354.6 minutes in the CI run of commit 2c9e0ef (2921 s of wall time), still misses 240 (README; signoff/pending, sim_cost)
+   * - FR1
+     - The feed-forward cancels only a third of the line gain: at fixed COMP the stage moves by about 2.1 V/V with a slope proportional to VIN, and the model rejects a 200 kHz VIN tone by 6.5 / 13.8 / 19.2 dB at 1.08 / 1.2 / 1.32 V.
+     - major
+     - A ramp slope proportional to VIN - V3, V3 about VOUT/3 from a buffered VREF (never from VFB or VOUT), its gain tuned on the model; more loop gain at 1.08 V.
+     - rejection at every corner (stretch 26 dB), line_dev, loop_pm
+     - open: not built; the slope is still proportional to VIN (rejection row and signoff/pending, model)
+   * - FR2
+     - Segment select cannot reach the efficiency row's point: at typical, 1.2 V, 0.5 mA segment B must switch, and about 0.7 mW goes to drive, shifters, doubler, control and bias against 0.27 mW planned (45.9%).
+     - major
+     - A loss budget measured per block; segment A sized with its drivers to carry 0.5 mA at typical, 1.2 V with 150 mV of headroom; B on through soft-start and where A cannot hold the load.
+     - eff_typ, iq_noload, a loss table, load sweeps
+     - open: not built (signoff/pending, eff_typ and seg_select)
+   * - FR3
+     - The converter rows did not see the drawn core, and on the drawn core a PH1 switch and S2c's segment A conducted together for up to 3.95 ns just after HOLD (typical, 1.08 V, 0.5 mA; run x-startup-typ); at typical, 1.32 V, 0.1 mA the startup run stopped at xtrtol 7.
+     - major
+     - ``make build`` extracts the drawn core (``signoff extract``) and merges its fingers and MIM units (``orange_lift/merge.py``, unit tests in tests/test_merge.py); power_core's ``layout`` and ``extracted`` keys make every whole-converter bench and the model's core bench simulate it. S2c's turn-off pre-drivers d3a and d3b are pulled down from the VIN domain as PH2 falls (XD3AH 2 um, XD3BH 6 um), since the VOUT-domain shifter is slow while VOUT is near 1 V; the start-up dead time's capacitor (XC2X, 73.5 fF) joins the PH2-to-PH1 delay node while EXT fades; both delay nodes carry 19.4 fF (XC1, XC2; about 3 ns between the phases, for the VBOOT-shifted turn-offs of S1b and S2b); the dead-time generator's logic nets carry 5 fF (doc/failures.md, section 10).
+     - phase_overlap and every converter row at every corner on the extracted core
+     - closed: every whole-converter bench (startup, line, loadstep, clock loss) and the model's core bench simulate the merged extracted core (power_core's ``layout`` and ``extracted`` keys in signoff/orange-lift.toml; ``build/merged/power_core.spice`` from ``make build``). In the CI run of commit 2c9e0ef phase_overlap is 0 ns at all 16 startup points, and no startup or line point reran at trtol 1: the stops at typical, 1.32 V (startup) and at slow, 1.32 V (startup, and the line run) were mended by 5 fF on the dead-time generator's logic nets and on the PWM comparator's O2 (doc/failures.md, section 10). At slow, 1.08 V, 0.5 mA KLU finds no operating point and the startup command repeats the run with Sparse 1.3, as it says in its note. Against the schematic core (CI run of commit 71ad9e9) every row met there is met on the drawn core but drift at slow_hot (10.4 against 8.7 mV; the row drift is in signoff/pending at slow as well, no mend tried); eff_typ (45.0%), well_fwd (0.66 V) and model_agree at slow (37.3%) stay in signoff/pending as before
+   * - FR4
+     - A short clock loss restarts the loop from zero duty with soft-start spent: VOUT fell about 0.5 V before it recovered.
+     - major
+     - A clock loss of any length ends with no device over 3.3 V, no junction forward by more than 0.3 V and VOUT in band within 8 us of the clock's return; resume or restart chosen and written down.
+     - the clock-loss bench at two loss lengths
+     - open: not built (signoff/pending, clock_return)
+   * - FR5
+     - The CPU budget assumed a 2-core CI machine; CI runs on 8 cores (CI of commit 71ad9e9: 300.9 CPU-minutes, 45 minutes alone).
+     - minor
+     - The specification's 30 minutes on 8 cores (240 CPU-minutes) stays the aim; the ceiling is 45 minutes of wall time alone.
+     - the CPU sum and wall time that ``.ci/run`` prints
+     - open: the CI run of commit 2c9e0ef took 354.6 CPU-minutes and 2921 s of wall time on 8 cores with nothing else running, over both the aim of 240 CPU-minutes and the ceiling of 45 minutes (signoff/pending, sim_cost); the same decks took about 15% more CPU in the CI run of commit 790ef61 and about 10% less in that of commit a7c6afe on this machine
+   * - FR6
+     - The ramp's base is feed-forward that the model lacks: the base (the ramp current through 16 kohm, 0.08 VIN) moves the PWM pulse about as much as the slope, while the model holds it fixed.
+     - major
+     - The ramp bench prints base and slope against VIN and the model carries both, or the base comes from a fixed bias current.
+     - model_agree, the ramp bench's figures
+     - open: not built; the model's ramp base is fixed (signoff/pending, model_agree)
+   * - FR7
+     - seg_select's levels as VIN taps have no off level under the matched ramp: B stays on or the segments cycle at 1.08-1.12 V, 0.35-0.45 mA.
+     - major
+     - Duty levels taken from the sawtooth's own current and base, with hysteresis larger than a toggle's duty jump.
+     - load sweeps at typical, 1.08 and 1.12 V, and at slow
+     - open: not built (signoff/pending, seg_select)
+   * - FR8
+     - A power-on reset from the bias block's start-up is too early: with EN tied to VIN on a 20 us ramp at slow the calibration ends at 0.70 V on code 31 and VOUT stands at 2.645 V.
+     - major
+     - A VIN detector against VREF with hysteresis and a filter, released above the amplifier's lowest working supply and below 1.03 V.
+     - the logic bench's reset test with EN high from time zero; a startup run with EN tied to a ramping VIN at slow
+     - open: not built (signoff/pending, power_on_reset)
+   * - FR9
+     - The drawn core's cost was read under shared load (28.6 against 28.2 minutes side by side).
+     - minor
+     - The README's CPU table gives the CPU seconds that the commands themselves print.
+     - the README's CPU table
+     - closed: the README's CPU table gives each bench's CPU minutes from the notes that the startup, line, loadstep, clock-loss and model commands print (user and system time of the command and the ngspice, iverilog and vvp runs it waited for), from the CI run of commit 2c9e0ef, and the CI's CPU sum and wall time that ``.ci/run`` prints; the side by side of the drawn and the schematic core ran both at once on this machine with nothing else: 655 against 664 CPU-seconds at typical, 1.08 V, 0.5 mA (runs s8-typ and s8-sch-typ, commit a7c6afe)
+   * - FR10
+     - The plan said HOLD forces PH2 on; the landed dead time opens both phases while HOLD.
+     - minor
+     - The plan says that HOLD opens both phases.
+     - reading
+     - closed: the README's block table and ``spice/dead_time.spice`` say that HOLD opens both phases; read, no run

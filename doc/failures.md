@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix. Figures come from
-schematic simulations in ngspice at the corner named.
+schematic simulations in ngspice at the corner named, but in section 10, whose runs simulate the
+extracted layout of the power core.
 
 ## 1. Error amplifier
 
@@ -144,3 +145,24 @@ ngspice a run, outside the project tree) unless a `signoff sim` run is named.
 | With the tie-cell view and xtrtol 7, the signoff run of commit e2c5129 (fresh clone, every startup, line, loadstep and clock-loss point) stopped three runs: the startup runs at fast, 1.32 V (2.846 us at 0.1 mA, 4.275 us at 0.5 mA, 'cause unrecorded') and the line run at fast (0.725 us, 'trouble with node vin_l'); the other 14 startup points, three line corners, loadstep and clock-loss ran to their ends. | Not isolated: 2.846 us is a falling CLK edge during calibration, 4.275 us and 0.725 us lie 4.6 and 5.4 ns after a rising one, in the PWM pulse, as the stops mended above. | Not mended in the circuit. The startup and line benches are commands that rerun a stopped run at XSPICE's trtol of 1 (startup: xtrtol=1; line: the logic's d_cosim view), the setting that ran every point in the earlier CI runs, and print a note saying so (benches/startup_run.py, benches/line_run.py). A stop in the rerun fails the run. |
 
 | The CI run of commit 555c18a ended SIGNOFF FAIL on the planted model fault ramp_resistor_double_length: on the patched copy the loop oscillates at half the clock at slow, 1.32 V, the model bench printed no margin there and exited 1, and signoff counts a run that stops as a crash, not a catch of loop_pm. | An oscillating loop is a measured outcome, not a failed run: the model bench now counts such points (loop_osc_points, row loop_osc, 0 on the unpatched model at every corner) and prints no loop_pm_deg when there are any; other fit failures still stop it. In the CI run of commit 242e033 the fault is caught by loop_pm. Registered a second time against loop_osc it is not caught: at fast the patched loop's gain scatters at 0.1 mA and the bench stops (listed in signoff/pending). |
+
+## 10. The drawn core in the whole-converter runs
+
+From here the whole-converter benches simulate Magic's netlist of the drawn core, merged by
+`orange_lift/merge.py` (`make build`), in place of the schematic core with its estimated wire
+loads. Runs are `signoff sim` runs of the startup bench at one corner, each in a clone of its own,
+named by that clone's folder; every figure below is on the extracted core.
+
+| failure | cause | fix |
+|---|---|---|
+| A PH1 switch and S2c's segment A conducted together just after HOLD: 3.95 ns at typical, 1.08 V, 0.5 mA, 2.48 ns at 1.32 V, 0.5 mA, 0.96 ns at 1.08 V, 0.1 mA (run x-startup-typ); the schematic showed none. | S2c's turn-off runs through the VOUT-domain shifter and pre-driver, and VOUT is near 1.0 V for the first cycles after HOLD. Drawn, l3an carries 48 fF (3 estimated), d3a 25 fF (10) and g2ca 31 fF (8): l3an crossed half VOUT 7.2 ns after PH2 fell, g2ca reached VOUT - 0.65 V at 14.4 ns, and the PH1 switches were on from 11.2 ns. | Try 1: NMOS pull-downs on d3a and d3b from the VIN domain (gate p2an, p2bn; XD3AH 4 um, XD3BH 12 um), which turn S2c off without waiting for the shifter: no overlap at the five typical and five fast points (runs st-typ, st-fast), but the no-load input rose to 0.810 mA at typical, 1.2 V (limit 0.8; 0.741 mA without them), as they fight the pre-drivers' pull-ups each cycle until l3an and l3bn rise. Try 2: those removed, the start-up dead time's extra capacitor 75 -> 150 fF: 1.24 ns left at typical, 1.08 V, 0.5 mA, in the third and fourth cycles after HOLD, where VOUT dips to 0.97 V and the extra delay has begun to fade; 0 at the other typical points and every slow point, no load 0.741 mA (runs s2-typ, s2-slow). Try 3: 216 fF: 0.64 ns left there, as the longer wait lets VOUT dip to 0.95 V, where the shifter is slower still, and well_fwd at typical, 1.32 V, 0.5 mA rose to 0.321 V (runs s3-typ, s3-fast). Fix: the pull-downs at half width (XD3AH 2 um, XD3BH 6 um) with the start-up capacitor back at 75 fF: overlap 0 at every typical, slow and fast point, no load 0.778 mA, well_fwd 0.292 V at typical, 1.32 V, 0.5 mA (runs s4-typ, s4-slow, s5-fast). |
+| With that fix, at slow_hot, 1.08 V the PH1 switch S1b and S2b's segment A conducted together for 0.19-0.22 ns in every cycle after about 4.4 us (0.27 ns at 3.05 us; 0.5 mA, run s5-slow_hot), 0.23 ns at 0.1 mA. | S2b's turn-off (PH2 down, through its VBOOT shifter and driver, its gate up to VBOOT) took about 5.5 ns from PH2's fall, S1b's turn-on about 3.6 ns from PH1's rise, and PH1 rose 2.2 ns after PH2 fell: both gates rose together 5.5-6.2 ns after PH2 fell. The schematic with its estimated wire loads showed no overlap at slow_hot (CI run of commit 71ad9e9). | Try 1: PH1's wait after PH2 longer, the delay node's capacitor XC2 13.5 -> 19.4 fF, about 3 ns where it was 2.2 ns: the S1b-S2b overlap of each cycle went, but 0.23 and 0.27 ns stayed at 1.08 V, 0.1 and 0.5 mA, and typical kept 0 with no load at 0.779 mA (runs s6-slow_hot, s6-typ). What stayed is the other edge: S1b's segment A against S2c's segment B at the first PH1-to-PH2 edge after HOLD (3.05 us), where S1b's turn-off, through S1a's VBOOT shifter and a VIN-domain hv inverter, ended 0.18 ns after S2c turned on, with VOUT near 1 V so that S2c's VOUT-domain turn-on was quick; in the later cycles it ended 0.15 ns before (0.50 ns at typical). Fix: PH2's wait after PH1 lengthened the same way (XC1 13.5 -> 19.4 fF): phase_overlap 0 at every startup point at typical and slow_hot (runs s7-typ, s7-slow_hot) and at the 15 startup points that ran in the CI run of commit a7c6afe (the 16th found no operating point, below). |
+| At typical, 1.32 V, 0.1 mA the startup run stopped at xtrtol 7 at 3.526 us, 'timestep too small ... cause unrecorded', between PH2's fall and PH1's rise, and reran at trtol 1 (run x-startup-typ); the schematic ran through. | Not isolated to one net: the stop lies between PH2's fall and PH1's rise, where the dead-time generator switches, and its logic nets carried 1-2 fF of wire load, the loads at which section 9 found the same kind of stop at the doubler's and the PWM comparator's nets. | The dead-time generator's logic nets (E, EB, A1, A2, D1, D2, PWMB, EP, A1P, A2P, A2Q, B1, B2) carry 5 fF, as the doubler's and the PWM comparator's: no startup point stops at trtol 7 at typical or fast, fast at 1.32 V included, where the schematic runs had stopped (runs st-typ, st-fast, s2-typ, st-typ, st-fast, s4-typ, s4-slow, s5-fast, s5-slow_hot; line runs s5-line, s5-linef). |
+| The model bench's core reader found no C1, C2 or plate capacitances on the extracted core and stopped. | It read the capacitors by instance name (XC1, XC1P), which Magic's netlist renames (one cap_cmim a unit, parasitics as C lines). | The reader takes C1 as every capacitor between c1t and c1b (the MIM array and its fringe, 445 fF of it extracted) and C1P as every capacitor from c1b to any other net, and the same for C2 (unit tests on a small netlist, tests/test_model_passives.py). |
+| From a checkout whose path has capitals, the logic's outputs stayed low without an error: HOLD ended at 22 ns, no calibration ran, and the run gave figures. | ngspice lowercases d_cosim's sim_args, so vvp looked for the logic's image at a path that does not exist, and d_cosim went on with its outputs low. | The decks copy the image into the run folder when its path has capitals, and a run whose log says 'unable to open input file' or 'mismatched' co-simulator ports fails (tests/test_transistor_deck.py). |
+| An `.ic` on a node that the extracted netlist names differently would be dropped with a warning, and the settled decks would start from zero without failing. | ngspice only warns of an `.ic` on a non-existent node. | run_ngspice fails on 'non-existent node'; the probes of the stress, junction, overlap and settled-deck readers are checked against the simulated netlist's nets before they are read (orange_lift/nodes.py, orange_lift/bench.py, tests/test_probes.py). |
+| A startup run on the drawn core cost 401 CPU-seconds for 5 us at typical, 1.08 V, 0.5 mA with ngspice's default sparse solver (33842 time points; scratch decks run alone, outside the project tree). | The merged core adds about 1,000 parasitic capacitors and their nets to the matrix, which the default solver factors more slowly than KLU does on this netlist. | The whole-converter decks (startup, line, loadstep, clock-loss) set `.options klu`: 339 CPU-seconds on the same deck, the same 33842 time points, VOUT within 0.43 mV. A 0.5 ns step cap as well gave 327 s but moved VOUT by 4 mV and the overlap figure, and was not taken. At slow, 1.08 V, 0.1 mA KLU warns of a singular matrix at xdut.xcore.l1a_x2 in the operating point; gmin stepping fails there as with the sparse solver and source stepping completes. |
+| In the CI run of commit a7c6afe the startup run at slow, 1.08 V, 0.5 mA found no operating point: 'Transient op failed', then 'timestep too small; initial timepoint: trouble with node vin_l', after KLU's warnings of a singular matrix at xdut.xcore.l1a_x2 (gmin stepping) and xdut.xbias.nr3 (source stepping), with NaN at vin_l. The command could not read the stop's time and failed the run, so vout_mean, ripple, t_start, vmax, vin_dev, vin_over, well_fwd, drift and phase_overlap had no value there. | With EN low the operating point holds floating stack nodes (l1a_x2 between two off PMOS of S1a's shifter, held only by rshunt's 1e-10 S); KLU's factorisation of the near-singular matrix fails where Sparse 1.3 pivots through it: the same deck with Sparse 1.3 finds the point (scratch copy, run dbg-op). Tried on that copy: rshunt 1e9 (the point is found, but the shunts draw 63 uA more from VIN at t = 0, which would move iq_noload by as much), rshunt 3e9 (found, 28 uA more), a .nodeset of VIN's nodes (found here, but then fast, 1.32 V, 0.1 mA and slow, 1.32 V, 0.1 and 0.5 mA lost theirs), optran (fails). | The startup command runs a deck whose operating point KLU does not find once more with Sparse 1.3, the solver of every CI run before commit f170610, and prints a note saying so (orange_lift/model.py, run_with_fallback; unit tests in tests/test_transistor_deck.py). No figure changes where KLU finds the point. |
+| In the same CI run the model bench stopped at slow_hot ('core bench: conduction runs past 215-229 ns'), so loop_pm, loop_osc, the line bench's model step (line_dev, line_rec, eff_all, line_ripple, model_agree) and both registrations of the planted model fault had no value at slow_hot, and the faults check failed: a row that fails without its fault can catch nothing. | The core bench's reader looks for PH1's charging of C1 and C2 up to 29 ns into the cycle; on the drawn core at slow_hot PH1's switches turn off later, and the charging still ran at a tenth of its peak rate at 29.3 ns. PH2's switches turn on from 31.3 ns at the earliest (fast) on the drawn core (core bench files of that CI run, all four corners). | The window ends at 30.5 ns (orange_lift/model.py, PH1_WINDOW_END). |
+| In the CI run of commit a7c6afe the startup run at slow, 1.32 V, 0.5 mA stopped at trtol 7 at 9.077 us ('cause unrecorded') and the line run at slow at 2.727 us ('trouble with node vin_l'); both reran at trtol 1 (30 and 27 CPU-minutes with the stopped try), and the CI took 3339 s of wall time. | A rerun of the line deck saving every node from 2.70 us (run dbg-line) stops at the same 2.72737 us: 6.1 ns after PWM rose, 2 ns after PH1 rose, the PWM comparator's RSTB falls (1.13 -> 0.57 V in the last step) while S1's VBOOT-domain shifter swings (l1a 0.78 -> 1.14 V, d1b 2.45 -> 1.68 V, n1bb 1.38 -> 0.61 V); the last steps were 130-156 ps long, and Newton fails from there at every step. Both stops lie 27.3 ns into the clock period, in the shortest pulses of the 1.32 V points. | Try 1: a minimum on-time in the comparator (its reset blanked for 6.3-10.1 ns after CLK rises, the set taken only while RAMP is below COMP), so that PH1 outlasts its shifters' swing: ripple at 1.32 V, 0.5 mA rose to 155 mVpp at slow and 158 mVpp at fast (limit 75) and t_start at fast, 1.32 V, 0.1 mA to 9.37 us, as the loop skipped cycles between minimum pulses that carry more charge than a cycle needs (`signoff sim` runs vs, vf); taken out. Fix: the comparator's second-stage output O2, which swings rail to rail into RSTB's inverter, carries 5 fF as the digital nets do, in place of 2 fF: the dbg-line copy runs past 2.727 us to 3 us (as did O2, N1, N2 and P1 at 5 fF, and RSTB at 10 fF); with it the five startup runs at slow and the line run at slow ran to their ends at trtol 7 (`signoff sim` runs vs and vl), and no startup or line point reran at trtol 1 in the CI run of commit 790ef61. |
+| In the CI run of commit 790ef61 the line run at slow_hot printed no line_rec_us: the output had not come back within 1% of its level 3 us after the 120 mV step up. | The line, loadstep and clock-loss decks start near the settled point with COMP and the type-II network's node nrf at 0.178 and 0.182 V, a snapshot of the schematic core at typical; on the drawn core COMP settles at 0.201 / 0.207 / 0.216 / 0.198 V (typical / slow / slow_hot / fast, the last 0.25 us of those line runs), so in every line run VOUT still rose by 3-10 mV/us as the integrator charged, and at slow_hot it climbed from 17 to 25 mV above the reference taken before the step. | COMP and nrf start at 0.205 and 0.209 V (benches/settled.spice): line_rec 0.17 us, line_dev 29.2 mV, model_agree 11.0% at slow_hot, and 0.12 us, 26.7 mV, 20.5% at typical (`signoff sim` runs vl and vt). |
