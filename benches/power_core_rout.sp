@@ -37,10 +37,14 @@ Rload  vout 0 5k
 * and the same inside the kit's cap_cmim (behind its 55 mohm): a step across that resistor at t=0
 * stopped the run at 0.13 ps
 .ic v(xcout.xc.1)={3 * vdd - 0.6} v(xboot.xcr.1)={2 * vdd - 0.1}
+* KLU and a 0.2 ns step cap, as the whole-converter decks: at slow_hot 160 against 291 CPU-seconds
+* with Sparse 1.3 and 0.1 ns, the output resistance 1144.3 against 1142.8 ohm (scratch copies of
+* the CI run's deck)
+.options klu
 .save v(vin) v(vout) v(vboot)
 .control
 set num_threads=1
-tran 0.1n 4u uic
+tran 0.2n 4u uic
 meas tran vout_avg avg v(vout) from=3.5u to=4u
 meas tran vin_avg avg v(vin) from=3.5u to=4u
 meas tran vboot_min min v(vboot) from=3.5u to=4u

@@ -4,6 +4,9 @@ orange-lift model bench: slope and base of the sawtooth
 * segment B off: the ramp's slope follows the active switch width. The third, with B on again,
 * steps VIN by 0.12 V in 100 ns at 0.5 us (the line bench's step), and writes RAMP and VIN from
 * which the runner takes how fast the slope follows VIN.
+* Step caps: 50 ps in the 200 ns runs and 0.1 ns in the step run. Against 20 ps in all three, base,
+* slope and segment A's share moved by under 0.01% and the step's gain and lag by under 0.03%
+* (slow_hot, scratch copies of the model bench's deck), for a quarter of the CPU time (62 -> 16 s).
 .param segb_v={vdd}
 .param vstep=0
 .csparam supply={vdd}
@@ -23,7 +26,7 @@ Cpwm   pwm 0 5f
 .save v(ramp) v(vin)
 .control
 set num_threads=1
-tran 20p 200n
+tran 50p 200n
 meas tran base find v(ramp) at=170n
 meas tran early find v(ramp) at=175.5n
 meas tran late find v(ramp) at=190.5n
@@ -34,7 +37,7 @@ echo "ramp_slope_per_v = $&slope_per_v"
 set slope_kept = $&slope
 alterparam segb_v = 0
 reset
-tran 20p 200n
+tran 50p 200n
 meas tran early_a find v(ramp) at=175.5n
 meas tran late_a find v(ramp) at=190.5n
 let slope_all = $slope_kept
@@ -43,7 +46,7 @@ echo "ramp_a_share = $&share"
 alterparam segb_v = $&supply
 alterparam vstep = 0.12
 reset
-tran 20p 1.5u
+tran 0.1n 1.5u
 linearize
 set wr_singlescale
 set wr_vecnames
