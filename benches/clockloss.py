@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------------------
 # clockloss.py  figures of the clock-loss bench
 # ------------------------------------------------------------------------------------------
-"""Lowest VOUT - VIN and switch junction bias after the clock stops."""
+"""Lowest VOUT - VIN, switch junction bias, phase overlap and peak input current after the clock stops."""
 
 from orange_lift import bench, measure
 from orange_lift.nodes import switches
 
 CLOCK_STOP = 2.0e-6
+RUNNING = 0.5e-6      # cycles before the stop, for the switching's own peak current
 
 
 def figures():
@@ -23,9 +24,20 @@ def figures():
     hold = bench.wave(waves, "v(xdut.hold)")
     vdd = float(bench.wave(waves, "v(vin)")[after].mean())
     forced = bench.rising_edges(t, hold, vdd / 2, CLOCK_STOP, t[-1])
+
+    # Entering HOLD from PH2: no switch of one phase may conduct with one of the other, and
+    # the supply's current must stay within what the switching draws
+    overlap = measure.phase_overlap(phase1, phase2, waves, CLOCK_STOP, t[-1])
+    iin = -bench.wave(waves, "i(vvin)")
+    running = (t >= CLOCK_STOP - RUNNING) & (t < CLOCK_STOP)
+    if running.sum() < 2:
+        raise measure.MeasureError("no time points in the last cycles before the clock stopped")
     result = {
         "vout_vin_min_v": float(headroom[after].min()),
         "well_fwd_v": junction[0],
+        "hold_overlap_ns": 1e9 * overlap,
+        "iin_peak_stop_ma": 1e3 * float(iin[after].max()),
+        "iin_peak_run_ma": 1e3 * float(iin[running].max()),
     }
     if len(forced):
         result["hold_after_us"] = 1e6 * (forced[0] - CLOCK_STOP)

@@ -12,7 +12,7 @@ orange-lift clockloss: the clock stops low while regulating, whole converter on 
 .include $ROOT/build/stress_save.spice
 .options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear klu
 .include $ROOT/benches/settled.spice
-.save v(vin) v(vout) v(xdut.hold) v(xdut.loss)
+.save v(vin) v(vout) v(xdut.hold) v(xdut.loss) i(vvin)
 .control
 set num_threads=1
 alter @ven[pwl] = [ 0 $&vdd_en 100n $&vdd_en 101n $&vdd_en ]
