@@ -5,7 +5,7 @@
 * (line, loadstep): hold 0, cal 0, trim 16, ss_go 1, ready 1, through the same kit buffers.
 * No XSPICE device is left in such a deck, so ngspice keeps its analog truncation tolerance
 * (with one, it sets trtol to 1). The models here carry no mismatch, so mid-code 16.
-.subckt cal_logic CLK EN COMP HOLDL CAL T4 T3 T2 T1 T0 SS_GO READY VIN GND
+.subckt cal_logic CLK EN PORN LOSS COMP HOLDL CAL T4 T3 T2 T1 T0 SS_GO READY VIN GND
 Xdec   DECN COMP VIN GND sg13g2_inv_1
 Xlo    a_lo VIN GND sg13g2_tielo
 Xhi    a_hi VIN GND sg13g2_tiehi

@@ -44,9 +44,10 @@ Ccomp  comp 0 30f
 
 * Logic
 Xdec   decn comp vin 0 sg13g2_inv_1
-Abin   [clk en free_src] [d_clk d_en d_free] cal_ctrl_in
+Abin   [clk en vin 0 free_src] [d_clk d_en d_porn d_loss d_free] cal_ctrl_in
 Abdec  [decn] [d_dec] cal_ctrl_dec
-Acal   [d_clk d_en d_dec] [d_hold d_cal d_t4 d_t3 d_t2 d_t1 d_t0 d_ssgo d_ready] cal_ctrl_vlog
+Acal   [d_clk d_en d_porn d_loss d_dec]
++      [d_hold d_cal d_preset d_t4 d_t3 d_t2 d_t1 d_t0 d_ssgo d_ready] cal_ctrl_vlog
 Aand   [d_cal d_free] d_cal_eff cal_free
 About  [d_cal_eff d_t4 d_t3 d_t2 d_t1 d_t0] [a_cal a_t4 a_t3 a_t2 a_t1 a_t0] cal_ctrl_out
 Xbcal  cal a_cal vin 0 sg13g2_buf_1

@@ -12,12 +12,12 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 set_clock_transition 1.0 [get_clocks clk]
 
 # Clock and inputs: driven by kit cells on VIN
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {clk en}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {clk en por_n loss}]
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports dec]
 
-# en: asynchronous. It clears the synchroniser at once, and the synchroniser's two flops
-# release the sequencer on the clock; no timing from the pin.
-set_false_path -from [get_ports en]
+# en, por_n and loss: asynchronous. Each clears the synchroniser at once, and the
+# synchroniser's two flops release the sequencer on the clock; no timing from the pins.
+set_false_path -from [get_ports {en por_n loss}]
 
 # dec: COMP through the kit inverter, asynchronous, but read only on the last of 8 clocks
 # after the trim last changed, so it has settled a whole clock before that edge. Budget half

@@ -30,6 +30,7 @@ module error_amp_model #(
     parameter real DECIDE_SWING_V = 0.6,
     parameter real CAL_SLEW_V_S = 50.0e6,   // CAL: output stage alone, Cc open
     parameter real HOLD_TAU_S   = 1.0e-9,   // two 1 kohm pull-downs on COMP
+    parameter real PRESET_TAU_S = 2.0e-9,   // COMP on the decision inverter's output
     parameter real STEP_S       = 50.0e-12, // fixed time step
     parameter real PHASE_S      = 0.0       // first step time
 ) (
@@ -38,6 +39,7 @@ module error_amp_model #(
     input  real        vin,    // supply; COMP stays inside 0..vin
     input  real        vos,    // drawn input-referred offset, V
     input  logic       cal,    // 1: inputs tied to VREF, Cc open: a comparator
+    input  logic       preset, // with cal: COMP tied to the decision inverter, at its threshold
     input  logic       hold,   // 1 with cal 0: COMP pulled to ground
     input  logic [4:0] trim,
     output real        comp,   // V
@@ -74,7 +76,11 @@ module error_amp_model #(
 
   // ---- one time step ------------------------------------------------------------------
   task automatic step();
-    if (cal) begin
+    if (cal && preset) begin
+      // COMP parked at the decision inverter's threshold, half the supply
+      comp  = 0.5 * vin + (comp - 0.5 * vin) * $exp(-STEP_S / PRESET_TAU_S);
+      first = comp;
+    end else if (cal) begin
       // comparator: both inputs on VREF, Cc and the clamp open
       vd   = vos + trim_offset_cal_v(trim, LSB_V);
       rate = limit(K_CAL * (vd - (comp - 0.5 * vin) / A0), -CAL_SLEW_V_S, CAL_SLEW_V_S);

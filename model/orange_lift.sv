@@ -82,11 +82,13 @@ module orange_lift_model #(
   localparam real STEP_NS = STEP_S * 1.0e9;
 
   // ---- error amplifier: steps at whole multiples, this block half a step later ---------------
+  // The logic bench calibrates; the converter's runs start from a trimmed offset, so COMP is
+  // never preset here.
   error_amp_model #(
       .A0_DB(A0_DB), .GBW_HZ(GBW_HZ), .P2_HZ(P2_HZ), .LSB_V(LSB_V), .STEP_S(STEP_S)
   ) amp (
-      .vref(vref), .vfb(vfb), .vin(vin), .vos(vos), .cal(cal), .hold(hold), .trim(trim),
-      .comp(comp), .dec(dec));
+      .vref(vref), .vfb(vfb), .vin(vin), .vos(vos), .cal(cal), .preset(1'b0), .hold(hold),
+      .trim(trim), .comp(comp), .dec(dec));
 
   real t_rise;                 // last CLK rise
   real ph1_on, ph1_off, ph2_on, ph2_off;

@@ -10,9 +10,12 @@ module cal_ctrl #(
 ) (
     input  logic       clk,
     input  logic       en,
+    input  logic       por_n,
+    input  logic       loss,
     input  logic       dec,
     output logic       hold,
     output logic       cal,
+    output logic       preset,
     output logic [4:0] trim,
     output logic       ss_go,
     output logic       ready
@@ -26,12 +29,18 @@ module cal_ctrl #(
     DONE
   } state_t;
 
-  // Enable synchroniser: asserts reset at once, releases it on the clock
+  // Enable synchroniser: asserts reset at once, releases it on the clock. EN low, the
+  // power-on reset and a lost clock each restart the whole sequence: after a clock loss
+  // VBOOT and the flying capacitors are in no known state, and only the wait, calibration
+  // and soft-start are shown safe from there.
   logic [1:0] en_sync;
   logic       run_n;
+  logic       enable;
 
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) en_sync <= 2'b00;
+  assign enable = en & por_n & ~loss;
+
+  always_ff @(posedge clk or negedge enable) begin
+    if (!enable) en_sync <= 2'b00;
     else en_sync <= {en_sync[0], 1'b1};
   end
 
@@ -50,20 +59,25 @@ module cal_ctrl #(
       trim      <= 5'b10000;
       hold      <= 1'b1;
       cal       <= 1'b1;
+      preset    <= 1'b0;
       ss_go     <= 1'b0;
       ready     <= 1'b0;
     end else begin
-      count <= count + 7'd1;
+      count  <= count + 7'd1;
+      preset <= 1'b0;
 
       case (state)
         WAIT:
           if (count == 7'(WAIT_CYCLES - 1)) begin
-            state <= SEARCH;
-            count <= '0;
+            state  <= SEARCH;
+            count  <= '0;
+            preset <= 1'b1;
           end
 
         // The trial bit is already set; the comparator output is read on the last clock
         // of each bit. dec high means the trimmed offset is still negative: keep the bit.
+        // preset marks the first clock of each bit, when COMP is parked at the decision
+        // inverter's threshold, so no bit starts from the rail of the last decision.
         SEARCH:
           if (count == 7'(BIT_CYCLES - 1)) begin
             count <= '0;
@@ -74,6 +88,7 @@ module cal_ctrl #(
             end else begin
               trim[bit_index-3'd1] <= 1'b1;
               bit_index            <= bit_index - 3'd1;
+              preset               <= 1'b1;
             end
           end
 
@@ -90,7 +105,19 @@ module cal_ctrl #(
             ready <= 1'b1;
           end
 
-        default: count <= count;
+        DONE: count <= count;
+
+        // unused codes: back to the start, outputs as in reset
+        default: begin
+          state     <= WAIT;
+          count     <= '0;
+          bit_index <= 3'd4;
+          trim      <= 5'b10000;
+          hold      <= 1'b1;
+          cal       <= 1'b1;
+          ss_go     <= 1'b0;
+          ready     <= 1'b0;
+        end
       endcase
     end
   end

@@ -3,16 +3,17 @@
 * ----------------------------------------------------------------
 * Needs a d_cosim model named cal_ctrl_vlog that runs build/cal_ctrl.vvp, the kit's
 * sg13g2_stdcell netlist and the parameter vdd; the bench supplies them.
-.subckt cal_logic CLK EN COMP HOLDL CAL T4 T3 T2 T1 T0 SS_GO READY VIN GND
+.subckt cal_logic CLK EN PORN LOSS COMP HOLDL CAL T4 T3 T2 T1 T0 SS_GO READY VIN GND
 * cal_ctrl runs in Icarus through d_cosim. The bridges carry explicit delays, and every output
 * reaches the analog blocks through a kit buffer on VIN, so no ideal edge touches them.
-* CLK and EN pass a bridge with one threshold: a band between two thresholds reads as
+* CLK, EN, PORN and LOSS pass a bridge with one threshold: a band between two thresholds reads as
 * unknown, and Icarus counts both 0->x and x->1 as rising clock edges. DECN keeps a band, so
 * a slow decision near the threshold does not toggle the bridge at every time step.
 Xdec   DECN COMP VIN GND sg13g2_inv_1
-Abin   [CLK EN] [d_clk d_en] cal_ctrl_in
+Abin   [CLK EN PORN LOSS] [d_clk d_en d_porn d_loss] cal_ctrl_in
 Abdec  [DECN] [d_dec] cal_ctrl_dec
-Acal   [d_clk d_en d_dec] [d_hold d_cal d_t4 d_t3 d_t2 d_t1 d_t0 d_ssgo d_ready] cal_ctrl_vlog
+Acal   [d_clk d_en d_porn d_loss d_dec]
++      [d_hold d_cal d_preset d_t4 d_t3 d_t2 d_t1 d_t0 d_ssgo d_ready] cal_ctrl_vlog
 About  [d_hold d_cal d_t4 d_t3 d_t2 d_t1 d_t0 d_ssgo d_ready]
 +      [a_hold a_cal a_t4 a_t3 a_t2 a_t1 a_t0 a_ssgo a_ready] cal_ctrl_out
 Xbhold HOLDL a_hold  VIN GND sg13g2_buf_1

@@ -32,15 +32,22 @@ Xtie   TIE_HI VIN GND sg13g2_tiehi
 * Calibration logic
 * cal_ctrl with its bridges and output buffers (spice/cal_logic.spice); benches in which the logic
 * only holds its settled outputs include a tie-cell view of the same subcircuit instead.
-Xlogic CLK EN COMP HOLDL CAL T4 T3 T2 T1 T0 SS_GO READY VIN GND cal_logic
+Xlogic CLK EN PORN LOSS COMP HOLDL CAL T4 T3 T2 T1 T0 SS_GO READY VIN GND cal_logic
+
+* Power-on reset
+* The logic stays in reset until VIN is high enough for the error amplifier to decide, so a
+* supply that ramps with EN tied to it calibrates at a working supply.
+Xpor   VIN VREF GND PORN por
 
 
 * Clock loss
 * A stopped clock would leave HOLD low (the logic stops too) and the output would fall below
 * VIN, forward biasing the VOUT wells of S0 and S2c. The monitor forces HOLD instead, so S0
-* holds the output near VIN.
+* holds the output near VIN, and resets the logic, so a returning clock reruns the wait,
+* calibration and soft-start. CAL forces HOLD too: no state of the logic switches the core
+* with its loop open.
 Xmon   CLK VIN GND LOSS clock_monitor
-Xhold  HOLD HOLDL LOSS VIN GND sg13g2_or2_1
+Xhold  HOLD HOLDL CAL LOSS VIN GND sg13g2_or3_1
 
 * Wire loads of the control nets
 XwCOMP COMP  GND cparasitic c=20f

@@ -9,24 +9,30 @@
 //   - EN through two flops, then 16 clocks wait: hold 1, cal 1, trim 16, ss_go 0, ready 0;
 //   - from the MSB, one bit per 8 clocks: the trial bit set at the start of its bit, kept
 //     when dec was high at the bit's last clock, the next bit tried on that clock;
+//   - preset high for the first clock of each bit, low on every other clock;
 //   - cal falls with the last decision; hold 0 and ss_go 1 together one clock later;
 //     ready 64 clocks after that; nothing moves afterwards;
-//   - EN low resets at once (no clock): hold 1, cal 1, trim 16, ss_go 0, ready 0.
+//   - EN low, the power-on reset (por_n low) and LOSS high each reset at once (no clock):
+//     hold 1, cal 1, preset 0, trim 16, ss_go 0, ready 0.
 // The final code must be the one that brings vos + trim_offset_v(code) nearest zero.
 // Ties: an offset within RESOLUTION_V of the midpoint between two neighbouring codes'
 // trimmed offsets may end on either of the two codes; anywhere else only the nearest passes.
-// Reset test: outputs at power-up with EN low (before and after the first clock), while EN is
-// low between cases, and right after EN drops mid-run; each unknown port counts once in
-// x_outputs at each check (trim counts once if any of its bits is x or z).
+// Reset test: EN is high from time zero and the power-on reset holds the logic until it
+// releases; outputs are checked before and after the first clock, while EN is low between
+// cases, right after EN or por_n drops mid-run, and through a stopped clock with LOSS high;
+// each unknown port counts once in x_outputs at each check (trim counts once if any of its
+// bits is x or z).
 // Every missed check counts once in failures.
 // Cases, seed fixed: 200 normal draws (sigma 2 mV); the centres of codes 0, 1, 15, 16, 30, 31
 // and 0.4 LSB either side; the ends of the trim range and 13-200 mV beyond them; the 31
 // midpoints and 2 resolutions either side of each; EN dropped in the wait, mid-bit, at each
-// decision, after cal, in soft-start and after ready, and two 10 ns EN glitches, each drop
-// followed by a whole calibration.
-// Power-up: EN is unknown until its driver is up at 0.5 ns, then low: an RTL asynchronous
-// reset acts on that edge (with EN low from time zero and no edge at all, cal_ctrl's outputs
-// stay unknown until the first clock).
+// decision, after cal, in soft-start and after ready, and two 10 ns EN glitches; the power-on
+// reset dropped mid-search and in soft-start; the clock stopped (LOSS high three periods
+// later, low again a period after the clock returns) for a few periods and for 1.5 us in the
+// wait, mid-search, in soft-start and after ready; each followed by a whole calibration.
+// Power-up: por_n is unknown until the detector's output is up at 0.5 ns, then low: an RTL
+// asynchronous reset acts on that edge (with no edge at all, cal_ctrl's outputs stay unknown
+// until the first clock).
 module cal_ctrl_tb;
 
   // ---- settings
@@ -52,8 +58,11 @@ module cal_ctrl_tb;
 
   // ---- bench signals
   logic       clk = 1'b0;
-  logic       en;  // unknown until its driver is up, at 0.5 ns
-  logic       dec, hold, cal, ss_go, ready;
+  logic       clock_runs = 1'b1;
+  logic       en = 1'b1;
+  logic       por_n;  // unknown until the detector's output is up, at 0.5 ns
+  logic       loss = 1'b0;
+  logic       dec, hold, cal, preset, ss_go, ready;
   logic [4:0] trim;
   real        vref = 0.8, vfb = 0.8, vin = 1.2, vos = 0.0, comp;
 
@@ -64,17 +73,21 @@ module cal_ctrl_tb;
   real worst_miss = 0.0;  // farthest wrong code's offset from the midpoint it missed
   int  wrong_codes = 0;
 
-  always #(PERIOD_NS / 2) clk = ~clk;  // first rising edge at 25 ns
+  // first rising edge at 25 ns; a stopped clock stays low
+  always #(PERIOD_NS / 2) clk = clock_runs ? ~clk : 1'b0;
 
   cal_ctrl dut (
-      .clk  (clk),
-      .en   (en),
-      .dec  (dec),
-      .hold (hold),
-      .cal  (cal),
-      .trim (trim),
-      .ss_go(ss_go),
-      .ready(ready)
+      .clk   (clk),
+      .en    (en),
+      .por_n (por_n),
+      .loss  (loss),
+      .dec   (dec),
+      .hold  (hold),
+      .cal   (cal),
+      .preset(preset),
+      .trim  (trim),
+      .ss_go (ss_go),
+      .ready (ready)
   );
 
   // model steps 10 ps off the clock's edges: dec never moves in an edge's time slot;
@@ -87,9 +100,10 @@ module cal_ctrl_tb;
       .vref(vref),
       .vfb (vfb),
       .vin (vin),
-      .vos (vos),
-      .cal (cal),
-      .hold(hold),
+      .vos   (vos),
+      .cal   (cal),
+      .preset(preset),
+      .hold  (hold),
       .trim(trim),
       .comp(comp),
       .dec (dec)
@@ -107,6 +121,7 @@ module cal_ctrl_tb;
   task automatic count_unknown(input string at);
     if ($isunknown(hold)) begin x_outputs++; $display("X %s: hold is %b", at, hold); end
     if ($isunknown(cal)) begin x_outputs++; $display("X %s: cal is %b", at, cal); end
+    if ($isunknown(preset)) begin x_outputs++; $display("X %s: preset is %b", at, preset); end
     if ($isunknown(trim)) begin x_outputs++; $display("X %s: trim is %b", at, trim); end
     if ($isunknown(ss_go)) begin x_outputs++; $display("X %s: ss_go is %b", at, ss_go); end
     if ($isunknown(ready)) begin x_outputs++; $display("X %s: ready is %b", at, ready); end
@@ -121,10 +136,21 @@ module cal_ctrl_tb;
                      e_ready));
   endtask
 
+  task automatic expect_preset(input string at, input logic e_preset);
+    if (preset !== e_preset) fail($sformatf("%s: preset %b, expected %b", at, preset, e_preset));
+  endtask
+
   // reset levels, with the unknown count
   task automatic expect_reset(input string at);
     count_unknown(at);
     expect_outputs(at, 1'b1, 1'b1, 5'd16, 1'b0, 1'b0);
+    expect_preset(at, 1'b0);
+  endtask
+
+  // the input that a case drops: EN, or the power-on reset
+  task automatic set_dropped(input bit power_on, input logic level);
+    if (power_on) por_n = level;
+    else en = level;
   endtask
 
   // ---- the nearest code and the tie rule
@@ -165,11 +191,14 @@ module cal_ctrl_tb;
     return -error_amp_pkg::trim_offset_v(5'(k), LSB_V);
   endfunction
 
-  // ---- one calibration from EN low (or from EN just raised again: risen = 1); drop_at > 0
-  // drops EN half a clock after that edge, drop_ns > 0 raises it again that many ns later,
-  // before the next edge
+  // ---- one calibration from EN low (or from a release just made: risen = 1); drop_at > 0
+  // drops EN (or por_n, with power_on) half a clock after that edge, drop_ns > 0 raises it
+  // again that many ns later, before the next edge; with loss_ns > 0 the clock stops low
+  // after that edge instead, LOSS rises three periods later and falls a period after the
+  // clock returns, loss_ns after LOSS rose
   task automatic calibrate(input string name, input real offset, input int drop_at,
-                           input real drop_ns, input bit risen = 1'b0);
+                           input real drop_ns, input bit risen = 1'b0,
+                           input bit power_on = 1'b0, input real loss_ns = 0.0);
     logic [4:0] expected;
     logic       dec_seen;
     int         bit_index;
@@ -207,16 +236,36 @@ module cal_ctrl_tb;
       end else begin
         expect_outputs($sformatf("clock %0d, ready", n), 1'b0, 1'b0, expected, 1'b1, 1'b1);
       end
+      expect_preset($sformatf("clock %0d", n),
+                    n >= SEARCH_START && n < LAST_DECISION && (n - SEARCH_START) % BIT_CLOCKS == 0);
+
+      if (n == drop_at && loss_ns > 0.0) begin
+        // the clock stops low, the monitor raises LOSS, the clock returns
+        @(negedge clk);
+        #1 clock_runs = 1'b0;
+        #(3 * PERIOD_NS) loss = 1'b1;
+        #1 expect_reset("1 ns after LOSS rose, clock stopped");
+        #(loss_ns - 1) expect_reset($sformatf("%0.0f ns after LOSS rose, clock stopped", loss_ns));
+        clock_runs = 1'b1;
+        repeat (2) begin
+          @(posedge clk);
+          #1 expect_reset("clock back, LOSS still high");
+        end
+        @(negedge clk);
+        #7 loss = 1'b0;
+        return;
+      end
 
       if (n == drop_at) begin
-        #(PERIOD_NS / 2 - 1) en = 1'b0;
-        #1 expect_reset($sformatf("1 ns after EN fell after clock %0d", n));
+        #(PERIOD_NS / 2 - 1) set_dropped(power_on, 1'b0);
+        #1 expect_reset($sformatf("1 ns after %s fell after clock %0d", power_on ? "por_n" : "EN", n));
         if (drop_ns > 0.0) begin
-          #(drop_ns - 1) en = 1'b1;
-          #1 expect_reset($sformatf("EN high again after a %0.0f ns drop", drop_ns));
+          #(drop_ns - 1) set_dropped(power_on, 1'b1);
+          #1 expect_reset($sformatf("%s high again after a %0.0f ns drop",
+                                    power_on ? "por_n" : "EN", drop_ns));
         end else begin
           @(posedge clk);
-          #1 expect_reset("first clock after EN fell");
+          #1 expect_reset($sformatf("first clock after %s fell", power_on ? "por_n" : "EN"));
         end
         return;
       end
@@ -247,20 +296,34 @@ module cal_ctrl_tb;
     end
   endtask
 
-  // an EN drop at clock drop_at, then a whole calibration from the restart
+  // an EN (or por_n) drop at clock drop_at, then a whole calibration from the restart
   task automatic interrupted(input string name, input real offset, input int drop_at,
-                             input real drop_ns);
-    calibrate({name, " (first run, dropped)"}, offset, drop_at, drop_ns);
+                             input real drop_ns, input bit power_on = 1'b0);
+    calibrate({name, " (first run, dropped)"}, offset, drop_at, drop_ns, 1'b0, power_on);
     if (drop_ns > 0.0) begin
-      // EN is high again: the restart counts from this rise
+      // the input is high again: the restart counts from this rise
       calibrate({name, " (restarted)"}, offset, 0, 0.0, 1'b1);
     end else begin
       repeat (2) begin
         @(posedge clk);
-        #1 expect_reset("EN low after the drop");
+        #1 expect_reset($sformatf("%s low after the drop", power_on ? "por_n" : "EN"));
       end
-      calibrate({name, " (restarted)"}, offset, 0, 0.0);
+      if (power_on) begin
+        @(negedge clk);
+        #7 por_n = 1'b1;
+        calibrate({name, " (restarted)"}, offset, 0, 0.0, 1'b1);
+      end else begin
+        calibrate({name, " (restarted)"}, offset, 0, 0.0);
+      end
     end
+  endtask
+
+  // the clock stopped after clock stop_at, LOSS high for loss_ns, then a whole calibration
+  // from LOSS's fall
+  task automatic clock_lost(input string name, input real offset, input int stop_at,
+                            input real loss_ns);
+    calibrate({name, " (clock stopped)"}, offset, stop_at, 0.0, 1'b0, 1'b0, loss_ns);
+    calibrate({name, " (restarted)"}, offset, 0, 0.0, 1'b1);
   endtask
 
   // ---- the cases
@@ -271,15 +334,19 @@ module cal_ctrl_tb;
     $display("note: cal_ctrl around error_amp_model, clock %0.0f MHz, LSB %0.3f mV, seed %0d",
              1e3 / PERIOD_NS, LSB_V * 1e3, SEED);
 
-    // power-up: EN low from 0.5 ns, no clock yet
-    #0.5 en = 1'b0;
+    // power-up: EN high from time zero, the power-on reset low from 0.5 ns, no clock yet;
+    // then the reset releases and the logic runs a whole calibration
+    #0.5 por_n = 1'b0;
     #0.5 expect_reset("power-up, before the first clock");
     @(posedge clk);
     #1 expect_reset("power-up, after the first clock");
     repeat (2) begin
       @(posedge clk);
-      #1 expect_reset("power-up, EN low");
+      #1 expect_reset("power-up, power-on reset held");
     end
+    @(negedge clk);
+    #7 por_n = 1'b1;
+    calibrate("power-up with EN high", -0.6e-3, 0, 0.0, 1'b1);
 
     // normal draws near the schematic's spread
     for (int i = 0; i < NORMAL_DRAWS; i++) begin
@@ -326,6 +393,18 @@ module cal_ctrl_tb;
     interrupted("EN drop after ready", 2.3e-3, READY_EDGE + 2, 0.0);
     interrupted("EN glitch of 10 ns mid-search", 0.9e-3, SEARCH_START + 13, 10.0);
     interrupted("EN glitch of 10 ns in soft-start", -0.9e-3, RELEASE + 5, 10.0);
+
+    // power-on reset dropping
+    interrupted("power-on reset mid-search", 1.1e-3, SEARCH_START + 11, 0.0, 1'b1);
+    interrupted("power-on reset in soft-start", -1.3e-3, RELEASE + 9, 0.0, 1'b1);
+
+    // clock loss: a few periods, and 1.5 us
+    clock_lost("clock lost in the wait", 0.5e-3, 7, 100.0);
+    clock_lost("clock lost mid-search", -0.5e-3, SEARCH_START + 10, 100.0);
+    clock_lost("clock lost in soft-start", 1.9e-3, RELEASE + 12, 100.0);
+    clock_lost("clock lost after ready", -2.1e-3, READY_EDGE + 3, 100.0);
+    clock_lost("clock lost for 1.5 us mid-search", 0.7e-3, SEARCH_START + 21, 1500.0);
+    clock_lost("clock lost for 1.5 us after ready", -0.2e-3, READY_EDGE + 1, 1500.0);
 
     $display("note: largest trimmed offset over the normal draws %0.4f mV (half an LSB %0.4f mV)",
              worst_normal * 1e3, LSB_V * 0.5e3);
