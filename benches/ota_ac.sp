@@ -22,9 +22,14 @@ XB0 T0 LO VIN 0 sg13g2_buf_1
 
 XA VREF VFB COMP CAL LO T4 T3 T2 T1 T0 IB VIN 0 error_amp
 
-* load: comparator gate, kit inverter, wire
+* load: comparator gate, the decision chain's first inverter and the preset switch held off
+* (spice/cal_logic.spice), wire
 CG COMP 0 30f
-XINV DEC COMP VIN 0 sg13g2_inv_1
+XD1N DECN COMP 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD1P DECN COMP VIN VIN sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XTPN COMP 0 DECN 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTPP COMP VIN DECN VIN sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+CDN DECN 0 2f
 CW COMP 0 20f
 
 * feedback: DC shift, then the injection

@@ -19,7 +19,7 @@ set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports dec]
 # synchroniser's two flops release the sequencer on the clock; no timing from the pins.
 set_false_path -from [get_ports {en por_n loss}]
 
-# dec: COMP through the kit inverter, asynchronous, but read only on the last of 8 clocks
+# dec: COMP through the decision chain, asynchronous, but read only on the last of 8 clocks
 # after the trim last changed, so it has settled a whole clock before that edge. Budget half
 # a period for the inverter and the wire; min 0, as if it moved at the clock edge.
 set_input_delay -max [expr {0.5 * $clk_period}] -clock clk [get_ports dec]

@@ -30,7 +30,8 @@ module error_amp_model #(
     parameter real DECIDE_SWING_V = 0.6,
     parameter real CAL_SLEW_V_S = 50.0e6,   // CAL: output stage alone, Cc open
     parameter real HOLD_TAU_S   = 1.0e-9,   // two 1 kohm pull-downs on COMP
-    parameter real PRESET_TAU_S = 2.0e-9,   // COMP on the decision inverter's output
+    parameter real PRESET_TAU_S = 2.0e-9,   // COMP on the decision chain's first inverter
+    parameter real DECIDE_FRAC  = 0.31,     // the chain's trip, 0.376 V of 1.2 V at typical
     parameter real STEP_S       = 50.0e-12, // fixed time step
     parameter real PHASE_S      = 0.0       // first step time
 ) (
@@ -43,7 +44,7 @@ module error_amp_model #(
     input  logic       hold,   // 1 with cal 0: COMP pulled to ground
     input  logic [4:0] trim,
     output real        comp,   // V
-    output logic       dec     // COMP through the kit inverter (DECN in spice/orange_lift.spice), as cal_ctrl's dec
+    output logic       dec     // COMP through the decision chain (spice/cal_logic.spice), as cal_ctrl's dec
 );
   import error_amp_pkg::*;
 
@@ -77,13 +78,13 @@ module error_amp_model #(
   // ---- one time step ------------------------------------------------------------------
   task automatic step();
     if (cal && preset) begin
-      // COMP parked at the decision inverter's threshold, half the supply
-      comp  = 0.5 * vin + (comp - 0.5 * vin) * $exp(-STEP_S / PRESET_TAU_S);
+      // COMP parked at the decision chain's threshold
+      comp  = DECIDE_FRAC * vin + (comp - DECIDE_FRAC * vin) * $exp(-STEP_S / PRESET_TAU_S);
       first = comp;
     end else if (cal) begin
       // comparator: both inputs on VREF, Cc and the clamp open
       vd   = vos + trim_offset_cal_v(trim, LSB_V);
-      rate = limit(K_CAL * (vd - (comp - 0.5 * vin) / A0), -CAL_SLEW_V_S, CAL_SLEW_V_S);
+      rate = limit(K_CAL * (vd - (comp - DECIDE_FRAC * vin) / A0), -CAL_SLEW_V_S, CAL_SLEW_V_S);
       top  = vin;
       comp  = limit(comp + rate * STEP_S, 0.0, top);
       first = comp;
@@ -98,7 +99,7 @@ module error_amp_model #(
       first = limit(first + rate * STEP_S, 0.0, top);
       comp  = comp + (first - comp) * (1.0 - $exp(-2.0 * PI * P2_HZ * STEP_S));
     end
-    dec = (comp < 0.5 * vin);
+    dec = (comp < DECIDE_FRAC * vin);
   endtask
 
 endmodule

@@ -12,8 +12,8 @@ flow_setup, flow_hold and flow_violations; `make flow` runs it into `build/flow/
 |---|---|---|
 | front end | Yosys read_slang | enum types and size casts of the RTL |
 | clock | clk, 50 ns (20 MHz); uncertainty 0.5 ns setup, 0.1 ns hold | the converter's clock; its source's jitter, and skew beyond the built tree |
-| en | false path | asynchronous; it clears the two-flop synchroniser at once, and the synchroniser releases the sequencer on the clock (the release is timed as recovery and removal) |
-| dec | input delay 25 ns max, 0 min, driven by sg13g2_inv_1 | COMP through the kit inverter, asynchronous, read on the last of 8 clocks after the trim last changed |
+| en, por_n, loss | false path | asynchronous; each clears the two-flop synchroniser at once, and the synchroniser releases the sequencer on the clock (the release is timed as recovery and removal) |
+| dec | input delay 25 ns max, 0 min, driven by sg13g2_inv_1 | COMP through the decision chain, asynchronous, read on the last of 8 clocks after the trim last changed |
 | outputs | output delay 25 ns max, 0 min, 20 fF load | static levels, each into a kit buffer (sg13g2_buf_1) ahead of the analog blocks |
 | derate | -early 0.95, -late 1.05 | in the SDC, so the flow repairs against it, and again in the routed timing |
 | corners | CORNERS = slow fast (1.08 V 125 C, 1.32 V -40 C Liberty) | the stock flow repairs one corner without it |
