@@ -14,7 +14,7 @@ export PYTHON_EXE
 CELLS := power_core boot cout divider
 RTL   := rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
 
-.PHONY: all build test sim mc tables size crossings signoff layout flow logic model model-sweeps clean
+.PHONY: all build test sim por-ramp mc tables size crossings signoff layout flow logic model model-sweeps clean
 
 all: build
 
@@ -59,6 +59,10 @@ test:
 
 sim: build
 	signoff sim $(CONFIG) startup --corner $(CORNER)
+
+# EN tied to VIN on a 20 us supply ramp, at slow (outside CI; doc/datasheet.md, section 6)
+por-ramp: build
+	signoff sim $(CONFIG) por_ramp --corner slow
 
 mc: build
 	signoff sim $(CONFIG) offset --corner typical --samples $(SEEDS)
