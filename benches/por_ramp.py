@@ -20,10 +20,11 @@ def figures():
     preset = bench.wave(waves, PRESET)
     vdd = float(vin[-1])
 
-    release = bench.rising_edges(t, porn - vin / 2, 0.0, 0.0, t[-1])
+    # half the final supply: near VIN = 0 a threshold that follows VIN reads noise as edges
+    release = bench.rising_edges(t, porn, vdd / 2, 0.0, t[-1])
     if not len(release):
         raise measure.MeasureError("the power-on reset never released")
-    first_bit = bench.rising_edges(t, preset - vin / 2, 0.0, release[0], t[-1])
+    first_bit = bench.rising_edges(t, preset, vdd / 2, release[0], t[-1])
     if not len(first_bit):
         raise measure.MeasureError("the calibration never started after the release")
     if t[-1] < first_bit[0] + 8e-6:

@@ -17,10 +17,15 @@ Xdiv   VOUT VFB GND divider
 Xamp   VREF VFB COMP CAL HOLD T4 T3 T2 T1 T0 IB_EA VIN GND error_amp
 Xss    VFB SS_GO IB_SS VIN GND soft_start
 Xsaw   SAW_CLK RAMP IB_SAW VIN GND SEGB sawtooth
-* The ramp rests at its base while HOLD: its crossing of COMP would kick the amplifier's
-* output during the calibration decisions, when COMP sits near its trip point.
-Xsawck SAW_CLK HOLD CLK VIN GND sg13g2_nor2b_1
-Xcmp   RAMP COMP CLK PWM IB_CMP VIN GND pwm_comparator
+* The ramp rests at its base and the comparator's latch in reset while HOLD: a ramp crossing
+* COMP would kick the amplifier's output during the calibration decisions, when COMP sits near
+* its trip point. HOLD reaches their clock only while CLK is low (HOLDS), so the first cycle
+* after HOLD starts at a whole CLK rise: HOLD falls just after a CLK rise, and a latch set on
+* that rise, with COMP still at the ramp's base, gave a full 22-24 ns first pulse into the
+* empty flying capacitors (S2c's junction up to 0.66 V at fast).
+Xholds HOLDS HOLD CLK TIE_HI VIN GND sg13g2_dllrq_1
+Xsawck SAW_CLK HOLDS CLK VIN GND sg13g2_nor2b_1
+Xcmp   RAMP COMP SAW_CLK PWM IB_CMP VIN GND pwm_comparator
 Xdt    PWM HOLD PH1 PH2 IB_DT VIN GND dead_time
 Xbias  EN IB_EA IB_CMP IB_SAW IB_DT IB_SS VIN GND bias
 
@@ -59,5 +64,7 @@ XwHOLD HOLD  GND cparasitic c=30f
 XwCAL  CAL   GND cparasitic c=20f
 XwVB   VBOOT GND cparasitic c=20f
 XwHL   HOLDL GND cparasitic c=5f
+XwHS   HOLDS GND cparasitic c=5f
+XwSC   SAW_CLK GND cparasitic c=5f
 
 .ends orange_lift

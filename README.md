@@ -25,8 +25,9 @@ Unmet figures are listed in section 5.
  VREF -------------------> error_amp <-----------------|---------------    C1, C2)                               |
                           (OTA, trim DAC, CAL, type II) <----------------------------------- VFB ----------------+
                             ^ CAL, T[4:0]  | COMP                                 soft_start --> VFB
- EN --> cal_ctrl (RTL, Icarus via d_cosim) <-- dec      HOLD = cal_ctrl's hold OR LOSS --> dead_time, power_core, error_amp
- CLK --> clock_monitor --LOSS                           SS_GO --> soft_start
+ EN --> cal_ctrl (RTL, Icarus via d_cosim) <-- dec      HOLD = cal_ctrl's hold OR CAL OR LOSS --> dead_time, power_core, error_amp
+ CLK --> clock_monitor --LOSS --> HOLD, cal_ctrl reset  SS_GO --> soft_start
+ VIN, VREF --> por --PORN--> cal_ctrl reset
  CLK, EN --> boot --VBOOT--> power_core's shifters and drivers;   VIN --> cin
  bias --> IB_EA, IB_CMP, IB_SAW, IB_DT, IB_SS (gated by EN)
 ```
@@ -34,7 +35,10 @@ Unmet figures are listed in section 5.
 Each block is one subcircuit in `spice/`, and `spice/orange_lift.spice` wires them into
 `.subckt orange_lift VIN VOUT GND CLK EN VREF READY`. The calibration logic is
 `rtl/cal_ctrl.sv`; in the benches it runs in Icarus through ngspice's d_cosim, and each of its
-outputs reaches the analog blocks through a kit buffer (sg13g2_buf_1) on VIN.
+outputs reaches the analog blocks through a kit buffer (sg13g2_buf_1) on VIN. EN low, the
+power-on reset and a lost clock each reset it. `spice/cal_logic.spice` also holds the decision
+chain from COMP to the logic's dec (three skewed inverters) and the switch that parks COMP at
+its threshold for the first clock of each trim bit.
 
 | block | file | function |
 |---|---|---|
@@ -49,7 +53,8 @@ outputs reaches the analog blocks through a kit buffer (sg13g2_buf_1) on VIN.
 | dead_time | spice/dead_time.spice | cross-coupled NOR with current-starved delays; HOLD opens both phases; a PH2-to-PH1 delay about 9 ns longer just after HOLD, fading out over about 0.6 us |
 | divider | spice/divider.spice | rhigh, ratio 8/25, feed-forward capacitor |
 | bias | spice/bias.spice | self-biased constant-gm reference with start-up, five 1 uA outputs |
-| clock_monitor | spice/clock_monitor.spice | two RC timers reset by CLK high and CLK low; a stopped clock forces HOLD |
+| clock_monitor | spice/clock_monitor.spice | two RC timers reset by CLK high and CLK low; a stopped clock forces HOLD and resets the logic |
+| por | spice/por.spice | power-on reset: VIN against VREF with switched-tap hysteresis (release 1.015 V, reset 0.90 V), a reference-present check and a 0.5 us filter, biased from VIN |
 
 `spice/seg_select.spice` (hysteretic segment select) is built as a block but not yet wired into
 the top: SEGB is tied high (section 4). `spice/sizes.spice` holds the sizes that `make size`

@@ -23,8 +23,9 @@ follows.
  VREF -------------------> error_amp <-----------------|---------------    drivers, C1, C2)                       |
                           (OTA, trim DAC, CAL, type II) <----------------------------------- VFB ----------------+
                             ^ CAL, T[4:0]  | COMP                                 soft_start --> VFB
- EN --> cal_ctrl (SystemVerilog) <-- dec                HOLD = cal_ctrl's hold OR LOSS --> dead_time, power_core, error_amp
- CLK --> clock_monitor --LOSS                           SS_GO --> soft_start
+ EN --> cal_ctrl (SystemVerilog) <-- dec                HOLD = cal_ctrl's hold OR CAL OR LOSS --> dead_time, power_core, error_amp
+ CLK --> clock_monitor --LOSS --> HOLD, cal_ctrl reset  SS_GO --> soft_start
+ VIN, VREF --> por --PORN--> cal_ctrl reset
  CLK, EN --> boot --VBOOT--> power_core's shifters and drivers;   VIN --> cin
  bias --> IB_EA, IB_CMP, IB_SAW, IB_DT, IB_SS (gated by EN)
 ```
@@ -136,6 +137,52 @@ later. While HOLD, S0 connects VOUT to VIN and both phases are open.
 | wait for bias and OTA | 16 | 0.8 us |
 | trim search, 5 bits | 40 | 2.0 us |
 | soft-start until READY | 64 | 3.2 us |
+
+The logic restarts this sequence from its first step whenever one of its three resets acts.
+Each clears the enable synchroniser at once, and the synchroniser releases the sequencer on
+the clock. Unused state codes return to the wait with the outputs of a reset.
+
+| reset | source | why |
+|---|---|---|
+| EN low | the EN pin | disable and re-enable |
+| power-on | PORN of the power-on reset block, low until VIN is up | EN tied to VIN, or high before VIN |
+| clock loss | LOSS of the clock monitor | after a lost clock VBOOT and the flying capacitors are in no known state |
+
+A lost clock restarts the converter rather than resuming it, for any length of loss: the wait,
+calibration (which recharges VBOOT) and soft-start are the one sequence shown safe from an
+unknown state at every corner. The logic bench stops the clock for 100 ns and for 1.5 us at
+four points of the sequence and checks the reset and a whole calibration after each return.
+No transistor run restarts the clock yet (section 9).
+
+HOLD in the top is the logic's hold, CAL or LOSS, so no state of the logic switches the core
+with its loop open. Entering HOLD from PH2 is break-before-make: S1b, C2B's clamp and S0 close
+on HOLD delayed by 10-21 ns, after every PH2 switch has opened, and open with HOLD's fall. The
+ramp and the PWM comparator's latch see HOLD only while CLK is low, so the first cycle after
+HOLD starts on a whole CLK rise.
+
+The power-on reset compares VIN with VREF through a resistive divider, with hysteresis from
+switched taps, a 0.5 us filter and a bias of its own from VIN. It also holds the reset while
+VREF is below about half of VIN, so a missing reference does not release it. The table gives
+the por bench's figures (schematic, `signoff sim` run of the por bench at each corner).
+
+| quantity | typical | slow | slow_hot | fast | unit |
+|---|---|---|---|---|---|
+| release, VIN rising at 2 mV/us | 1.015 | 1.016 | 1.015 | 1.014 | V |
+| reset, VIN falling | 0.902 | 0.902 | 0.902 | 0.903 | V |
+| hysteresis | 112 | 114 | 113 | 111 | mV |
+| lowest PORN / VIN through a 200 ns dip to 0.6 V | 0.99 | 0.98 | 0.99 | 0.99 | |
+| reset after a lasting dip | 0.86 | 1.40 | 0.89 | 0.72 | us |
+| VREF at the release, VIN at vdd | 0.66 | 0.61 | 0.60 | 0.72 | V |
+| supply current at 1.32 V | 1.02 | 0.66 | 0.98 | 1.16 | uA |
+
+During the trim search the amplifier's output COMP is parked at the decision threshold for
+the first clock of each bit (a transmission gate to the first inverter of the decision chain),
+so no decision starts from the rail of the last one, and the type-II network's resistor is
+opened while CAL. The decision chain is three inverters skewed to trip near 0.38 V (0.34-0.41 V
+over the corners). On the offset bench (schematic, typical, 30 seeds, run off-final of the
+calibration's repair) 25 of 30 seeds end on the trim code nearest zero offset and the other
+five one code away, where the trim DAC's mismatch makes the local step differ from one LSB
+(0.23 mV in one seed against 0.78 mV); the trimmed offset is at most 0.52 mV.
 
 ## 7. Typical curves
 

@@ -166,3 +166,17 @@ named by that clone's folder; every figure below is on the extracted core.
 | In the same CI run the model bench stopped at slow_hot ('core bench: conduction runs past 215-229 ns'), so loop_pm, loop_osc, the line bench's model step (line_dev, line_rec, eff_all, line_ripple, model_agree) and both registrations of the planted model fault had no value at slow_hot, and the faults check failed: a row that fails without its fault can catch nothing. | The core bench's reader looks for PH1's charging of C1 and C2 up to 29 ns into the cycle; on the drawn core at slow_hot PH1's switches turn off later, and the charging still ran at a tenth of its peak rate at 29.3 ns. PH2's switches turn on from 31.3 ns at the earliest (fast) on the drawn core (core bench files of that CI run, all four corners). | The window ends at 30.5 ns (orange_lift/model.py, PH1_WINDOW_END). |
 | In the CI run of commit a7c6afe the startup run at slow, 1.32 V, 0.5 mA stopped at trtol 7 at 9.077 us ('cause unrecorded') and the line run at slow at 2.727 us ('trouble with node vin_l'); both reran at trtol 1 (30 and 27 CPU-minutes with the stopped try), and the CI took 3339 s of wall time. | A rerun of the line deck saving every node from 2.70 us (run dbg-line) stops at the same 2.72737 us: 6.1 ns after PWM rose, 2 ns after PH1 rose, the PWM comparator's RSTB falls (1.13 -> 0.57 V in the last step) while S1's VBOOT-domain shifter swings (l1a 0.78 -> 1.14 V, d1b 2.45 -> 1.68 V, n1bb 1.38 -> 0.61 V); the last steps were 130-156 ps long, and Newton fails from there at every step. Both stops lie 27.3 ns into the clock period, in the shortest pulses of the 1.32 V points. | Try 1: a minimum on-time in the comparator (its reset blanked for 6.3-10.1 ns after CLK rises, the set taken only while RAMP is below COMP), so that PH1 outlasts its shifters' swing: ripple at 1.32 V, 0.5 mA rose to 155 mVpp at slow and 158 mVpp at fast (limit 75) and t_start at fast, 1.32 V, 0.1 mA to 9.37 us, as the loop skipped cycles between minimum pulses that carry more charge than a cycle needs (`signoff sim` runs vs, vf); taken out. Fix: the comparator's second-stage output O2, which swings rail to rail into RSTB's inverter, carries 5 fF as the digital nets do, in place of 2 fF: the dbg-line copy runs past 2.727 us to 3 us (as did O2, N1, N2 and P1 at 5 fF, and RSTB at 10 fF); with it the five startup runs at slow and the line run at slow ran to their ends at trtol 7 (`signoff sim` runs vs and vl), and no startup or line point reran at trtol 1 in the CI run of commit 790ef61. |
 | In the CI run of commit 790ef61 the line run at slow_hot printed no line_rec_us: the output had not come back within 1% of its level 3 us after the 120 mV step up. | The line, loadstep and clock-loss decks start near the settled point with COMP and the type-II network's node nrf at 0.178 and 0.182 V, a snapshot of the schematic core at typical; on the drawn core COMP settles at 0.201 / 0.207 / 0.216 / 0.198 V (typical / slow / slow_hot / fast, the last 0.25 us of those line runs), so in every line run VOUT still rose by 3-10 mV/us as the integrator charged, and at slow_hot it climbed from 17 to 25 mV above the reference taken before the step. | COMP and nrf start at 0.205 and 0.209 V (benches/settled.spice): line_rec 0.17 us, line_dev 29.2 mV, model_agree 11.0% at slow_hot, and 0.12 us, 26.7 mV, 20.5% at typical (`signoff sim` runs vl and vt). |
+
+## 11. Mode changes and the calibration's last code
+
+Runs named by a folder are `signoff sim` runs in a clone of their own, or scratch decks outside
+the project tree where the row says so; the whole-converter runs simulate the drawn core.
+
+| failure | cause | fix |
+|---|---|---|
+| Entering HOLD from PH2 (clock-loss bench, typical, CLK stopped low): a PH1 and a PH2 switch conducted together for 1.94 ns (run he/cl_typ): S1b's segment A 0.54 ns before S2a was off, C2B's clamp (XS1dh) 1.9 ns before S2b was off. | S1b's HOLD pull-up and the clamp's gate took HOLD at once, while S2b opens through its VBOOT shifter and driver, 3.9 ns after HOLD. | S1b's pull-up and the clamp take HOLD with a delayed rise (a 0.5 um x 8 um PMOS into a 2 um x 2 um gate capacitor, 10-21 ns over the corners in a scratch deck of the cell) and a prompt fall. With S0 still closing at once, C2T stood 0.36 V over S2c's VOUT well (run he/cl_typ2): C2B floated at C1T's level while S0 pulled VOUT toward VIN. S0 takes the delayed HOLD too: overlap 0 ns, peak VIN current after the stop 1.09 mA against 26.1 mA in the running cycles, junction bias 0.11 V (run he/cl_typ3). |
+| The power-on reset's comparator tripped 10 mV late on a 13 mV/us ramp (por bench, first version). | A 4 um x 2 um PMOS gate on the first stage's output slowed it. | 2 um x 1 um loads. |
+| With the hysteresis taps switched before the filter, 300 ns VIN dips reset the logic at three corners (por bench). | The first dip's edge moved the taps to their reset values, and the comparators then held the reset through the filter. | Taps switched after the filter, and the filter's time constant 0.2 -> 0.5 us: 200 ns dips to 0.6 V leave PORN above 0.98 VIN at every corner. |
+| A Schmitt trigger on the power-on reset's filter node let PORN reach 0.35 VIN near VIN = 0.25 V on a ramp, and its snap stopped 2-5 of 40 mismatch runs ('timestep too small' at the VIN node). | The Schmitt's feedback is not defined at so low a supply, and its regenerative edge is too fast for the step control. | One inverter, since the comparators' switched taps carry the hysteresis. |
+| The offset bench (typical, 30 seeds) ended 28 of 30 calibrations above the nearest code (run off-base). | Each bit started from the rail of the last decision; while CAL, Rf (grounded at NRF) drew 0.7-1.2 uA from COMP, 0.21-0.33 mV on the decision; the bench's 100 kohm loop put 3 uA into COMP while CAL (0.95 mV); a single kit inverter could leave DECN inside the bridge's band, which the logic read as keep, and its 0.54-0.67 V trip put the decision 0.1 mV above the offset read at COMP 0.4 V through the amplifier's 67 dB. | COMP parked at the decision threshold for the first clock of each bit (cal_ctrl's preset, a transmission gate), Rf opened while CAL, the bench's loop through a 0.4 V shift opened while CAL: 9 of 30 (run off-a); three kit inverters: 7 of 30 (run off-b); three inverters skewed to trip at 0.34-0.41 V: 5 of 30, each one code off where the trim DAC's local step is not one LSB, vos_cal at most 0.515 mV (run off-final). Open as cal_nearest (signoff/pending). |
+| The bias bench could not fail a reference that never starts: a scratch copy of the bias block without its start-up devices (XMS1-XMS4) passed with t_start_us 0.0006 at typical. | Each output was timed against its own final value, with no check of the value itself. | Each output's final current held to 0.7-1.3 uA in both cases, timed from fixed starts: the same copy prints no t_start_us and names the outputs below the band at typical and slow (scratch runs nostart_typical and nostart_slow). |
