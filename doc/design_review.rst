@@ -204,21 +204,21 @@ name.
    * - DC1
      - The clock's return restarts the converter with no calibration and no soft-start: VOUT peaks at 2.643 V, C2T 0.65 V over S2c's VOUT well, 46 mA from VIN, VOUT 2.557 V 5 us later (typical, 1.2 V, 0.5 mA, CLK stopped 1.5 us).
      - major
-     - LOSS resets cal_ctrl as EN low does, so a returning clock reruns wait, calibration and soft-start.
-     - clock-loss bench with the clock's return (peak VOUT, well_fwd_v, device stress, final VOUT)
-     - open: not built; cal_ctrl has no LOSS input and the clock-loss bench does not restart CLK (signoff/pending, clock_return)
+     - LOSS resets cal_ctrl as EN low does (its synchroniser's reset), so a returning clock reruns wait, calibration and soft-start; a restart, not a resume, for any length of loss, since after a loss VBOOT and the flying capacitors are in no known state.
+     - logic bench: the clock stopped for 100 ns and 1.5 us at four points of the sequence; clock-loss bench with the clock's return (not built)
+     - partly: cal_ctrl takes LOSS into its reset, and the logic bench (Icarus, run logic of this change's ``signoff sim``) stops the clock in the wait, mid-search, in soft-start and after READY, for 100 ns and for 1.5 us, and checks the reset and a whole calibration after each return: 0 failures, 0 unknown outputs in 346 cases. No transistor run restarts CLK yet, so the return's peak VOUT, stress, junction bias and final VOUT are not measured (signoff/pending, clock_return)
    * - DC2
      - No power-on reset: with EN tied to VIN, or high before VIN is up, the sequencer is never reset.
      - major
-     - A power-on reset into the logic's reset; unused state codes to WAIT; HOLD = hold or cal or LOSS in the top.
-     - logic bench's reset test with EN high from time zero; a startup run with EN tied to a ramping VIN
-     - open: not built (signoff/pending, power_on_reset)
+     - A power-on reset (spice/por.spice: VIN against VREF with switched-tap hysteresis, a reference-present check, a 0.5 us filter) into cal_ctrl's reset (por_n); unused state codes to WAIT with reset outputs; HOLD = hold or CAL or LOSS in the top.
+     - logic bench's reset test with EN high from time zero; por bench at every corner; a startup run with EN tied to a ramping VIN (make por-ramp)
+     - closed: the logic bench starts with EN high from time zero and por_n low from 0.5 ns, checks every output known and in reset before and after the first clocks, then a whole calibration after the release, and drops por_n mid-search and in soft-start: 0 failures and 0 unknown outputs in 346 cases (``signoff sim`` run logic). The por bench's rows (release 1.014-1.016 V, reset 0.902-0.903 V, 200 ns dips rejected, a missing VREF holds the reset) are met at every corner (runs por of each corner). The supply-ramp run is FR8's
    * - DC3
      - The bias bench cannot fail a reference that never starts.
      - major
      - Each output held to its design current in both cases, timed from fixed starts; a scratch run without the start-up device fails bias_start.
-     - bias rows; the scratch run
-     - open: not built (signoff/pending, bias_bench)
+     - bias rows bias_start, bias_low, bias_high; scratch runs nostart_typical and nostart_slow
+     - closed: the bias bench times each output from EN's rise and from VIN reaching vdd and holds each final current to 0.7-1.3 uA in both cases (0.73-1.25 uA over the four corners, ``signoff sim`` runs of the bias bench). A scratch copy of the bias block without its start-up devices XMS1-XMS4 (runs nostart_typical and nostart_slow, outside the project tree) prints no t_start_us and names the outputs below the band, so bias_start gets no value and bias_low fails; the old bench passed the same copy at typical with t_start_us 0.0006
    * - DC4
      - A second regime at 1.2 V, outside every ripple row (91-103 mVpp at fast in the line bench's start); COMP swings a third of the ramp at typical, 1.32 V, 0.5 mA.
      - major
@@ -228,9 +228,9 @@ name.
    * - DC5
      - Entering HOLD from PH2 shoots through VIN, S2a, C1B, S1b to ground (estimated 0.5-1 ns at 35-50 mA an entry).
      - major
-     - S1b's HOLD term waits for S2a to be off.
-     - clock-loss runs print phase_overlap from the stop and the peak VIN current
-     - open: not built (signoff/pending, hold_entry)
+     - S1b's HOLD pull-up, C2B's HOLD clamp and S0's HOLD terms take HOLD with a delayed rise (10-21 ns, a long-channel PMOS into a gate capacitor) and a prompt fall, so they close only after every PH2 switch has opened.
+     - clock-loss bench: hold_overlap_ns and iin_peak_stop_ma (rows hold_overlap, hold_iin)
+     - closed: at typical, 1.2 V, 0.5 mA with CLK stopped low the PH1 and PH2 switches overlapped 1.94 ns before (S1b against S2a, the clamp against S2b; run he/cl_typ) and 0 ns after, with a peak VIN current of 1.09 mA after the stop against 26.1 mA in the running cycles and the junction bias 0.11 V (run he/cl_typ3; doc/failures.md, section 11)
    * - DC6
      - The start-up window is not settled: VOUT falls 20 mV across 8.5-10 us at slow, 1.08 V, 0.1 mA.
      - major
@@ -264,9 +264,9 @@ name.
    * - FR4
      - A short clock loss restarts the loop from zero duty with soft-start spent: VOUT fell about 0.5 V before it recovered.
      - major
-     - A clock loss of any length ends with no device over 3.3 V, no junction forward by more than 0.3 V and VOUT in band within 8 us of the clock's return; resume or restart chosen and written down.
+     - A loss of any length restarts the converter through the logic's reset (DC1), chosen over resuming a short loss and written down in doc/datasheet.md, section 6.
      - the clock-loss bench at two loss lengths
-     - open: not built (signoff/pending, clock_return)
+     - partly: the choice is made and the logic does it (DC1); the clock-loss bench does not yet restart CLK at two loss lengths on transistors (signoff/pending, clock_return)
    * - FR5
      - The CPU budget assumed a 2-core CI machine; CI runs on 8 cores (CI of commit 71ad9e9: 300.9 CPU-minutes, 45 minutes alone).
      - minor
@@ -288,9 +288,9 @@ name.
    * - FR8
      - A power-on reset from the bias block's start-up is too early: with EN tied to VIN on a 20 us ramp at slow the calibration ends at 0.70 V on code 31 and VOUT stands at 2.645 V.
      - major
-     - A VIN detector against VREF with hysteresis and a filter, released above the amplifier's lowest working supply and below 1.03 V.
+     - A VIN detector against VREF with switched-tap hysteresis and a 0.5 us filter, released at 1.014-1.016 V and reset at 0.90 V at every corner (spice/por.spice).
      - the logic bench's reset test with EN high from time zero; a startup run with EN tied to a ramping VIN at slow
-     - open: not built (signoff/pending, power_on_reset)
+     - partly: the reset releases at 1.014-1.016 V at every corner (por bench). With EN tied to VIN on a 20 us ramp at slow (make por-ramp, run v3/por_ramp, outside CI) the reset released at VIN 1.080 V, the wait ended at 20.97 us with VIN at 1.080 V, the calibration ended on code 16, and VOUT stood at 2.461 V at the end of the 32 us run (peak 2.479 V). At slow_hot the amplifier reaches 60 dB of gain only at 1.06 V, above the 1.03 V ceiling of the release (signoff/pending, por_gain)
    * - FR9
      - The drawn core's cost was read under shared load (28.6 against 28.2 minutes side by side).
      - minor
