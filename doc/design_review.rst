@@ -158,7 +158,7 @@ name.
      - major
      - Print the largest forward junction bias of every switch; at most 0.3 V.
      - startup prints well_fwd_v (row well_fwd)
-     - open: 0.17-0.46 V over the 16 startup points, 6 above 0.3 V (CI run of commit d2281b9), from 0.19-0.59 V with 14 above (CI run of commit dd16eda): COMP held at ground between calibration and release makes the first PH1 short (8-14 ns -> 0.8 ns, run p-f132); what is left is S2c's channel drop in the soft-start limit cycle
+     - open: 3 of the 16 startup points above 0.3 V (0.415 and 0.384 V at fast, 1.08 V; 0.338 V at slow, 1.08 V, 0.5 mA; CI run of commit 0b17a6b), from 10 of 16 (0.40-0.66 V, CI run of commit 2c9e0ef): the PWM comparator's latch, set on the CLK rise just before HOLD fell, gave a full 22-24 ns first pulse into the empty flying capacitors; the ramp and the latch now see HOLD through a latch open while CLK is low (doc/failures.md, section 11). What is left is COMP's rise to about 0.5 V after HOLD at 1.08 V, where the soft-start's first target lies above VOUT (signoff/pending, well_fwd)
    * - FC8
      - Block currents over budget: bias 6.8 uA (5), comparator up to 43 uA (25), dead time 7.3 uA (5).
      - minor
@@ -272,7 +272,7 @@ name.
      - minor
      - The specification's 30 minutes on 8 cores (240 CPU-minutes) stays the aim; the ceiling is 45 minutes of wall time alone.
      - the CPU sum and wall time that ``.ci/run`` prints
-     - open: the CI run of commit 2c9e0ef took 354.6 CPU-minutes and 2921 s of wall time on 8 cores with nothing else running, over both the aim of 240 CPU-minutes and the ceiling of 45 minutes (signoff/pending, sim_cost); the same decks took about 15% more CPU in the CI run of commit 790ef61 and about 10% less in that of commit a7c6afe on this machine
+     - open: the CI run of commit 0b17a6b took 357.7 CPU-minutes and 3126 s of wall time on 8 cores with nothing else running (two startup points repeated), and that of commit 3224374 343.8 CPU-minutes and 2787 s, over both the aim of 240 CPU-minutes and the ceiling of 45 minutes (signoff/pending, sim_cost, with its five attempts)
    * - FR6
      - The ramp's base is feed-forward that the model lacks: the base (the ramp current through 16 kohm, 0.08 VIN) moves the PWM pulse about as much as the slope, while the model holds it fixed.
      - major
@@ -290,7 +290,7 @@ name.
      - major
      - A VIN detector against VREF with switched-tap hysteresis and a 0.5 us filter, released at 1.014-1.016 V and reset at 0.90 V at every corner (spice/por.spice).
      - the logic bench's reset test with EN high from time zero; a startup run with EN tied to a ramping VIN at slow
-     - partly: the reset releases at 1.014-1.016 V at every corner (por bench). With EN tied to VIN on a 20 us ramp at slow (make por-ramp, run v3/por_ramp, outside CI) the reset released at VIN 1.080 V, the wait ended at 20.97 us with VIN at 1.080 V, the calibration ended on code 16, and VOUT stood at 2.461 V at the end of the 32 us run (peak 2.479 V). At slow_hot the amplifier reaches 60 dB of gain only at 1.06 V, above the 1.03 V ceiling of the release (signoff/pending, por_gain)
+     - partly: the reset releases at 1.014-1.016 V at every corner (por bench). With EN tied to VIN on a 20 us ramp at slow (make por-ramp, run v3/por_ramp, outside CI) the reset released at VIN 1.080 V, the wait ended at 20.97 us with VIN at 1.080 V, the calibration ended on code 16, as the normal start at slow, 1.08 V, 0.5 mA did in the CI run of commit 0b17a6b, and VOUT stood at 2.461 V at the end of the 32 us run (peak 2.479 V). At slow_hot the amplifier reaches 60 dB of gain only at 1.06 V, above the 1.03 V ceiling of the release (signoff/pending, por_gain)
    * - FR9
      - The drawn core's cost was read under shared load (28.6 against 28.2 minutes side by side).
      - minor

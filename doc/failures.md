@@ -180,3 +180,5 @@ the project tree where the row says so; the whole-converter runs simulate the dr
 | A Schmitt trigger on the power-on reset's filter node let PORN reach 0.35 VIN near VIN = 0.25 V on a ramp, and its snap stopped 2-5 of 40 mismatch runs ('timestep too small' at the VIN node). | The Schmitt's feedback is not defined at so low a supply, and its regenerative edge is too fast for the step control. | One inverter, since the comparators' switched taps carry the hysteresis. |
 | The offset bench (typical, 30 seeds) ended 28 of 30 calibrations above the nearest code (run off-base). | Each bit started from the rail of the last decision; while CAL, Rf (grounded at NRF) drew 0.7-1.2 uA from COMP, 0.21-0.33 mV on the decision; the bench's 100 kohm loop put 3 uA into COMP while CAL (0.95 mV); a single kit inverter could leave DECN inside the bridge's band, which the logic read as keep, and its 0.54-0.67 V trip put the decision 0.1 mV above the offset read at COMP 0.4 V through the amplifier's 67 dB. | COMP parked at the decision threshold for the first clock of each bit (cal_ctrl's preset, a transmission gate), Rf opened while CAL, the bench's loop through a 0.4 V shift opened while CAL: 9 of 30 (run off-a); three kit inverters: 7 of 30 (run off-b); three inverters skewed to trip at 0.34-0.41 V: 5 of 30, each one code off where the trim DAC's local step is not one LSB, vos_cal at most 0.515 mV (run off-final). Open as cal_nearest (signoff/pending). |
 | The bias bench could not fail a reference that never starts: a scratch copy of the bias block without its start-up devices (XMS1-XMS4) passed with t_start_us 0.0006 at typical. | Each output was timed against its own final value, with no check of the value itself. | Each output's final current held to 0.7-1.3 uA in both cases, timed from fixed starts: the same copy prints no t_start_us and names the outputs below the band at typical and slow (scratch runs nostart_typical and nostart_slow). |
+| well_fwd above 0.3 V at ten of the 16 startup points (0.40-0.66 V, CI run of commit 2c9e0ef), and 0.626 V at typical, 1.32 V, 0.5 mA once the calibration's repair was in (run v1, startup bench at typical). | At every such point the first PH1 pulse started as HOLD fell and lasted the full 22-24 ns into the empty flying capacitors: HOLD falls about 2 ns after a CLK rise, and the PWM comparator's latch had been set on that rise, with COMP (pulled only to 0.11-0.14 V during HOLD) just above the ramp's resting base. Whether it set was a race of millivolts, which the repair's small changes on COMP had turned at typical. | The ramp and the comparator take their clock through a latch that passes HOLD only while CLK is low (HOLDS, sg13g2_dllrq_1, and the ramp's gate), so the first cycle after HOLD starts on a whole CLK rise: first pulses 0.5-0.9 ns, well_fwd 0.29 V at typical, 1.32 V, 0.5 mA and 0.23 V at fast, 1.32 V, 0.5 mA (scratch copies of the startup deck, runs race/typ132 and race/fast132), and at most 0.30 V at 15 of the 16 points (run v5). |
+| phase_overlap 1.1-1.8 ns at every startup point (run v5): C2B's HOLD clamp against S2b and S2c just after HOLD fell. | The clamp's gate came from the delayed HOLD through three stages (hdl, hldd, hldl), 5.6 ns after HOLD fell at slow_hot; S2b and S2c closed from 3.9 ns. | The clamp's gate is a NOR of the plain and the delayed HOLD (hdg), which falls 2.5 ns after HOLD at slow_hot: overlap 0 ns to 3.6 us at slow_hot, 1.08 V, 0.5 mA (scratch copy of the startup deck, run race/sh108b). |
