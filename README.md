@@ -130,167 +130,59 @@ loads; every whole-converter row), the schematic (the blocks' own benches: offse
 bias, divider), the model, the logic's RTL in Icarus and the routed logic (OpenROAD).
 
 Each whole-converter run uses one core, and signoff runs eight at a time on this machine's 8
-cores. CPU time of each run in the CI run of commit 2c9e0ef, as the commands print it (user and
+cores. CPU time of each run in the CI run of commit 0b17a6b, as the commands print it (user and
 system time of the command and the ngspice, iverilog and vvp runs it waited for):
 
 | bench | runs | CPU minutes each | CPU minutes in all |
 |---|---|---|---|
-| startup (10 us from enable; xtrtol 7) | 17 | 9.9-13.8; slow, 1.08 V, 0.5 mA 14.2 (KLU found no operating point; rerun with Sparse 1.3) | 210.4 |
-| line (8 us from near the settled point, tie-cell view of the logic, then the model's blocks and step) | 4 | 14.7-16.3 | 62.5 |
-| loadstep (7.5 us from near the settled point) | 1 | 11.9 | 11.9 |
-| clockloss (4 us from near the settled point) | 1 | 4.3 | 4.3 |
-| model (block benches, then the model in Icarus) | 4 | 2.4-3.1 | 10.9 |
-| offset, divider_match (30 seeds each), ota_ac, bias (four corners each), logic | 69 | under 1 (wall) | |
+| startup (10 us from enable; xtrtol 7) | 17 | 11.7-15.0; slow_hot, 1.32 V, 0.1 mA 14.6 (KLU found no operating point; rerun with Sparse 1.3) | 231.5 |
+| line (8 us from near the settled point, tie-cell view of the logic, then the model's blocks and step) | 4 | 13.0-14.8 | 55.6 |
+| loadstep (7.5 us from near the settled point) | 1 | 11.3 | 11.3 |
+| clockloss (4 us from near the settled point) | 1 | 4.0 | 4.0 |
+| model (block benches, then the model in Icarus) | 4 | 1.8-2.1 | 7.7 |
+| offset, divider_match (30 seeds each), ota_ac, bias, por (four corners each), logic | 73 | under 1 (wall) | |
 | flow (OpenROAD) | 1 | 1 (wall) | |
-| faults (4 planted in copies; the model fault twice at four corners) | 4 | 304 s of wall time in all | |
-| the drawn core's configuration (DRC, LVS, extraction, open-loop runs, its fault), beside the first | 1 | 560 s of wall time in all | |
+| faults (4 planted in copies; the model fault twice at four corners) | 4 | 240 s of wall time in all | |
+| the drawn core's configuration (DRC, LVS, extraction, open-loop runs, its fault), beside the first at nice 10 | 1 | 2140 s of wall time in all | |
 
-In all the whole `.ci/run` took 354.6 CPU-minutes (bash's `times` over its children, printed
-at its end) and 2921 s of wall time, with nothing else on the cores; `signoff run` of
-orange-lift took 2909 s of it. No startup or line point reran at trtol 1. That is over the
-budget of 240 CPU-minutes and over the ceiling of 45 minutes of wall time (`signoff/pending`,
-sim_cost). The same decks ran at different speeds on this machine during the day: the CI run
-of commit 790ef61 (387.4 CPU-minutes, 3267 s) took 840 CPU-seconds for the 74,763 time points
-of the startup run at typical, 1.08 V, 0.5 mA, where that of commit a7c6afe took 644 for 74,759
-and this one 712. Since the CI run of commit 6b2c6d0 (984 CPU-minutes, 138 minutes of wall
-time) the runs use ngspice's analog truncation tolerance: the startup bench with xtrtol 7, the
-line, loadstep and clock-loss benches with a tie-cell view of the settled logic, after 5 fF
-wire loads on the doubler's, the PWM comparator's and the dead-time generator's short nets
-ended the collapses that had stopped such runs (doc/failures.md, sections 9 and 10). The
-levers left are segment B off where A suffices and a start-up that settles sooner.
-
-The plot below shows one start-up: calibration ends at 3.0 us, soft-start follows, and the
-output settles in regulation.
-
-![Start-up at slow, 1.08 V, 0.5 mA](doc/plots/startup_slow_1v08_0m5.png)
-
-The plot was made by `python3 -m orange_lift.plots startup` from the startup.raw of the CI run
-of commit 2c9e0ef (extracted core, slow, 1.08 V, 0.5 mA).
-
-## 3. Using it
-
-Set-up, from a clone with the kit in `$PDK_ROOT`:
-
-```
-python3 -m pip install -r requirements.txt
-make build test
-```
-
-`make build` compiles the logic for Icarus, draws the power core (`layout/power_core.py`),
-extracts it (`signoff extract signoff/power_core.toml power_core`, Magic's netlist with one
-device a finger and one cap_cmim a unit) and merges that netlist into
-`build/merged/power_core.spice` (`orange_lift/merge.py`: parallel fingers of equal terminals,
-model and length joined, the MIM units of each capacitor as one array, every parasitic
-capacitor kept), the view of the core that every whole-converter bench simulates.
-
-The test command is `make test` (the pytest suite of the measurement code). `make sim
-CORNER=typical` runs the whole converter's startup bench at one corner, `make mc SEEDS=30`
-the offset bench over 30 mismatch seeds, and `make signoff` the whole sign-off.
-
-Sign-off needs the tool `signoff` (installed on the project's machines, `signoff help`). It
-judges every row of the specification from the project's benches; its last line is the
-verdict, and only SIGNOFF PASS means signed off. Rows still open are listed, each with its
-reason, in `signoff/pending`. `.ci/run` builds, runs the tests and runs `signoff run` on
-every configuration in `signoff/`.
-
-`make tables` sweeps sg13_lv and sg13_hv devices in ngspice at the four corners (gm/ID,
-intrinsic gain, fT, on-resistance, a fan-out-of-4 inverter delay) into `build/tables/`, and
-`make size` computes from them the sizes of the error amplifier, the PWM comparator and the
-power switches into `spice/sizes.spice` and the cells' copies. `make layout` draws the power
-core (`layout/power_core.py`, gdstk with the kit's PCells) into `build/gds/power_core.gds` and
-runs `signoff run signoff/power_core.toml` (DRC, LVS, capacitance extraction, the core's
-open-loop output resistance, the planted layout fault).
-
-`make flow` runs `rtl/cal_ctrl.sv` through the kit's stock OpenROAD-flow-scripts (ihp-sg13g2,
-sg13g2_stdcell) into `build/flow/` by `flow/run.py`, times the routed block at the slow and fast
-Liberty corners with a 5% derate and draws `doc/plots/cal_ctrl_layout.png` (`doc/flow.md`).
-`make logic` runs cal_ctrl's self-checking Icarus bench around the error amplifier's model
-(`benches/logic/`). `make model` compiles the real-number model (`model/orange_lift.sv`) with
-default values. The `model` bench (`orange_lift/model.py`) runs the block benches in
-`benches/model/` at the corner (switch resistances, capacitances, ramp slope, comparator delay,
-OTA gain and bandwidth), then the model: a 200 kHz tone on VIN for the rejection and tones
-injected between VOUT and the divider for the loop's phase margin. The `line` bench
-(`benches/line_run.py`) runs the transistor line step and then the model's same step, and
-prints line_err_pct. `make model-sweeps` runs the model bench at typical and then the model over
-VIN, load and a VIN tone's frequency, and reads the calibration residuals from the logic bench
-(`orange_lift/sweeps.py`, `doc/model_sweeps.md`).
-
-## 4. The drawn power core
-
-The power stage as the specification names it (switches, level shifters, drivers, C1 and C2)
-is drawn by `layout/power_core.py`: 775.2 x 493.6 um = 0.383 mm2, of which the two 5 x 5
-arrays of 73 um cap_cmim units take about 0.284 mm2. Switch segments are common-centroid
-(B1 A B2) between their final drivers; every port is labelled on Metal3. LVS matches and
-the kit's DRC deck is clean but for the recommended MIM density rule MIM.gR (400 pF of
-flying capacitance needs 0.267 mm2 of MIM against 0.175 mm2 recommended per chip; listed in
-`signoff/pending`). The extracted core's open-loop output resistance at 1.08 V, 45% PH1 is
-920.8 / 1103.1 / 1142.8 / 819.3 ohm at typical / slow / slow_hot / fast (limit 1200; extracted layout; the power
-core's configuration in the CI run of commit 2c9e0ef).
-
-Every whole-converter bench (startup, line, loadstep, clock loss) and the model's core bench
-simulate the drawn core. `make build` extracts it with `signoff extract` (Magic: 379 MOS, one a
-finger, 50 cap_cmim units and their parasitic capacitors) and `orange_lift/merge.py` joins the
-parallel fingers of equal terminals, model and length (w, ng and the junction areas add; drain
-and source in either order) and the units of each capacitor: 149 MOS and 2 capacitor arrays,
-every parasitic capacitor kept. That netlist is power_core's `extracted` view in
-`signoff/orange-lift.toml`; signoff's LVS matches it against the schematic, and the schematic's
-estimated wire loads leave the runs (`build/spice/power_core.spice` is the schematic without
-them). The other blocks keep their schematics with estimated wire loads.
-
-One point side by side, startup bench, typical, both runs at the same time on this machine
-(commit a7c6afe; runs s8-typ, the extracted core, and s8-sch-typ, a scratch configuration that
-names only power_core's schematic with its estimated wire loads):
-
-| figure at typical, 1.08 V, 0.5 mA | extracted core | schematic core |
-|---|---|---|
-| VOUT mean (V) | 2.4967 | 2.4997 |
-| ripple (mVpp) | 44.05 | 42.68 |
-| t_start (us) | 4.97 | 4.87 |
-| peak device voltage (V) | 2.673 | 2.733 |
-| largest forward junction bias (V) | 0.138 | 0.233 |
-| drift across the window (mV) | 3.44 | 2.69 |
-| VIN current (mA) | 2.270 | 2.233 |
-| CPU seconds of the run | 655 | 664 |
-
-Over the five typical points the two differ by 1.5-3.0 mV in VOUT, by at most 1.5 mVpp in
-ripple and by 0.1-0.2 us in t_start; the no-load current at 1.2 V is 0.7796 mA extracted
-against 0.7802 mA on the schematic. The schematic core's run at 1.32 V, 0.1 mA stopped at
-xtrtol 7 (3.526 us) and reran at trtol 1 (1246 CPU-seconds); the extracted core's ran through
-(674). With its fingers and units merged and the decks solved by KLU (doc/failures.md, section
-10) the drawn core's runs cost about what the schematic's do.
-
-![Drawn power core](doc/plots/power_core_layout.png)
-
-The picture is made by `layout/power_core.py --png`.
+In all the whole `.ci/run` took 357.7 CPU-minutes (bash's `times` over its children, printed
+at its end) and 3126 s of wall time, with nothing else on the cores; `signoff run` of
+orange-lift took 3117 s of it. That is over the budget of 240 CPU-minutes and over the ceiling
+of 45 minutes of wall time (`signoff/pending`, sim_cost). The 23 whole-converter runs need
+three waves of eight runs on 8 cores, and the power-on reset, the decision chain and the
+delayed HOLD added devices to each (a startup run 790-897 CPU-seconds at typical and slow,
+against 775-973 in the CI run of commit 2c9e0ef, 2787 s of wall time in that of commit
+3224374). The same decks ran at different speeds on this machine during the day: the CI run
+of commit 790ef61 took 840 CPU-seconds for the 74,763 time points of the startup run at
+typical, 1.08 V, 0.5 mA, where that of commit a7c6afe took 644 for 74,759. The levers left are
+segment B off where A suffices, a start-up that settles sooner and fewer whole-converter runs.
 
 ## 5. Open items
 
 Every unmet row and every part not built yet is in `signoff/pending` with its reason, and CI
-prints that list. In short (figures from the CI run of commit 2c9e0ef, extracted core):
-- Efficiency at typical (45.0% against 50%) waits for segment selection, which is built as a
+prints that list. In short (figures from the CI run of commit 0b17a6b, extracted core):
+- Efficiency at typical (44.8% against 50%) waits for segment selection, which is built as a
   block but not in the top. Ripple meets its limit at every corner, in the startup window
-  (44.9-53.2 mVpp at 0.5 mA) and in the line run before and after its steps (33.6-53.4 mVpp,
+  (39.6-51.1 mVpp at 0.5 mA) and in the line run before and after its steps (34.1-52.2 mVpp,
   row line_ripple).
-- S2c's junction at C2T is forward biased by up to 0.66 V in the first cycles after HOLD
-  (row well_fwd; 10 of 16 points above 0.3 V: every slow and fast point and slow_hot at
-  1.08 V).
-- The output still moves by 15.4 mV across the startup window at slow, 1.32 V, 0.1 mA and by
-  10.4 mV at slow_hot, 1.32 V (row drift, limit 10 mV); no mend has been tried yet.
-- The model's loop phase margin meets 45 degrees at every corner (60.4-71.2), and no loop
-  point oscillates at half the clock (row loop_osc). The model's line step is 11.0-20.5% off
-  the transistors' at typical, slow_hot and fast and 37.3% at slow (model_agree). The planted
-  model fault (the ramp resistor at twice its length) is not caught as signoff asks against
-  either row: with the drawn core's parameters the patched loop's gain scatters at 1.32 V,
-  0.1 mA, so the model bench fits no margin there and stops (two listed misses). The VIN
-  rejection on the model is 12.5-18.8 dB against the stretch 26.
-- The calibration ends one code from the nearest near a decision threshold (logic_fail, and
-  28 of 30 schematic seeds, though vos_cal meets its limit); a repair with an auto-zeroed
-  decision inverter (branch cal) was run at typical only and is not in this design yet.
-- Not built from the review of the drawn core: the clock's return after a stop (LOSS does not
-  reset the logic), a power-on reset, a bias bench that fails a reference that never starts,
-  and break-before-make entry into HOLD (`signoff/pending`: clock_return, power_on_reset,
-  bias_bench, hold_entry).
-- CI costs 354.6 CPU-minutes against 240 and 2921 s of wall time against 45 minutes
+- S2c's junction at C2T is forward biased by up to 0.42 V in the first cycles after HOLD at
+  fast and slow, 1.08 V (row well_fwd; 3 of 16 points above 0.3 V, from 10 before the first
+  cycle after HOLD began on a whole clock rise).
+- The output still moves by up to 11.3 mV across the startup window at slow and slow_hot,
+  1.32 V (row drift, limit 10 mV); no mend has been tried yet.
+- The model's loop phase margin meets 45 degrees at every corner (60.3-71.0), and no loop
+  point oscillates at half the clock (row loop_osc). The model's line step is 9.2-17.9% off the
+  transistors' at typical, slow_hot and fast and 35.9% at slow (model_agree). The planted
+  model fault is caught against loop_pm; against loop_osc the patched model bench stops at
+  two corners (a listed miss). The VIN rejection on the model is 12.4-19.4 dB against the
+  stretch 26.
+- The calibration ends on the nearest code in 25 of 30 schematic seeds and one code away in
+  five, where the trim DAC's mismatch makes a local step differ from one LSB (row cal_nearest);
+  the logic bench ends all 346 cases on the nearest code.
+- The clock's return is built in the logic (a lost clock resets it) but no transistor run
+  restarts the clock yet (clock_return). At slow_hot the error amplifier reaches 60 dB of gain
+  only above the power-on reset's 1.03 V ceiling (por_gain).
+- CI costs 357.7 CPU-minutes against 240 and 3126 s of wall time against 45 minutes
   (sim_cost). The drawn core misses the kit's recommended MIM density.
 - `signoff run --release` has not been run.
 

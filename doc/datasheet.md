@@ -263,13 +263,14 @@ drawn core alone exceeds it; that is listed in `signoff/pending` (power_core:drc
 ## 9. Open items
 
 Every figure not yet met and every part not built yet is listed in `signoff/pending`, with its
-reason, and printed by CI. In short (CI run of commit 2c9e0ef, extracted core): the efficiency
-at typical (45.0% against 50%) waits for segment selection in the top; a power switch's
-junction (S2c at C2T) is forward biased by up to 0.66 V in the first cycles after HOLD (row
-well_fwd); the output still moves by up to 15.4 mV across the startup bench's window at slow,
-1.32 V and by 10.4 mV at slow_hot, 1.32 V (row drift, limit 10 mV); the model's line step is
-37% off the transistors' at slow (model_agree), its VIN rejection misses the stretch goal, and
-the planted model fault is not caught as signoff asks; the calibration ends one code from the
-nearest near a decision threshold; the clock's return, a power-on reset and break-before-make
-entry into HOLD are not built; the MIM total exceeds the kit's recommended density; a CI run
-costs more than its CPU budget and its wall-time ceiling.
+reason, and printed by CI. In short (CI run of commit 0b17a6b, extracted core): the efficiency
+at typical (44.8% against 50%) waits for segment selection in the top; a power switch's
+junction (S2c at C2T) is forward biased by up to 0.42 V in the first cycles after HOLD at
+1.08 V, at 3 of the 16 startup points (row well_fwd); the output still moves by up to 11.3 mV
+across the startup bench's window at slow and slow_hot, 1.32 V (row drift, limit 10 mV); the
+model's line step is 36% off the transistors' at slow (model_agree) and its VIN rejection
+misses the stretch goal; the calibration ends one code from the nearest in 5 of 30 schematic
+seeds (row cal_nearest); no transistor run restarts the clock after a loss yet; at slow_hot
+the error amplifier reaches 60 dB of gain only above the power-on reset's ceiling; the MIM
+total exceeds the kit's recommended density; a CI run costs more than its CPU budget and its
+wall-time ceiling.
