@@ -26,10 +26,11 @@ XM2 VIN IB VIN VIN sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XD IB IB VIN VIN sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM1 VIN IB VIN VIN sg13_lv_pmos w=40.1u l=1u ng=10 as=8.1804p ad=6.817p ps=52.2u pd=43.5u
 .ends ld_cmp
-* sawtooth: diode, OTA tail
+* sawtooth: diode, the tail's mirror and the 4 uA base source
 .subckt ld_saw IB VIN
 XD IB IB VIN VIN sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM1 VIN IB VIN VIN sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2 VIN IB VIN VIN sg13_lv_pmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=7.36u pd=5.36u
 .ends ld_saw
 * dead_time: diode, its two 6 uA starved pull-ups as one, 5 fF
 .subckt ld_dt IB VIN

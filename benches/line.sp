@@ -1,4 +1,5 @@
-orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter on transistors
+orange-lift line: efficiency and a 120 mV VIN step and back, whole converter on transistors
+* Runs at 1.08, 1.2 and 1.32 V: the step goes up from 1.08 and 1.2 V and down from 1.32 V.
 * Starts near the settled point at 0.5 mA instead of from enable: calibration and soft-start,
 * which the startup bench covers, are over before the VIN step, and the logic only holds its
 * outputs there (hold 0, cal 0, trim code, ss_go 1, ready 1).
@@ -14,10 +15,11 @@ orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter 
 *   CI run of commit dd16eda). Both regimes persisted at the same point in these runs.
 * - Initial conditions near the settled state at t = 0 (CLK low, PH2 on): VOUT, the flying
 *   capacitors' plates as stacked in PH2, VBOOT, COMP, the soft-start ramp node at its end,
-*   the clock monitor's timer; the operating point solves the rest with them held.
+*   the clock monitor's timer; the operating point solves the rest with them held. COMP starts
+*   at its settled level for the corner and supply (benches/settled_run.py).
 * - 0.5 us of settling (the cycle-mean output is within 1 mV of its level after 0.4 us at typical
 *   and slow, runs l-typ and l-slow), the efficiency window 0.5-2.0 us (the reference for the step
-*   is its last 1 us), the step up at 2.0 us and down at 5.0 us, each followed by 3 us: the limit
+*   is its last 1 us), the step at 2.0 us and back at 5.0 us, each followed by 3 us: the limit
 *   on line_rec.
 * Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-12, ngspice's trtol 7; time steps
 * set by the truncation error and 0.2 ns. 100 Newton iterations a time point and the 0.2 ns
@@ -30,7 +32,9 @@ orange-lift line: efficiency and a 120 mV VIN step up and back, whole converter 
 * less CPU (typical, 1.08 V, 0.5 mA, 5 us of this deck: 339 against 401 s, VOUT within 0.43 mV),
 * and at slow, 1.08 V, 0.1 mA source stepping finds the operating point with either, where an
 * earlier schematic had stopped KLU there (doc/failures.md, section 10).
-.param iload=5e-4 line_step=0.12 t_up=2u t_down=5u clk_pulses=0
+.param iload=5e-4 t_up=2u t_down=5u clk_pulses=0
+* 120 mV up and back, or down and back where up would leave the supply range (1.32 V)
+.param line_step={vdd + 0.12 > 1.3201 ? -0.12 : 0.12}
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
 .include $ROOT/benches/cal_logic_settled.spice

@@ -7,18 +7,21 @@
    signoff's header and cell netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the kit's standard
    cells and the project's root in place of $ROOT. benches/line.py reads its waveforms. A run
    that ngspice stops runs again with the logic's XSPICE view (below), and a note says so.
-2. The model's parameter benches run at the same corner, and the model runs the same step.
+2. At 1.2 V, the supply at which the specification compares the model with the transistors,
+   the model's parameter benches run at the same corner and the model runs the same step.
 3. line_err_pct compares the two peak deviations.
 """
 
+import os
 import sys
 from pathlib import Path
 
-from benches import line
+from benches import line, settled_run
 from orange_lift import bench, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "line.sp"
+MODEL_VDD = 1.2
 
 
 # Where ngspice stops the tie-cell run with 'timestep too small' (fast: doc/failures.md,
@@ -37,7 +40,8 @@ def run_transistors():
     fallback = [(old.replace("$ROOT", str(ROOT)), new.replace("$ROOT", str(ROOT)))
                 for old, new in XSPICE_VIEW]
     return model.run_with_fallback(DECK, "line", fallback,
-                                   "the logic's XSPICE view (d_cosim, trtol 1)", line.figures)
+                                   "the logic's XSPICE view (d_cosim, trtol 1)", line.figures,
+                                   (settled_run.settled_start(),))
 
 
 def run_model():
@@ -50,6 +54,10 @@ def run_model():
 
 def figures():
     result = run_transistors()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not abs(vdd - MODEL_VDD) < 1e-6:
+        print(f"note: the model's line step runs at {MODEL_VDD} V only, not at {vdd} V")
+        return result
     model_mv = run_model()
     result["model_line_dev_mv"] = model_mv
     if result["line_dev_mv"] <= 0:

@@ -8,7 +8,7 @@ orange-lift pwm_cmp: PWM comparator delay and supply current
 .include sg13g2_stdcell.spice
 .param vcomp=0.35
 .param base=0.1
-.param peak={0.1 + 0.5 * vdd / 1.2}
+.param peak={0.1 + 0.5 * (vdd - 0.8) / 0.4}
 .param below={vcomp - 0.1}
 .param above={vcomp + 0.01}
 

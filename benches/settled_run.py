@@ -9,20 +9,52 @@ deck has no XSPICE device, so ngspice keeps its analog trtol; a run that ngspice
 """
 
 import importlib
+import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from orange_lift import bench, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("loadstep", "clockloss")
+SETTLED_INCLUDE = f".include {ROOT}/benches/settled.spice"
+
+# COMP's settled level at 0.5 mA by corner and supply, in V: where COMP and the type-II
+# network's node start (benches/settled.spice). A start 20-40 mV off leaves the output moving by
+# 3-10 mV/us for the whole run while the network's integrator charges.
+SETTLED_COMP = {
+    "typical": {1.08: 0.219, 1.2: 0.188, 1.32: 0.163},
+    "slow": {1.08: 0.217, 1.2: 0.172, 1.32: 0.138},
+    "slow_hot": {1.08: 0.270, 1.2: 0.228, 1.32: 0.200},
+    "fast": {1.08: 0.185, 1.2: 0.162, 1.32: 0.137},
+}
+
+
+def comp_start():
+    """COMP's start at this corner and supply, interpolated between the table's supplies."""
+    corner, supply = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_VDD")
+    if corner not in SETTLED_COMP or not supply:
+        raise measure.MeasureError(f"no settled COMP level for corner {corner}")
+    levels = SETTLED_COMP[corner]
+    vdd = float(supply)
+    if not min(levels) - 1e-6 <= vdd <= max(levels) + 1e-6:
+        raise measure.MeasureError(f"no settled COMP level at {vdd} V")
+    supplies = sorted(levels)
+    return float(np.interp(vdd, supplies, [levels[key] for key in supplies]))
+
+
+def settled_start():
+    """The replacement that puts COMP's start level ahead of benches/settled.spice."""
+    return (SETTLED_INCLUDE, f".param comp_start={comp_start():.4f}\n{SETTLED_INCLUDE}")
 
 
 def run(name):
     source = ROOT / "benches" / f"{name}.sp"
     figures = importlib.import_module(f"benches.{name}").figures
     try:
-        deck = model.signoff_deck(model.folder() / f"{name}_tran.sp", model.transistor_deck(source),
+        deck = model.signoff_deck(model.folder() / f"{name}_tran.sp", model.transistor_deck(source, (settled_start(),)),
                                   cells=True)
         stop = model.run_converter(deck, name)
     except model.BenchError as error:

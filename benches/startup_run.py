@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------------------------------
 # startup_run.py  startup bench: the deck at ngspice's analog trtol, rerun at XSPICE's on a stop
 # ------------------------------------------------------------------------------------------
-"""Command bench `startup`.
+"""Command benches `startup` and, with the argument `late`, `startup_late`.
 
-benches/startup.sp runs at this corner with signoff's header and cell netlist, the kit's
+benches/startup.sp (benches/startup_late.sp) runs at this corner with signoff's header and cell netlist, the kit's
 standard cells and the project's root in place of $ROOT, at xtrtol 7 (ngspice's analog
 default). Where ngspice stops that run with 'timestep too small' (fast, 1.32 V: a truncation
 collapse at a switching edge, doc/failures.md, section 9), the same deck runs again at
@@ -19,16 +19,21 @@ from benches import startup
 from orange_lift import bench, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "startup.sp"
+DECKS = {"": "startup", "late": "startup_late"}
 
 
-def main():
+def main(argv):
+    variant = argv[1] if len(argv) > 1 else ""
+    if len(argv) > 2 or variant not in DECKS:
+        print("usage: python3 -m benches.startup_run [late]", file=sys.stderr)
+        return 2
+    deck = ROOT / "benches" / f"{DECKS[variant]}.sp"
     status = bench.main(lambda: model.run_with_fallback(
-        DECK, "startup", [("xtrtol=7", "xtrtol=1")], "XSPICE's trtol of 1 (xtrtol=1)",
+        deck, DECKS[variant], [("xtrtol=7", "xtrtol=1")], "XSPICE's trtol of 1 (xtrtol=1)",
         startup.figures))
     print(f"note: {model.cpu_seconds():.0f} s of CPU in this command and its ngspice runs")
     return status
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

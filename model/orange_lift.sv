@@ -19,7 +19,8 @@ module orange_lift_model #(
     parameter real C1_PLATE  = 1.8e-12,   // bottom plate, on C1B
     parameter real C2_PLATE  = 1.8e-12,   // bottom plate, on C2B
     parameter real COUT      = 500.5e-12, // with its top plate and the divider's wiring
-    parameter real SEG_A     = 0.35,      // segment A's share of each switch's width
+    parameter real SEG_A_PH1 = 0.35,      // segment A's share of PH1's conductance, core bench
+    parameter real SEG_A_PH2 = 0.35,      // and of PH2's
     // sawtooth, from its bench
     parameter real RAMP_BASE_V     = 0.1,
     parameter real RAMP_SLOPE_PER_V = 16.7e6, // V/s per volt of VIN at VDD_BENCH, both segments
@@ -43,17 +44,19 @@ module orange_lift_model #(
     parameter real R_BOTTOM  = 320.0e3,
     parameter real C_FF      = 0.315e-12,
     parameter real R_F       = 510.0e3,
-    parameter real C_F       = 4.0e-12,
+    parameter real C_F       = 1.0e-12,
+    parameter real PRESET_FRAC = 0.171,   // NRF's preset while CAL, of VIN (the clamp divider's tap)
     parameter real C_P       = 0.3e-12,
     parameter real C_FB      = 55.0e-15,  // VFB, INN and NF wiring
     // soft-start
     parameter real I_SS_A    = 2.0e-6,
     parameter real T_SS_S    = 2.5e-6,
-    // segment select: modelled, off. The top as built ties SEGB high (both segments on) until
-    // the hysteretic comparator exists; SEG_SELECT = 1 toggles B on COMP between these levels.
-    parameter bit  SEG_SELECT = 1'b0,
-    parameter real SEG_ON_FRAC  = 0.30,   // COMP above this share of the ramp's span: B on
-    parameter real SEG_OFF_FRAC = 0.12,   // below this: B off
+    // segment select: B off while the filtered VIN lies above SEG_VIN_OFF, back on below
+    // SEG_VIN_ON (seg_select's thresholds, from its bench), once READY (64 clocks after SS_GO)
+    parameter bit  SEG_SELECT  = 1'b1,
+    parameter real SEG_VIN_OFF = 1.26,
+    parameter real SEG_VIN_ON  = 1.23,
+    parameter real SEG_TAU_S   = 9.8e-6,  // the select's input filter (4.9 Mohm x 2 pF)
     parameter real STEP_S    = 100.0e-12
 ) (
     input  real        vin,
@@ -80,6 +83,7 @@ module orange_lift_model #(
     output logic       dec
 );
   localparam real STEP_NS = STEP_S * 1.0e9;
+  localparam int READY_CLOCKS = 64;  // cal_ctrl raises READY this many clocks after SS_GO
 
   // ---- error amplifier: steps at whole multiples, this block half a step later ---------------
   // The logic bench calibrates; the converter's runs start from a trimmed offset, so COMP is
@@ -97,6 +101,8 @@ module orange_lift_model #(
   real v_nrf;
   real i_ss;
   real t_ss_go;               // SS_GO's rise
+  real vin_seg;                // VIN through the segment select's filter
+  logic vin_high;              // the select's state
   real conduct1, conduct2;
   real slope;
   real vin_ramp;               // VIN as the sawtooth's current follows it
@@ -115,7 +121,8 @@ module orange_lift_model #(
     vout = 0.0; vfb = 0.0; comp_old = 0.0; vout_divider_old = 0.0; ramp = RAMP_BASE_V; q_in = 0.0;
     vc1 = 0.0; vc2 = 0.0; v_nrf = 0.0;
     clk = 1'b0; ph1 = 1'b0; ph2 = 1'b0; segb = 1'b1; latch = 1'b0;
-    t_rise = -1.0; x_prev = -1.0; t_ss_go = -1.0; vin_ramp = -1.0;
+    t_rise = -1.0; x_prev = -1.0; t_ss_go = -1.0; vin_ramp = -1.0; vin_seg = -1.0;
+    vin_high = 1'b0;
     ph1_on = 1.0; ph1_off = 0.0; ph2_on = 1.0; ph2_off = 0.0;
     #(0.5 * STEP_NS);
     forever begin
@@ -198,7 +205,7 @@ module orange_lift_model #(
     ph2 = conduct2 > 0.0;
     if (conduct1 > 0.0) begin
       // PH1: C1 and C2 each from VIN through two switches
-      tau = (R_PH1 + R_PH1_PER_V * (vin - VDD_BENCH)) / (segb ? 1.0 : SEG_A);
+      tau = (R_PH1 + R_PH1_PER_V * (vin - VDD_BENCH)) / (segb ? 1.0 : SEG_A_PH1);
       dv  = (vin - vc1) * (1.0 - $exp(-conduct1 / (tau * C1)));
       vc1 = vc1 + dv;
       q_in = q_in + C1 * dv;
@@ -208,7 +215,7 @@ module orange_lift_model #(
     end
     if (conduct2 > 0.0) begin
       // PH2: VIN, C1, C2 in series into VOUT through three switches
-      tau      = (R_PH2 + R_PH2_PER_V * (vin - VDD_BENCH)) / (segb ? 1.0 : SEG_A);
+      tau      = (R_PH2 + R_PH2_PER_V * (vin - VDD_BENCH)) / (segb ? 1.0 : SEG_A_PH2);
       c_series = 1.0 / (1.0 / C1 + 1.0 / C2 + 1.0 / COUT);
       v_loop   = vin + vc1 + vc2 - vout;
       dq       = c_series * v_loop * (1.0 - $exp(-conduct2 / (tau * c_series)));
@@ -238,12 +245,13 @@ module orange_lift_model #(
 
     // ---- VFB: divider, Cff, and the type-II network to COMP -------------------------------------
     // (Cff + Cp + Cfb) dVfb = Cff dVout + Cp dComp + (divider, soft-start and Rf currents) dt,
-    // and Cf (dVnrf - dVfb) = (COMP - Vnrf) / Rf dt. While CAL, NF sits on VREF and NRF on GND.
+    // and Cf (dVnrf - dVfb) = (COMP - Vnrf) / Rf dt. While CAL, NF sits on VREF and NRF on
+    // PRESET_FRAC VIN.
     if (cal) begin
       i_fb  = i_top - vfb / R_BOTTOM + i_ss;
       d_vfb = (C_FF * d_vout + STEP_S * i_fb) / (C_FF + C_FB);
       vfb   = vfb + d_vfb;
-      v_nrf = vfb - vref;
+      v_nrf = vfb - vref + PRESET_FRAC * vin;
     end else begin
       i_fb  = i_top - vfb / R_BOTTOM + i_ss + (comp - v_nrf) / R_F;
       d_vfb = (C_FF * d_vout + C_P * d_comp + STEP_S * i_fb) / (C_FF + C_P + C_FB);
@@ -251,13 +259,12 @@ module orange_lift_model #(
       vfb   = vfb + d_vfb;
     end
 
-    // ---- segment select ------------------------------------------------------------------------
-    if (SEG_SELECT) begin
-      if (!segb && comp > RAMP_BASE_V + SEG_ON_FRAC * RAMP_SLOPE_PER_V * vin * 0.5 * T_CLK_S)
-        segb = 1'b1;
-      else if (segb && comp < RAMP_BASE_V + SEG_OFF_FRAC * RAMP_SLOPE_PER_V * vin * 0.5 * T_CLK_S)
-        segb = 1'b0;
-    end
+    // ---- segment select --------------------------------------------------------------------------
+    if (vin_seg < 0.0) vin_seg = vin;
+    else vin_seg = vin_seg + (vin - vin_seg) * (1.0 - $exp(-STEP_S / SEG_TAU_S));
+    if (!vin_high && vin_seg > SEG_VIN_OFF) vin_high = 1'b1;
+    else if (vin_high && vin_seg < SEG_VIN_ON) vin_high = 1'b0;
+    segb = !(SEG_SELECT && vin_high && t1 - t_ss_go >= READY_CLOCKS * T_CLK_S);
   endtask
 
 endmodule

@@ -17,7 +17,8 @@ module orange_lift_tb;
   parameter real T_CMP_S = 1.5e-9, T_PH1_EXTRA_S = 0.0, T_DRIVE_S = 3.0e-9;
   parameter real A0_DB = 70.0, GBW_HZ = 30.0e6, P2_HZ = 67.0e6;
   parameter real R_TOP = 680.0e3, R_BOTTOM = 320.0e3, C_FF = 0.315e-12;
-  parameter real R_F = 510.0e3, C_F = 4.0e-12, C_P = 0.3e-12;
+  parameter real R_F = 510.0e3, C_F = 1.0e-12, C_P = 0.3e-12;
+  parameter real SEG_A_PH1 = 0.35, SEG_A_PH2 = 0.35, SEG_VIN_OFF = 1.26, SEG_VIN_ON = 1.23;
   parameter real STEP_S = 100.0e-12;
 
   localparam real PI = 3.14159265358979;
@@ -36,7 +37,8 @@ module orange_lift_tb;
       .VDD_BENCH(VDD_BENCH), .T_CMP_S(T_CMP_S), .T_PH1_EXTRA_S(T_PH1_EXTRA_S),
       .T_DRIVE_S(T_DRIVE_S), .A0_DB(A0_DB), .GBW_HZ(GBW_HZ), .P2_HZ(P2_HZ),
       .R_TOP(R_TOP), .R_BOTTOM(R_BOTTOM), .C_FF(C_FF), .R_F(R_F), .C_F(C_F), .C_P(C_P),
-      .STEP_S(STEP_S)
+      .SEG_A_PH1(SEG_A_PH1), .SEG_A_PH2(SEG_A_PH2), .SEG_VIN_OFF(SEG_VIN_OFF),
+      .SEG_VIN_ON(SEG_VIN_ON), .STEP_S(STEP_S)
   ) dut (
       .vin(vin), .vref(vref), .rload(rload), .vinj(vinj), .vos(vos), .hold(hold), .cal(cal),
       .ss_go(ss_go), .trim(trim), .vout(vout), .vfb(vfb), .comp(comp), .vout_divider(vout_divider),

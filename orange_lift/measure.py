@@ -14,6 +14,10 @@ class MeasureError(Exception):
     """A waveform or netlist that can't be measured."""
 
 
+class ScatterError(MeasureError):
+    """A loop gain that scatters about its fitted line: no phase margin can be read from it."""
+
+
 # ---- Waveform files ------------------------------------------------------------------------
 
 def read_raw(path):
@@ -149,6 +153,34 @@ def settle_time(starts, means, period, final, tolerance, t_ref):
     last = outside[-1]
     end = starts[last] + period
     return float(max(end - t_ref, 0.0)), bool(last < starts.size - 1)
+
+
+def settled_level(starts, means, t_start, t_end, still=3e-3):
+    """Settled level of a cycle-mean tail: the mean over [t_start, t_end], where it has settled.
+
+    The window is cut in three equal parts. The tail has settled when the mean of its last part
+    lies within `still` of the mean of its first; a tail that still moves by more has no settled
+    level that this window can give, and MeasureError says by how much it moves.
+    """
+    starts = np.asarray(starts, dtype=float)
+    means = np.asarray(means, dtype=float)
+    if starts.shape != means.shape or starts.ndim != 1:
+        raise MeasureError("cycle starts and means must be equal 1-D arrays")
+    if not t_start < t_end:
+        raise MeasureError(f"empty window {t_start}..{t_end}")
+    edges = np.linspace(t_start, t_end, 4)
+    parts = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (starts >= begin - 1e-15) & (starts < end - 1e-15)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"fewer than two cycles in {begin}..{end}")
+        parts.append(float(np.mean(means[inside])))
+    moved = parts[2] - parts[0]
+    if abs(moved) > still:
+        raise MeasureError(f"the output still moves by {1e3 * moved:+.2f} mV across "
+                           f"{1e6 * (t_end - t_start):.2f} us: not settled")
+    whole = (starts >= t_start - 1e-15) & (starts < t_end - 1e-15)
+    return float(np.mean(means[whole]))
 
 
 def step_deviation(starts, means, period, t_step, reference):
@@ -287,7 +319,7 @@ def phase_margin_fit(frequencies, gains, scatter=0.15):
     if slope >= 0:
         raise MeasureError(f"|T| does not fall with frequency: {np.abs(gains)}")
     if spread > scatter:
-        raise MeasureError(f"|T| scatters by {spread:.2f} decades about its line: {np.abs(gains)}")
+        raise ScatterError(f"|T| scatters by {spread:.2f} decades about its line: {np.abs(gains)}")
     crossover = 10 ** (-level / slope)
     if not frequencies[0] <= crossover <= frequencies[-1]:
         raise MeasureError(f"the crossover {crossover:.4g} Hz lies outside the points")

@@ -55,6 +55,7 @@ CORE_PH1_RISE = 20.5e-9  # its 50% rise in each cycle
 PH1_WINDOW_END = 30.5e-9  # PH1's charging is sought before PH2's switches turn on
 DEAD_TIME_GATES = 1e-9  # the dead-time generator's own gate delay, not simulated here
 LINE_STEP = 0.12
+LINE_TOP = 1.32  # the supply range's top: the line step goes down from there
 LINE_EDGE = 100e-9
 LINE_UP = SETTLE + 2e-6
 LINE_DOWN = LINE_UP + 3.5e-6
@@ -269,15 +270,15 @@ def run_converter(deck, name):
 KLU = (" klu ", " ")  # the options' KLU, replaced by ngspice's default solver, Sparse 1.3
 
 
-def run_with_fallback(source, name, fallback, label, figures):
+def run_with_fallback(source, name, fallback, label, figures, replace=()):
     """Run a whole-converter deck at ngspice's analog truncation tolerance; if ngspice stops it
     with 'timestep too small', run it again with the fallback replacements (the XSPICE setting
     of trtol 1) and say so. Where KLU finds no operating point (gmin and source stepping fail
     with it at some points, doc/failures.md, section 10), the same deck runs with Sparse 1.3,
     once, and a note says so. Any other failure, a second stop or a second missing operating
-    point is an error."""
+    point is an error. Each (old, new) of replace applies to every run."""
     here = folder()
-    replace, attempt, stopped, resolved = [], 0, False, False
+    replace, attempt, stopped, resolved = list(replace), 0, False, False
     while True:
         deck = signoff_deck(here / f"{name}_tran{attempt or ''}.sp",
                             case_safe_images(transistor_deck(source, tuple(replace)), here),
@@ -349,7 +350,7 @@ def passives():
     return dict(zip(names, need(run_deck("passives", replace), names, "passives")))
 
 
-def core_resistances(c1, c2, step=0.0):
+def core_resistances(c1, c2, step=0.0, segment_b=True):
     """Switch resistances, PH1's effective conduction time and its delay, from the core bench.
 
     PH1: the resistance is the fully-on one (VIN - Vc over the charging current, where that
@@ -361,10 +362,11 @@ def core_resistances(c1, c2, step=0.0):
     so only its mean matters); C2's charge there is the chain's alone, since C2B's plate is
     charged through C1.
     """
-    name = "core.txt" if step == 0 else "core_step.txt"
+    tag = ("" if step == 0 else "_step") + ("" if segment_b else "_a")
+    name = f"core{tag}.txt"
     supply = "{vdd}" if step == 0 else f"{{vdd + {step}}}"
-    need(run_deck("core", {"SUPPLY": supply, "OUT": name}, tag="" if step == 0 else "_step"),
-         ["core_done"], "core")
+    need(run_deck("core", {"SUPPLY": supply, "OUT": name, "SEGB": "{supply}" if segment_b else "0"},
+                  tag=tag), ["core_done"], "core")
     path = folder() / name
     try:
         data = np.loadtxt(path, skiprows=1)
@@ -396,7 +398,9 @@ def core_resistances(c1, c2, step=0.0):
             r_ph1.append(resistance)
             width.append(duration)
             delay.append(centroid - duration / 2 - start - CORE_PH1_RISE)
-        begin, end = conduction(t, vc2, start + 25e-9, start + 70e-9, -1)
+        # With segment A alone the transfer still runs when the window ends: its mean
+        # resistance over the part that the window holds
+        begin, end = conduction(t, vc2, start + 25e-9, start + 70e-9, -1, clip=not segment_b)
         charge = c2 * (np.interp(begin, t, vc2) - np.interp(end, t, vc2))
         loop = vin + vc1 + vc2 - vout
         r_ph2.append(measure.mean_between(t, loop, begin, end) * (end - begin) / charge)
@@ -407,8 +411,9 @@ def core_resistances(c1, c2, step=0.0):
             float(np.mean(delay)))
 
 
-def conduction(t, v, t_start, t_end, sign):
-    """The span around the fastest move of v (rising for sign 1) where it moves at over 10%."""
+def conduction(t, v, t_start, t_end, sign, clip=False):
+    """The span around the fastest move of v (rising for sign 1) where it moves at over 10%;
+    with clip, a move still running at t_end ends there."""
     inside = np.flatnonzero((t >= t_start) & (t <= t_end))
     if inside.size < 10 or t_end > t[-1]:
         raise BenchError(f"core bench: too few samples in {t_start}..{t_end}")
@@ -422,7 +427,7 @@ def conduction(t, v, t_start, t_end, sign):
         first -= 1
     while last < moving.size - 1 and moving[last + 1]:
         last += 1
-    if first == 0 or last == moving.size - 1:
+    if first == 0 or (last == moving.size - 1 and not clip):
         raise BenchError(f"core bench: conduction runs past {t_start}..{t_end}")
     return float(t[inside[first]]), float(t[inside[last]])
 
@@ -480,6 +485,11 @@ def parameters():
     high = core_resistances(values["c1"], values["c2"], LINE_STEP)
     values["r_ph1_per_v"] = (high[0] - values["r_ph1"]) / LINE_STEP
     values["r_ph2_per_v"] = (high[1] - values["r_ph2"]) / LINE_STEP
+    alone = core_resistances(values["c1"], values["c2"], segment_b=False)
+    values["seg_a_ph1"] = values["r_ph1"] / alone[0]
+    values["seg_a_ph2"] = values["r_ph2"] / alone[1]
+    values["seg_vin_off_v"], values["seg_vin_on_v"] = need(
+        run_deck("seg"), ["seg_vin_off_v", "seg_vin_on_v"], "seg")
     for name, value in values.items():
         if not math.isfinite(value) or (value <= 0 and name not in (
                 "t_ph1_extra_s", "ramp_tau_s", "r_ph1_per_v", "r_ph2_per_v")):
@@ -498,7 +508,8 @@ COMPILE = {  # testbench parameter: bench figure
     "VDD_BENCH": "bench_vdd_v", "T_CMP_S": "t_cmp_s", "T_PH1_EXTRA_S": "t_ph1_extra_s",
     "A0_DB": "a0_db", "GBW_HZ": "gbw_hz", "P2_HZ": "p2_hz", "T_DRIVE_S": "t_drive_s",
     "R_TOP": "r_top", "R_BOTTOM": "r_bottom", "C_FF": "c_ff", "R_F": "r_f", "C_F": "c_f",
-    "C_P": "c_p",
+    "C_P": "c_p", "SEG_A_PH1": "seg_a_ph1", "SEG_A_PH2": "seg_a_ph2",
+    "SEG_VIN_OFF": "seg_vin_off_v", "SEG_VIN_ON": "seg_vin_on_v",
 }
 
 
@@ -614,9 +625,11 @@ def return_ratio(record, tones, t_start, t_end):
 
 
 def line_deviation(binary, iload):
-    """Peak cycle-mean deviation of VOUT for the line bench's step, on the model."""
-    vdd = 1.2
-    record = run_model(binary, "line", vdd=vdd, iload=iload, step_v=LINE_STEP,
+    """Peak cycle-mean deviation of VOUT for the line bench's step at this supply, on the model:
+    up and back, or down and back where up would leave the supply range."""
+    vdd = float(environment("SIGNOFF_VDD"))
+    step = -LINE_STEP if vdd + LINE_STEP > LINE_TOP + 1e-4 else LINE_STEP
+    record = run_model(binary, "line", vdd=vdd, iload=iload, step_v=step,
                        step_us=LINE_UP * 1e6, back_us=LINE_DOWN * 1e6,
                        edge_ns=LINE_EDGE * 1e9, stop_us=LINE_END * 1e6 + 0.01, every_ns=1)
     t, vout = record["time"], record["vout"]
@@ -667,8 +680,11 @@ def main(argv):
         print(f"rej_200k_db = {rejection_db:.4g}")
 
         # A point whose loop oscillates at half the clock is counted (loop_osc_points) and has
-        # no margin, so loop_pm_deg is then not printed; any other failure stops the bench.
-        margins, failures, oscillating = [], [], []
+        # no margin, so loop_pm_deg is then not printed. A point whose loop gain scatters about
+        # its line, so that no margin can be fitted, is counted as well (loop_unfit_points, a row
+        # of its own), and loop_pm_deg is then the lowest margin of the points that were fitted.
+        # Any other failure stops the bench, and so does a bench with no point fitted.
+        margins, failures, oscillating, unfitted = [], [], [], []
         for supply in LOOP_VIN:
             for load in LOOP_LOAD:
                 point = f"{supply:.2f} V, {load * 1e3:.1f} mA"
@@ -677,6 +693,10 @@ def main(argv):
                 except Oscillation as error:
                     print(f"note: {point}: no margin: {error}")
                     oscillating.append(point)
+                    continue
+                except measure.ScatterError as error:
+                    print(f"note: {point}: no margin: {error}")
+                    unfitted.append(point)
                     continue
                 except (BenchError, measure.MeasureError) as error:
                     print(f"note: {point}: no margin: {error}")
@@ -687,7 +707,13 @@ def main(argv):
                 margins.append(margin)
         if failures:
             raise BenchError(f"no phase margin at {', '.join(failures)}")
+        if not margins and not oscillating:
+            raise BenchError("no loop point gave a phase margin")
         print(f"loop_osc_points = {len(oscillating)}")
+        print(f"loop_unfit_points = {len(unfitted)}")
+        if unfitted:
+            print(f"note: no margin could be fitted at {', '.join(unfitted)}; loop_pm_deg is the "
+                  "lowest of the other points")
         if oscillating:
             print(f"note: loop_pm_deg is not printed: the loop oscillates at half the clock at "
                   f"{', '.join(oscillating)}")

@@ -129,7 +129,10 @@ def table(spec_files, spec_dir, run):
             if missing:
                 text = (text + ", " if text else "") + f"n/m at {missing}"
             cells.append(text)
-        name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+        name = spec["name"]
+        if spec.get("statistic") == "sigma":
+            name += f", sigma over {spec.get('samples', 'the')} seeds"
+        name += " (stretch)" if spec.get("stretch") else ""
         lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | "
                      + " | ".join(cells) + f" | {source(spec['figure'], folders) if ran else 'not run'} |")
     return "\n".join(lines) + "\n"

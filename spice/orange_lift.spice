@@ -16,7 +16,7 @@ Xdiv   VOUT VFB GND divider
 * Control loop
 Xamp   VREF VFB COMP CAL HOLD T4 T3 T2 T1 T0 IB_EA VIN GND error_amp
 Xss    VFB SS_GO IB_SS VIN GND soft_start
-Xsaw   SAW_CLK RAMP IB_SAW VIN GND SEGB sawtooth
+Xsaw   SAW_CLK RAMP IB_SAW VIN GND SEGB VREF sawtooth
 * The ramp rests at its base and the comparator's latch in reset while HOLD: a ramp crossing
 * COMP would kick the amplifier's output during the calibration decisions, when COMP sits near
 * its trip point. HOLD reaches their clock only while CLK is low (HOLDS), so the first cycle
@@ -29,9 +29,8 @@ Xcmp   RAMP COMP SAW_CLK PWM IB_CMP VIN GND pwm_comparator
 Xdt    PWM HOLD PH1 PH2 IB_DT VIN GND dead_time
 Xbias  EN IB_EA IB_CMP IB_SAW IB_DT IB_SS VIN GND bias
 
-* Segment select
-* Segment B stays on until the hysteretic seg_select comparator is built.
-Xsegb  SEGB TIE_HI VIN GND sg13g2_buf_1
+* Segment select: B off at the top of the supply range once READY
+Xseg   VIN VREF READY GND SEGB seg_select
 Xtie   TIE_HI VIN GND sg13g2_tiehi
 
 * Calibration logic

@@ -1,82 +1,74 @@
 * ----------------------------------------------------------------
-* seg_select.spice  hysteretic segment select on COMP, levels from VIN
+* seg_select.spice  segment B off at the top of the supply range
 * ----------------------------------------------------------------
-.subckt seg_select COMP IB VIN GND SEGB
+.subckt seg_select VIN VREF READY GND SEGB
+* SEGB low (segment B off) once READY is high while VIN lies above 1.26 V, back on below 1.23 V,
+* as VIN's level settles over about 10 us. B stays on until READY: in the first cycles after
+* HOLD segment A alone drops so much across S2c that its junction at C2T conducts (0.47 V at
+* slow_hot, 1.32 V, 0.5 mA). At 1.32 V segment A alone carries 0.5 mA, and B's gate drive is the
+* largest loss there that does not scale with the load. The filter keeps the segments as they
+* are through a line transient of a few us: a change of segments there moved the output by
+* 20-40 mV of its own (line runs at 1.2 and 1.32 V with a 1 us filter). Self-biased from VIN,
+* as the power-on reset; VREF reaches gates only.
 
-* bias mirror
-XMB IB IB VIN VIN sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ 1 uA diode
-XMT TAIL IB VIN VIN sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ 1 uA tail
-XML OUT2 IB VIN VIN sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ 0.5 uA second-stage load
+* divider, 63 units of 54 kohm (rhigh 0.5 x 20 um): 3.4 Mohm, 0.39 uA at 1.32 V
+* taps counted from GND: 40 (rising, 1.26 V) and 41 (falling, 1.23 V)
+XRD1 T40 GND GND rhigh w=0.5u l=800u                                                        $ 40 units
+XRD2 T41 T40 GND rhigh w=0.5u l=20u                                                         $ 1 unit
+XRD3 VIN T41 GND rhigh w=0.5u l=440u                                                        $ 22 units
 
-* COMP filter
-* 500 kohm x 0.3 pF = 150 ns, three clock periods: the clock ripple of COMP out
-XRF COMP CF GND rhigh w=0.5u l=184u
-XCF CF GND cap_cmim w=14u l=14u
+* self-bias: (VIN - VGS) / 5 Mohm, 0.2 uA at 1.2 V
+XRB VIN NB GND rhigh w=0.5u l=1690u                                                         $ 5 Mohm
+XMB NB NB GND GND sg13_lv_nmos w=2u l=4u ng=4 as=0.51p ad=0.34p ps=5.04u pd=3.36u           $ 4 units; L = 4 um against DIBL
 
-* levels, 16 units of 150 kohm from VIN: 0.45 uA at 1.2 V
-* tap 2/16: off level, tap 3/16: on level (ramp base is 0.08 VIN)
-XRL1 L1 GND GND rhigh w=0.5u l=55u
-XRL2 L2 L1 GND rhigh w=0.5u l=55u
-XRL3 L3 L2 GND rhigh w=0.5u l=55u
-XRL4 L4 L3 GND rhigh w=0.5u l=55u
-XRL5 L5 L4 GND rhigh w=0.5u l=55u
-XRL6 L6 L5 GND rhigh w=0.5u l=55u
-XRL7 L7 L6 GND rhigh w=0.5u l=55u
-XRL8 L8 L7 GND rhigh w=0.5u l=55u
-XRL9 L9 L8 GND rhigh w=0.5u l=55u
-XRL10 L10 L9 GND rhigh w=0.5u l=55u
-XRL11 L11 L10 GND rhigh w=0.5u l=55u
-XRL12 L12 L11 GND rhigh w=0.5u l=55u
-XRL13 L13 L12 GND rhigh w=0.5u l=55u
-XRL14 L14 L13 GND rhigh w=0.5u l=55u
-XRL15 L15 L14 GND rhigh w=0.5u l=55u
-XRL16 VIN L15 GND rhigh w=0.5u l=55u
+* tap select from the state: low taps while VIN is taken as high
+XS1N T40 HB TS GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS1P T40 H TS VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS2N T41 H TS GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS2P T41 HB TS VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* level select: positive feedback from SEGB
-XSOFF L2 SEGI REF GND sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ B on: wait for the off level
-XSON L3 SEGN REF GND sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ B off: wait for the on level
+* filter: 4 Mohm and the divider's 0.9 Mohm into 2 pF, about 10 us
+XRF TS IN GND rhigh w=0.5u l=1470u                                                          $ 4 Mohm
+XCF IN GND cap_cmim w=36.5u l=36.5u                                                         $ 2 pF
 
-* first stage, PMOS pair: inputs at 0.1-0.3 V
-XM1 N1 CF TAIL VIN sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u           $ weak inversion
-XM2 OUT1 REF TAIL VIN sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM3 N1 N1 GND GND sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM4 OUT1 N1 GND GND sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* comparator: C high while IN > VREF (VIN high)
+* diode on the VREF side: with VREF missing the mirror holds O1 high and C low (B on)
+XM1 O1 IN S1 GND sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ weak inversion; 4 um2 for matching
+XM2 D1 VREF S1 GND sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM3 D1 D1 VIN VIN sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4 O1 D1 VIN VIN sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM5 S1 NB GND GND sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u           $ tail, 2 units
+* second stage: twice the load PMOS against the whole tail: trips with O1 at D1
+XM6 C O1 VIN VIN sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XM7 C NB GND GND sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u           $ 2 units
 
-* second stage
-XM5 OUT2 OUT1 GND GND sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ same density as XM3, XM4: low offset
+* state: HB = not C, H = C
+XI1 HB C VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XI2 HB C GND GND sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XI3 H HB VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XI4 H HB GND GND sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* logic: SEGI = COMP above REF
-XMI1 SEGI OUT2 VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI2 SEGI OUT2 GND GND sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMI3 SEGN SEGI VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI4 SEGN SEGI GND GND sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMI5 SEGB SEGN VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ drives the core's B gating and the sawtooth
-XMI6 SEGB SEGN GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* SEGB = not (H and READY): drives the core's B gating and the sawtooth
+XN1 SEGB H VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN3 SEGB READY VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN2 SEGB H NS GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.17p ps=2.68u pd=1.68u         $ stack of two: twice the width
+XN4 NS READY GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.17p ps=2.68u pd=1.68u
 
-* wire load
-XP1 CF GND cparasitic c=5f
-XP2 REF GND cparasitic c=3f
-XP3 TAIL GND cparasitic c=3f
-XP4 N1 GND cparasitic c=2f
-XP5 OUT1 GND cparasitic c=2f
-XP6 OUT2 GND cparasitic c=2f
-XP7 SEGI GND cparasitic c=2f
-XP8 SEGN GND cparasitic c=2f
-XP9 L2 GND cparasitic c=2f
-XP10 L3 GND cparasitic c=2f
+* wire loads
+XP1 IN GND cparasitic c=5f
+XP2 O1 GND cparasitic c=3f
+XP3 D1 GND cparasitic c=3f
+XP4 C GND cparasitic c=5f
+XP5 SEGB GND cparasitic c=10f
 
 * wire loads of the short internal nets
-XCS1 L1 GND cparasitic c=1f
-XCS2 L4 GND cparasitic c=1f
-XCS3 L5 GND cparasitic c=1f
-XCS4 L6 GND cparasitic c=1f
-XCS5 L7 GND cparasitic c=1f
-XCS6 L8 GND cparasitic c=1f
-XCS7 L9 GND cparasitic c=1f
-XCS8 L10 GND cparasitic c=1f
-XCS9 L11 GND cparasitic c=1f
-XCS10 L12 GND cparasitic c=1f
-XCS11 L13 GND cparasitic c=1f
-XCS12 L14 GND cparasitic c=1f
-XCS13 L15 GND cparasitic c=1f
+* Every net carries some capacitance; a net with none stalls the transient at a fast edge.
+XCS1 T40 GND cparasitic c=2f
+XCS2 T41 GND cparasitic c=2f
+XCS3 NB GND cparasitic c=2f
+XCS4 S1 GND cparasitic c=1f
+XCS5 HB GND cparasitic c=5f
+XCS6 H GND cparasitic c=5f
+XCS7 TS GND cparasitic c=2f
+XCS8 NS GND cparasitic c=2f
 .ends seg_select

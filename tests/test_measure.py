@@ -132,6 +132,40 @@ def test_settle_time_counts_overshoot():
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settled_level_of_a_settled_and_a_moving_tail(sign):
+    starts = 8.5e-6 + PERIOD * np.arange(30)
+    # 60 mV still to go 8.5 us in, tau 3 us: the thirds move by about 17 mV
+    moving = 2.5 - sign * 0.060 * np.exp(-(starts - 8.5e-6) / 3e-6)
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        measure.settled_level(starts, moving, 8.5e-6, 10e-6)
+    # the same tail 20 us later has settled: the window's mean
+    settled = 2.5 - sign * 0.060 * np.exp(-(starts + 20e-6 - 8.5e-6) / 3e-6)
+    assert measure.settled_level(starts, settled, 8.5e-6, 10e-6) == pytest.approx(
+        np.mean(settled), abs=1e-12)
+
+
+def test_settled_level_of_flat_and_ringing_tails():
+    starts = 8.5e-6 + PERIOD * np.arange(30)
+    flat = 2.49 + 0.3e-3 * np.sin(np.arange(starts.size))
+    assert measure.settled_level(starts, flat, 8.5e-6, 10e-6) == pytest.approx(np.mean(flat))
+    # ringing of 4 mV with one period in 1 us: the thirds' means stay within 3 mV
+    ringing = 2.5 + 0.004 * np.cos(2 * np.pi * (starts - 8.5e-6) / 1.5e-6)
+    assert measure.settled_level(starts, ringing, 8.5e-6, 10e-6) == pytest.approx(
+        np.mean(ringing))
+
+
+def test_settled_level_refuses_garbled_input():
+    starts = 8.5e-6 + PERIOD * np.arange(30)
+    level = np.full(starts.size, 2.5)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_level(starts, level[:-1], 8.5e-6, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_level(starts[:4], level[:4], 8.5e-6, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_level(starts, level, 10e-6, 8.5e-6)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_step_deviation_either_sign(sign):
     starts = np.arange(0, 4e-6, PERIOD)
     means = np.full(starts.shape, 2.5)
@@ -277,10 +311,11 @@ def test_phase_margin_fit_refuses():
         measure.phase_margin_fit(f, loop(f, 3e6, 10e-9, sign=-1))       # sign swapped
     with pytest.raises(MeasureError):
         measure.phase_margin_fit(f, loop(f, 20e6, 1e-9))                # crossover beyond
-    with pytest.raises(MeasureError):
+    with pytest.raises(measure.ScatterError):
         measure.phase_margin_fit(f, [3.0, 0.3, 3.0, 0.3])               # scattered
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError) as refused:
         measure.phase_margin_fit(f, [1.0, 2.0, 3.0, 4.0])               # rising
+    assert not isinstance(refused.value, measure.ScatterError)
     with pytest.raises(MeasureError):
         measure.phase_margin_fit(f[:2], [2.0, 0.5])
     with pytest.raises(MeasureError):

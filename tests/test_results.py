@@ -25,6 +25,14 @@ max = 25
 unit = "mV"
 samples = 4
 statistic = "3sigma"
+
+[[spec]]
+name = "spread"
+figure = "match.err_mv"
+stretch = true
+unit = "mV"
+samples = 4
+statistic = "sigma"
 """
 
 
@@ -73,6 +81,11 @@ def test_lone_min_takes_the_lowest(runs):
 def test_three_sigma_about_the_mean(runs):
     # mean 0, sample sigma 11.547: mean + 3 sigma = 34.64, outside 25
     assert rows(*runs)["match"][3] == "34.64 *"
+
+
+def test_sigma_row_says_so(runs):
+    # a spread is no bound on one seed: the row's name says what the figure is
+    assert rows(*runs)["spread, sigma over 4 seeds (stretch)"][3] == "11.55"
 
 
 def test_missing_spec_file_fails(tmp_path):

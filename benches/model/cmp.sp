@@ -1,10 +1,10 @@
 orange-lift model bench: delay of the PWM comparator on the ramp
 * COMP near its regulating level from the amplifier's output impedance; RAMP is the sawtooth's
-* shape at this supply (base 0.1 V, 0.5 V x VIN / 1.2 V in the 25 ns of CLK high); the delay is
+* shape at this supply (base 0.1 V, 0.5 V x (VIN - 0.8 V) / 0.4 V in the 25 ns of CLK high); the delay is
 * from RAMP crossing COMP to PWM falling through half VIN, into its next stage, an inverter.
 .param vcomp=0.25
 .param base=0.1
-.param peak={0.1 + 0.5 * vdd / 1.2}
+.param peak={0.1 + 0.5 * (vdd - 0.8) / 0.4}
 VS     vs 0 {vdd}
 RS     vs vin 50m
 IB     ib 0 1u

@@ -20,7 +20,9 @@ Vsegb  segb_src 0 {segb_v}
 Rsegb  segb_src segb 200
 Vcomp  comp_src 0 {0.15 + 0.6 * vdd}
 Rcomp  comp_src comp 10k
-Xsaw   clk ramp ib vin 0 segb sawtooth
+Vref   vref_src 0 0.8
+Rref   vref_src vref 10k
+Xsaw   clk ramp ib vin 0 segb vref sawtooth
 Xcmp   ramp comp clk pwm ib2 vin 0 pwm_comparator
 Cpwm   pwm 0 5f
 .save v(ramp) v(vin)
