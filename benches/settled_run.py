@@ -23,12 +23,17 @@ SETTLED_INCLUDE = f".include {ROOT}/benches/settled.spice"
 
 # COMP's settled level at 0.5 mA by corner and supply, in V: where COMP and the type-II
 # network's node start (benches/settled.spice). A start 20-40 mV off leaves the output moving by
-# 3-10 mV/us for the whole run while the network's integrator charges.
+# 3-10 mV/us for the whole run while the network's integrator charges. At 1.08 and 1.2 V: the
+# cycle means of COMP before the step in line runs at each corner (runs L1, L2). At 1.32 V:
+# COMP's cycle means over 5.6-6.2 us of startup runs at 0.5 mA (runs R-S132-typical,
+# R-S132-slow_hot, R-S132-fast); at slow, where the output still moved there, that run's
+# settled level with segment B off plus the 0.024-0.026 V by which turning B off lowered COMP
+# at the other three corners.
 SETTLED_COMP = {
-    "typical": {1.08: 0.219, 1.2: 0.188, 1.32: 0.163},
-    "slow": {1.08: 0.217, 1.2: 0.172, 1.32: 0.138},
-    "slow_hot": {1.08: 0.270, 1.2: 0.228, 1.32: 0.200},
-    "fast": {1.08: 0.185, 1.2: 0.162, 1.32: 0.137},
+    "typical": {1.08: 0.219, 1.2: 0.188, 1.32: 0.186},
+    "slow": {1.08: 0.217, 1.2: 0.172, 1.32: 0.161},
+    "slow_hot": {1.08: 0.270, 1.2: 0.228, 1.32: 0.223},
+    "fast": {1.08: 0.185, 1.2: 0.162, 1.32: 0.162},
 }
 
 

@@ -51,9 +51,11 @@ module orange_lift_model #(
     // soft-start
     parameter real I_SS_A    = 2.0e-6,
     parameter real T_SS_S    = 2.5e-6,
-    // segment select: B off while the filtered VIN lies above SEG_VIN_OFF, back on below
-    // SEG_VIN_ON (seg_select's thresholds, from its bench), once READY (64 clocks after SS_GO)
-    parameter bit  SEG_SELECT  = 1'b1,
+    // segment select: modelled, off. The top ties SEGB high (both segments on); the select
+    // (spice/seg_select.spice) is built as a block but not in the top. With SEG_SELECT = 1, B is
+    // off while the filtered VIN lies above SEG_VIN_OFF, back on below SEG_VIN_ON, once READY
+    // (64 clocks after SS_GO), with segment A's conductance shares SEG_A_PH1 and SEG_A_PH2.
+    parameter bit  SEG_SELECT  = 1'b0,
     parameter real SEG_VIN_OFF = 1.26,
     parameter real SEG_VIN_ON  = 1.23,
     parameter real SEG_TAU_S   = 9.8e-6,  // the select's input filter (4.9 Mohm x 2 pF)

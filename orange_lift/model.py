@@ -350,7 +350,7 @@ def passives():
     return dict(zip(names, need(run_deck("passives", replace), names, "passives")))
 
 
-def core_resistances(c1, c2, step=0.0, segment_b=True):
+def core_resistances(c1, c2, step=0.0):
     """Switch resistances, PH1's effective conduction time and its delay, from the core bench.
 
     PH1: the resistance is the fully-on one (VIN - Vc over the charging current, where that
@@ -362,11 +362,10 @@ def core_resistances(c1, c2, step=0.0, segment_b=True):
     so only its mean matters); C2's charge there is the chain's alone, since C2B's plate is
     charged through C1.
     """
-    tag = ("" if step == 0 else "_step") + ("" if segment_b else "_a")
-    name = f"core{tag}.txt"
+    name = "core.txt" if step == 0 else "core_step.txt"
     supply = "{vdd}" if step == 0 else f"{{vdd + {step}}}"
-    need(run_deck("core", {"SUPPLY": supply, "OUT": name, "SEGB": "{supply}" if segment_b else "0"},
-                  tag=tag), ["core_done"], "core")
+    need(run_deck("core", {"SUPPLY": supply, "OUT": name}, tag="" if step == 0 else "_step"),
+         ["core_done"], "core")
     path = folder() / name
     try:
         data = np.loadtxt(path, skiprows=1)
@@ -398,9 +397,7 @@ def core_resistances(c1, c2, step=0.0, segment_b=True):
             r_ph1.append(resistance)
             width.append(duration)
             delay.append(centroid - duration / 2 - start - CORE_PH1_RISE)
-        # With segment A alone the transfer still runs when the window ends: its mean
-        # resistance over the part that the window holds
-        begin, end = conduction(t, vc2, start + 25e-9, start + 70e-9, -1, clip=not segment_b)
+        begin, end = conduction(t, vc2, start + 25e-9, start + 70e-9, -1)
         charge = c2 * (np.interp(begin, t, vc2) - np.interp(end, t, vc2))
         loop = vin + vc1 + vc2 - vout
         r_ph2.append(measure.mean_between(t, loop, begin, end) * (end - begin) / charge)
@@ -411,9 +408,8 @@ def core_resistances(c1, c2, step=0.0, segment_b=True):
             float(np.mean(delay)))
 
 
-def conduction(t, v, t_start, t_end, sign, clip=False):
-    """The span around the fastest move of v (rising for sign 1) where it moves at over 10%;
-    with clip, a move still running at t_end ends there."""
+def conduction(t, v, t_start, t_end, sign):
+    """The span around the fastest move of v (rising for sign 1) where it moves at over 10%."""
     inside = np.flatnonzero((t >= t_start) & (t <= t_end))
     if inside.size < 10 or t_end > t[-1]:
         raise BenchError(f"core bench: too few samples in {t_start}..{t_end}")
@@ -427,7 +423,7 @@ def conduction(t, v, t_start, t_end, sign, clip=False):
         first -= 1
     while last < moving.size - 1 and moving[last + 1]:
         last += 1
-    if first == 0 or (last == moving.size - 1 and not clip):
+    if first == 0 or last == moving.size - 1:
         raise BenchError(f"core bench: conduction runs past {t_start}..{t_end}")
     return float(t[inside[first]]), float(t[inside[last]])
 
@@ -485,11 +481,6 @@ def parameters():
     high = core_resistances(values["c1"], values["c2"], LINE_STEP)
     values["r_ph1_per_v"] = (high[0] - values["r_ph1"]) / LINE_STEP
     values["r_ph2_per_v"] = (high[1] - values["r_ph2"]) / LINE_STEP
-    alone = core_resistances(values["c1"], values["c2"], segment_b=False)
-    values["seg_a_ph1"] = values["r_ph1"] / alone[0]
-    values["seg_a_ph2"] = values["r_ph2"] / alone[1]
-    values["seg_vin_off_v"], values["seg_vin_on_v"] = need(
-        run_deck("seg"), ["seg_vin_off_v", "seg_vin_on_v"], "seg")
     for name, value in values.items():
         if not math.isfinite(value) or (value <= 0 and name not in (
                 "t_ph1_extra_s", "ramp_tau_s", "r_ph1_per_v", "r_ph2_per_v")):
@@ -508,8 +499,7 @@ COMPILE = {  # testbench parameter: bench figure
     "VDD_BENCH": "bench_vdd_v", "T_CMP_S": "t_cmp_s", "T_PH1_EXTRA_S": "t_ph1_extra_s",
     "A0_DB": "a0_db", "GBW_HZ": "gbw_hz", "P2_HZ": "p2_hz", "T_DRIVE_S": "t_drive_s",
     "R_TOP": "r_top", "R_BOTTOM": "r_bottom", "C_FF": "c_ff", "R_F": "r_f", "C_F": "c_f",
-    "C_P": "c_p", "SEG_A_PH1": "seg_a_ph1", "SEG_A_PH2": "seg_a_ph2",
-    "SEG_VIN_OFF": "seg_vin_off_v", "SEG_VIN_ON": "seg_vin_on_v",
+    "C_P": "c_p",
 }
 
 

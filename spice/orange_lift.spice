@@ -29,8 +29,10 @@ Xcmp   RAMP COMP SAW_CLK PWM IB_CMP VIN GND pwm_comparator
 Xdt    PWM HOLD PH1 PH2 IB_DT VIN GND dead_time
 Xbias  EN IB_EA IB_CMP IB_SAW IB_DT IB_SS VIN GND bias
 
-* Segment select: B off at the top of the supply range once READY
-Xseg   VIN VREF READY GND SEGB seg_select
+* Segment select
+* Segment B stays on: the segment select (spice/seg_select.spice) is built as a block, and in the
+* top it kept the start-up at slow, 1.32 V, 0.1 mA from settling (doc/failures.md, section 12).
+Xsegb  SEGB TIE_HI VIN GND sg13g2_buf_1
 Xtie   TIE_HI VIN GND sg13g2_tiehi
 
 * Calibration logic

@@ -63,17 +63,3 @@ def test_ph1_resistance_is_the_charging_path(tmp_path, monkeypatch, blip):
     # the rectangular pulse through R_PH1 that moves the same charge is the conduction itself
     assert extra + model.CORE_PH1 == pytest.approx(OFF - ON, rel=0.1)
     assert r_ph2 > 0
-
-
-def test_conduction_clipped_at_the_window_end():
-    # a discharge that starts at 31 ns and still runs at 70 ns (tau 60 ns)
-    t = np.arange(0.0, 100e-9, 0.05e-9)
-    v = np.where(t < 31e-9, 1.0, np.exp(-(t - 31e-9) / 60e-9))
-    with pytest.raises(model.BenchError, match="runs past"):
-        model.conduction(t, v, 25e-9, 70e-9, -1)
-    begin, end = model.conduction(t, v, 25e-9, 70e-9, -1, clip=True)
-    assert begin == pytest.approx(31e-9, abs=0.1e-9)
-    assert end == pytest.approx(70e-9, abs=0.1e-9)
-    # a rise is not a fall
-    with pytest.raises(model.BenchError):
-        model.conduction(t, 1 - v, 25e-9, 70e-9, -1, clip=True)

@@ -1,12 +1,11 @@
 orange-lift model bench: switch resistances of the power core
 * The core switches at a fixed duty, PH1 6 ns of 50 ns (near the loop's own pulses) with 1.5-2.5 ns
-* of dead time on each side, HOLD low, and drives the output capacitor and the
+* of dead time on each side, both segments on, HOLD low, and drives the output capacitor and the
 * bench's load. VBOOT comes from the boot block on the same clock. The run starts at the state of
 * a settled converter (CLK low, PH2 on) as in the line bench and lasts six and a half cycles; the
 * runner (orange_lift/model.py) reads the resistances and PH1's effective width and delay from
-* the flying capacitors' voltages in the last two. It runs with both segments at the corner's
-* supply and 0.12 V above it, the line bench's step, for the resistances' change with VIN, and
-* with segment A alone at the corner's supply.
+* the flying capacitors' voltages in the last two. It runs at the corner's supply and 0.12 V
+* above it, the line bench's step, for the resistances' change with VIN.
 .param supply=@SUPPLY@
 VS     vs 0 {supply}
 RS     vs vin 50m
@@ -20,7 +19,7 @@ Ven    en_src 0 {supply}
 Ren    en_src en 200
 Vhold  hold_src 0 0
 Rhold  hold_src hold 200
-Vsegb  segb_src 0 @SEGB@
+Vsegb  segb_src 0 {supply}
 Rsegb  segb_src segb 200
 
 Xboot  vin 0 clk en vboot boot

@@ -4,10 +4,10 @@ orange-lift is a 3x switched-capacitor step-up converter for IHP SG13G2. It turn
 1.08-1.32 V digital supply into a regulated 2.5 V auxiliary rail for loads of 0.1-0.5 mA
 from -40 to 105 C. Two 200 pF flying capacitors are charged in parallel from VIN for part of
 each 20 MHz clock period (PWM partial charging) and stacked in series with VIN into the 500 pF
-output capacitor for the rest. The PWM ramp's slope follows VIN, so the duty cycle already
-moves the right way when the supply steps, before the loop reacts. A start-up calibration,
-written in SystemVerilog, trims the error amplifier's offset with a 5-bit successive
-approximation before soft-start.
+output capacitor for the rest. The PWM ramp's slope follows VIN, in proportion to VIN - VREF,
+so the duty cycle already moves the right way when the supply steps, before the loop reacts.
+A start-up calibration, written in SystemVerilog, trims the error amplifier's offset with a
+5-bit successive approximation before soft-start.
 
 This release is the first cut on transistors with the repairs of its review, the drawn power
 core, the real-number model, the calibration logic's own bench and its OpenROAD flow. The
@@ -21,7 +21,7 @@ Unmet figures are listed in section 5.
 
 ```
  CLK --> sawtooth --RAMP--> pwm_comparator --PWM--> dead_time --PH1,PH2--> power_core --VOUT--+-- cout
-        (slope ~ VIN)         ^ COMP                   ^ HOLD              (S0, S1a-d, S2a-c,  +-- divider --VFB--+
+   (slope ~ VIN - VREF)       ^ COMP                   ^ HOLD              (S0, S1a-d, S2a-c,  +-- divider --VFB--+
  VREF -------------------> error_amp <-----------------|---------------    C1, C2)                               |
                           (OTA, trim DAC, CAL, type II) <----------------------------------- VFB ----------------+
                             ^ CAL, T[4:0]  | COMP                                 soft_start --> VFB
@@ -46,9 +46,9 @@ its threshold for the first clock of each trim bit.
 | boot | spice/boot.spice | VBOOT doubler (about 2 VIN) and its 60 pF reservoir for the shifters and drivers |
 | cin | spice/cin.spice | input decoupling: 1.1 nF of hv MOS capacitance with about 0.9 ohm in series |
 | cout | spice/cout.spice | 500 pF cap_cmim |
-| error_amp | spice/error_amp.spice | two-stage Miller OTA, NMOS input, 5-bit trim DAC, CAL switches, clamp, type-II network; COMP held at ground while HOLD and not CAL (port HOLD after CAL) |
+| error_amp | spice/error_amp.spice | two-stage Miller OTA, NMOS input, 5-bit trim DAC, CAL switches, clamp, type-II network (Cf 1 pF) preset near its operating charge while CAL; COMP held at ground while HOLD and not CAL (port HOLD after CAL) |
 | soft_start | spice/soft_start.spice | 2 uA into VFB, ramped to zero after SS_GO |
-| sawtooth | spice/sawtooth.spice | ramp current proportional to VIN (rppd and mirror), runs while CLK is high; SEGB input scales it with the active width |
+| sawtooth | spice/sawtooth.spice | ramp current (VIN - VREF) / R (rppd held at VREF by an OTA, degenerated mirror) on a fixed base, runs while CLK is high; SEGB input scales it with the active width |
 | pwm_comparator | spice/pwm_comparator.spice | two-stage comparator, reset-dominant latch |
 | dead_time | spice/dead_time.spice | cross-coupled NOR with current-starved delays; HOLD opens both phases; a PH2-to-PH1 delay about 9 ns longer just after HOLD, fading out over about 0.6 us |
 | divider | spice/divider.spice | rhigh, ratio 8/25, feed-forward capacitor |
@@ -56,8 +56,10 @@ its threshold for the first clock of each trim bit.
 | clock_monitor | spice/clock_monitor.spice | two RC timers reset by CLK high and CLK low; a stopped clock forces HOLD and resets the logic |
 | por | spice/por.spice | power-on reset: VIN against VREF with switched-tap hysteresis (release 1.015 V, reset 0.90 V), a reference-present check and a 0.5 us filter, biased from VIN |
 
-`spice/seg_select.spice` (hysteretic segment select) is built as a block but not yet wired into
-the top: SEGB is tied high (section 4). `spice/sizes.spice` holds the sizes that `make size`
+`spice/seg_select.spice` (segment B off once READY while VIN lies above 1.26 V, on again below
+1.23 V, through a 10 us filter) is built as a block but not in the top: SEGB is tied high, since
+in the top it kept the start-up at slow, 1.32 V from settling (`doc/failures.md`, section 12).
+`spice/sizes.spice` holds the sizes that `make size`
 computes; each sized cell carries its own copy of them between marker lines.
 
 ## 2. Results

@@ -10,16 +10,16 @@ turns a 1.08-1.32 V digital supply into a regulated 2.5 V auxiliary rail for loa
 0.1-0.5 mA from -40 to 105 C. Two 200 pF flying capacitors are charged in parallel from VIN
 for part of each 20 MHz clock period and stacked in series with VIN into the 500 pF output
 capacitor for the rest. The output is regulated by the width of the charging phase (PWM
-partial charging). The PWM ramp's slope follows VIN, so a supply step moves the duty cycle the
-right way before the loop reacts. After enable, a start-up calibration in SystemVerilog trims
-the error amplifier's input offset with a 5-bit successive approximation, and soft-start
-follows.
+partial charging). The PWM ramp's slope follows VIN, in proportion to VIN - VREF, so a supply
+step moves the duty cycle the right way before the loop reacts. After enable, a start-up
+calibration in SystemVerilog trims the error amplifier's input offset with a 5-bit successive
+approximation, and soft-start follows.
 
 ## 2. Block diagram
 
 ```
  CLK --> sawtooth --RAMP--> pwm_comparator --PWM--> dead_time --PH1,PH2--> power_core --VOUT--+-- cout
-        (slope ~ VIN)         ^ COMP                   ^ HOLD              (switches, shifters,  +-- divider --VFB--+
+   (slope ~ VIN - VREF)       ^ COMP                   ^ HOLD              (switches, shifters,  +-- divider --VFB--+
  VREF -------------------> error_amp <-----------------|---------------    drivers, C1, C2)                       |
                           (OTA, trim DAC, CAL, type II) <----------------------------------- VFB ----------------+
                             ^ CAL, T[4:0]  | COMP                                 soft_start --> VFB
@@ -156,7 +156,10 @@ dash a corner where the row was not run.
 After EN rises, cal_ctrl waits 16 clocks (0.8 us) for the bias and the error amplifier, then
 decides one trim bit every 8 clocks from the MSB (2.0 us) with the amplifier as a comparator.
 It then drops CAL, releases HOLD and starts soft-start together, and raises READY 64 clocks
-later. While HOLD, S0 connects VOUT to VIN and both phases are open.
+later. While HOLD, S0 connects VOUT to VIN and both phases are open. While CAL, the type-II
+network's capacitor is preset near the charge it holds in regulation (its amplifier side on
+VREF, its resistor side on 0.171 VIN), so the start-up does not depend on how long EN has been
+low: the startup_late bench raises EN 4 us after a supply ramp (row t_start_late).
 
 | step | clocks | time at 20 MHz |
 |---|---|---|
