@@ -33,6 +33,7 @@ module orange_lift_model #(
     parameter real T_DRIVE_S = 3.0e-9,    // dead-time gates, shifters, drivers to the switches
     parameter real T_GAP_S   = 2.0e-9,    // non-overlap
     parameter real T_PH1_EXTRA_S = 0.0,   // PH1 switches conduct this much past their phase
+    parameter real T_PH1_EXTRA_PER_V = 0.0, // and this much longer per volt of VIN above VDD_BENCH
     parameter real T_CLK_S   = 50.0e-9,
     // error amplifier, from its AC bench
     parameter real A0_DB     = 70.0,
@@ -149,11 +150,12 @@ module orange_lift_model #(
 
   task automatic step();
     real t0, t1, dq, v_loop, c_series, dv, i_top, i_fb, d_comp, d_vout, d_vfb;
-    real phase, x, t_cross, tau;
+    real phase, x, t_cross, tau, t_extra;
     t0 = $realtime * 1.0e-9 - 0.5 * STEP_S;
     t1 = t0 + STEP_S;
 
     // ---- clock, sawtooth --------------------------------------------------------------------
+    t_extra = T_PH1_EXTRA_S + T_PH1_EXTRA_PER_V * (vin - VDD_BENCH);
     phase = t1 - T_CLK_S * $floor(t1 / T_CLK_S + 1.0e-9);
     if (!clk && phase < 0.5 * T_CLK_S) begin
       clk    = 1'b1;
@@ -170,7 +172,7 @@ module orange_lift_model #(
       clk = 1'b0;
       if (latch) begin
         latch   = 1'b0;
-        ph1_off = t1 - phase + 0.5 * T_CLK_S + T_CMP_S + T_DRIVE_S + T_PH1_EXTRA_S;
+        ph1_off = t1 - phase + 0.5 * T_CLK_S + T_CMP_S + T_DRIVE_S + t_extra;
         ph2_on  = ph1_off + T_GAP_S;
         ph2_off = 1.0;
       end
@@ -186,7 +188,7 @@ module orange_lift_model #(
     if (latch && clk && x >= 0.0) begin
       t_cross = (x_prev < 0.0) ? t1 - STEP_S * x / (x - x_prev) : t0;
       latch   = 1'b0;
-      ph1_off = t_cross + T_CMP_S + T_DRIVE_S + T_PH1_EXTRA_S;
+      ph1_off = t_cross + T_CMP_S + T_DRIVE_S + t_extra;
       ph2_on  = ph1_off + T_GAP_S;
       ph2_off = 1.0;
     end

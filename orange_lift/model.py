@@ -481,9 +481,11 @@ def parameters():
     high = core_resistances(values["c1"], values["c2"], LINE_STEP)
     values["r_ph1_per_v"] = (high[0] - values["r_ph1"]) / LINE_STEP
     values["r_ph2_per_v"] = (high[1] - values["r_ph2"]) / LINE_STEP
+    values["t_ph1_extra_per_v"] = (high[2] - values["t_ph1_extra_s"]) / LINE_STEP
     for name, value in values.items():
         if not math.isfinite(value) or (value <= 0 and name not in (
-                "t_ph1_extra_s", "ramp_tau_s", "r_ph1_per_v", "r_ph2_per_v")):
+                "t_ph1_extra_s", "t_ph1_extra_per_v", "ramp_tau_s", "r_ph1_per_v",
+                "r_ph2_per_v")):
             raise BenchError(f"parameter {name} = {value} is not positive")
     return values
 
@@ -497,6 +499,7 @@ COMPILE = {  # testbench parameter: bench figure
     "RAMP_SLOPE_PER_V": "ramp_slope_per_v", "RAMP_A_SHARE": "ramp_a_share",
     "RAMP_TAU_S": "ramp_tau_s", "RAMP_GAIN_PER_V": "ramp_gain_per_v",
     "VDD_BENCH": "bench_vdd_v", "T_CMP_S": "t_cmp_s", "T_PH1_EXTRA_S": "t_ph1_extra_s",
+    "T_PH1_EXTRA_PER_V": "t_ph1_extra_per_v",
     "A0_DB": "a0_db", "GBW_HZ": "gbw_hz", "P2_HZ": "p2_hz", "T_DRIVE_S": "t_drive_s",
     "R_TOP": "r_top", "R_BOTTOM": "r_bottom", "C_FF": "c_ff", "R_F": "r_f", "C_F": "c_f",
     "C_P": "c_p",

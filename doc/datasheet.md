@@ -218,20 +218,16 @@ five one code away, where the trim DAC's mismatch makes the local step differ fr
 
 The start-up below runs from EN at 0.1 us through calibration (CAL high to 3.0 us), soft-start
 and regulation. It is made by `python3 -m orange_lift.plots startup` from the startup bench's
-waveforms (extracted core, slow, 1.08 V, 0.5 mA; the CI run of commit 790ef61, whose circuits
-and startup deck are those of this release; KLU found no operating point at this point, and the
-run is the startup command's repeat with Sparse 1.3).
+waveforms (extracted core, slow, 1.08 V, 0.5 mA; the CI run of commit d7a0bbc).
 
 ![Start-up at slow, 1.08 V, 0.5 mA](plots/startup_slow_1v08_0m5.png)
 
-The line step below is VIN from 1.20 to 1.32 V in 100 ns at 2 us and back at 5 us, at 0.5 mA.
-It is made by `python3 -m orange_lift.plots line` from the line bench's transistor run
-(extracted core, typical; the CI run of commit 790ef61, whose circuits and line deck are those
-of this release). After the step up the cycle mean rises by about 25 mV and is back within 1% of
-its level 0.12 us later, then settles over the next 3 us with the type-II network's slow tail;
-the step down mirrors it.
+The line step below is VIN from 1.08 to 1.20 V in 100 ns at 2 us and back at 5 us, at 0.5 mA,
+at slow, the supply and corner with the largest deviation. It is made by
+`python3 -m orange_lift.plots line` from the line bench's transistor run (extracted core; the
+CI run of commit d7a0bbc). LINE_TEXT
 
-![Line step at typical, 0.5 mA](plots/line_typical_1v2_0m5.png)
+![Line step at slow, 1.08 V, 0.5 mA](plots/line_slow_1v08_0m5.png)
 
 The routed calibration logic and the drawn power core are shown below (`make flow`,
 `layout/power_core.py --png`).
@@ -243,7 +239,8 @@ The routed calibration logic and the drawn power core are shown below (`make flo
 The two plots below come from the real-number model at typical (`make model-sweeps`, run
 `build/sweeps` of 2026-12-25 01:41 UTC, with the parameters of a model-bench run on the circuits
 of commit 242e033 and the core bench's reader of commit 24eec57; tables and method in
-`doc/model_sweeps.md`). The model's efficiency is its
+`doc/model_sweeps.md`). They were not rerun after the ramp's slope came to follow VIN - VREF
+and Cf became 1 pF, so they show the former ramp and network. The model's efficiency is its
 power stage's alone, without drivers, control or bias: 61.6% at 1.2 V, 0.5 mA against 45.0% for
 the whole converter on transistors with the extracted core (line bench, CI run of commit 2c9e0ef). The rejection is of a 10 mV VIN tone at 1.2 V,
 0.5 mA: 31.4 dB at 10 kHz, 14.9 dB at 200 kHz, 11.5 dB at 5 MHz. The calibration residuals of the
@@ -262,7 +259,7 @@ their area is estimated from their capacitors, which dominate.
 
 | part | area (mm2) | source |
 |---|---|---|
-| power core | 0.383 | layout, 775.2 x 493.6 um (`layout/power_core.py`) |
+| power core | 0.384 | layout, 775.2 x 495.6 um (`layout/power_core.py`, `make build` of the CI run of commit d7a0bbc) |
 | output capacitor, 500 pF cap_cmim | 0.333 | estimate, 577 x 577 um of MIM |
 | VBOOT doubler, 2 x 30 pF and a 60 pF reservoir | 0.080 | estimate, MIM area alone |
 | input decoupling, 1.1 nF of hv MOS capacitance | 0.26 | estimate, gate area alone; it can sit under the output capacitor's MIM |

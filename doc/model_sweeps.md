@@ -3,7 +3,9 @@
 `make model-sweeps` runs the real-number model (`model/orange_lift.sv` in Icarus) over VIN,
 load and the frequency of a VIN tone, and reads the calibration's residual offsets from the
 logic bench. Every figure below comes from the model, at the typical corner, with the
-parameters of one model bench run; none comes from a transistor simulation.
+parameters of one model bench run; none comes from a transistor simulation. The run below
+(2026-12-25) predates the ramp whose slope follows VIN - VREF, its fixed base and Cf of 1 pF,
+and the sweeps were not rerun since: its figures are those of the former ramp and network.
 
 ## What the target runs
 
