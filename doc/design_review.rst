@@ -8,9 +8,9 @@ Design review
 One table of every failing case found by the reviews: DR1-DR13 (first review of the plan,
 by reading and hand calculation), SR1-SR2 (second review of the plan), FC1-FC10 (review of the
 first cut, from schematic runs of the whole converter), RV1-RV4 (review of the revised
-plan), DC1-DC7 (review of the drawn core and the corners) and FR1-FR10 (review of the landed
-converter). Each row gives the case, its severity, the fix in the design, the run or test that
-shows it and its status. Runs up to DC7 are schematic simulations in ngspice; from FR3 on the
+plan), DC1-DC7 (review of the drawn core and the corners), FR1-FR10 (review of the landed
+converter) and SE1-SE3 (the ends of the supply range and a late enable). Each row gives the
+case, its severity, the fix in the design, the run or test that shows it and its status. Runs up to DC7 are schematic simulations in ngspice; from FR3 on the
 whole-converter runs simulate the extracted layout of the power core (Magic's netlist merged by
 ``orange_lift/merge.py``) with every other block on its schematic. 'CI run' is the
 ``signoff run`` of ``.ci/run`` whose figures are in the README's results table, and a run
@@ -62,7 +62,7 @@ name.
      - major
      - Drivers on VBOOT, two switch segments, control at most 85 uA; lv S1b and S2a, input decoupling.
      - eff_typ, eff_all, iq_noload
-     - open: eff_typ 45.9% at typical (line run l-typ; not measured in the CI run of commit f6f2eac, whose line run at typical stopped); eff_all 45.0-46.4% at the other corners
+     - open: eff_typ 44.8% at typical, 1.2 V; eff_all 44.7-46.0% at 1.2 V and 39.3-40.2% at 1.32 V over the corners (CI run of commit d7a0bbc; signoff/pending, eff_typ and eff_all)
    * - DR7
      - No output headroom at slow_hot, 1.08 V: output resistance 1.4-1.6 kohm.
      - major
@@ -110,7 +110,7 @@ name.
      - major
      - Off level near 10%; a slow, 1.08 V load sweep 0.5 -> 0.1 -> 0.5 mA.
      - seg_select bench
-     - open: seg_select built as a block, not in the top; its bench chattered once at 1.2 and 1.32 V and the whole converter with it stopped at 5.13 us (run s-seg, signoff/pending)
+     - open: seg_select rebuilt (VIN against VREF, switched taps, 10 us filter; spice/seg_select.spice) and not in the top; no load sweep run (signoff/pending, seg_select)
    * - SR2
      - With a fixed half-LSB DAC offset the search thresholds move with the final trim.
      - major
@@ -128,7 +128,7 @@ name.
      - major
      - S1b and S2a as sg13_lv switches driven 0/VIN from the VIN domain; segment A resized to 35%; seg_select.
      - eff_typ, iq_noload, eff_all
-     - open: lv S1b and S2a from the shifted phases and segment A at 35% built; efficiency 45.9% at typical (run l-typ), 45.0-46.4% at the other corners (CI run of commit f6f2eac); no-load input 0.609 mA (CI run of commit f6f2eac) against the 0.6 mA aim; seg_select not in the top
+     - open: lv S1b and S2a from the shifted phases and segment A at 35% built; efficiency 44.8% at typical, 1.2 V and 39.3-40.2% at 1.32 V (CI run of commit d7a0bbc); the segment select is built and not in the top (SE3)
    * - FC3
      - Ripple 113 mVpp at fast, 1.32 V, 0.5 mA: the shortest pulse moves more than a cycle's charge, PH1 pulses skipped.
      - major
@@ -182,7 +182,7 @@ name.
      - major
      - The ramp slope follows the active width (sawtooth has a SEGB input: one unit of three with A alone); levels more than 1.5 times apart.
      - load sweep 0.1 -> 0.5 -> 0.1 mA at slow and typical, 1.12 V
-     - open: the sawtooth's SEGB input (one unit of three with A alone) is built; seg_select is not in the top on main. On the branch seg (not merged): chatter fixed (Schmitt inverters, 20 ns filter, block bench at 1.08-1.32 V), a load-sweep bench with 0 toggles at typical, 1.12 V (run ls-t112), ripple 46.4 mVpp at typical, 1.32 V, 0.5 mA (run s-t132), but segment B stayed on at 1.2 V, 0.5 mA (run s-t120); its new levels passed the block bench only
+     - open: the sawtooth's SEGB input (one unit of three with A alone) is built; seg_select is built with VIN levels and is not in the top (see FR2 and signoff/pending, seg_select)
    * - RV2
      - The lv drivers would lead the shifted ones by about 3.3 ns at slow: both phases conduct.
      - major
@@ -194,7 +194,7 @@ name.
      - major
      - At most 8 CPU-minutes a run; the line bench also runs the model's agreement.
      - run times in the README, CI wall time
-     - open: see FC6; the line bench runs the model's same step and prints line_err_pct (benches/line_run.py): 21.6 / 34.0 / 14.6 / 27.5% at typical / slow / slow_hot / fast after the core bench's reader was mended (CI run of commit 555c18a; signoff/pending, model_agree)
+     - open: see FC6; the line bench runs the model's same step at 1.2 V and prints line_err_pct (benches/line_run.py): 24.0 / 38.9 / 4.6 / 38.7% at typical / slow / slow_hot / fast with the model's PH1 change (runs V-line-*, commit 219d195; signoff/pending, model_agree)
    * - RV4
      - Soft-start at 4 uA begins too high: junctions to VOUT wells forward by 0.34-0.42 V.
      - major
@@ -236,7 +236,7 @@ name.
      - major
      - The loop settled before the window at every point; startup prints the drift across the window, held to 10 mV.
      - startup prints drift_mv (row drift)
-     - open: startup prints drift_mv and the project row drift holds it to 10 mV: 13.2 and 11.9 mV at slow, 1.32 V (0.1 and 0.5 mA), 9.9 mV at slow, 1.08 V, 0.1 mA, at most 8.7 mV elsewhere (signoff run of commit e2c5129 and again CI run of commit 555c18a, schematic; signoff/pending, drift); the start-up was not changed
+     - closed: drift_mv at most 1.13 mV at all 16 startup points (slow, 1.32 V, 0.5 mA), with Cf 1 pF and its preset near the operating charge (CI run of commit d7a0bbc)
    * - DC7
      - The run cost does not fit CI's machine: 563 CPU-minutes for the converter's signoff run, CI 71-114 minutes on 8 cores.
      - major
@@ -248,13 +248,13 @@ name.
      - major
      - A ramp slope proportional to VIN - V3, V3 about VOUT/3 from a buffered VREF (never from VFB or VOUT), its gain tuned on the model; more loop gain at 1.08 V.
      - rejection at every corner (stretch 26 dB), line_dev, loop_pm
-     - open: not built; the slope is still proportional to VIN (rejection row and signoff/pending, model)
+     - closed for the slope: the sawtooth's current is (VIN - VREF) / R from a resistor held at VREF by an OTA (spice/sawtooth.spice), so the slope moves by 1 / (VIN - 0.8 V); line_dev 18.2-39.4 mV and line_rec 0-1.92 us at 1.08, 1.2 and 1.32 V at every corner (CI run of commit d7a0bbc; doc/failures.md, section 12). The stretch row rejection: 27.9 / 29.7 / 28.2 / 25.7 dB at typical / slow / slow_hot / fast on the model (model bench runs V-model-typical, V-model-slow, V-model-slow_hot, V-model-fast), fast 0.3 dB short (signoff/pending, model)
    * - FR2
      - Segment select cannot reach the efficiency row's point: at typical, 1.2 V, 0.5 mA segment B must switch, and about 0.7 mW goes to drive, shifters, doubler, control and bias against 0.27 mW planned (45.9%).
      - major
      - A loss budget measured per block; segment A sized with its drivers to carry 0.5 mA at typical, 1.2 V with 150 mV of headroom; B on through soft-start and where A cannot hold the load.
      - eff_typ, iq_noload, a loss table, load sweeps
-     - open: not built (signoff/pending, eff_typ and seg_select)
+     - open: the segment select was built and tried in the top, B off once READY above 1.26 V: 44.9-46.1% at 1.32 V, but the change of segments kept the start-up at slow, 1.32 V from settling, so SEGB stays tied high; eff_typ 44.8% at typical, eff_all 39.3-39.5% at 1.32 V at typical, slow_hot and fast (CI run of commit d7a0bbc; signoff/pending, eff_typ, eff_all and seg_select)
    * - FR3
      - The converter rows did not see the drawn core, and on the drawn core a PH1 switch and S2c's segment A conducted together for up to 3.95 ns just after HOLD (typical, 1.08 V, 0.5 mA; run x-startup-typ); at typical, 1.32 V, 0.1 mA the startup run stopped at xtrtol 7.
      - major
@@ -278,13 +278,13 @@ name.
      - major
      - The ramp bench prints base and slope against VIN and the model carries both, or the base comes from a fixed bias current.
      - model_agree, the ramp bench's figures
-     - open: not built; the model's ramp base is fixed (signoff/pending, model_agree)
+     - closed: the ramp's base is a fixed 4 uA into 25 kohm, no longer from VIN, as the model holds it (spice/sawtooth.spice)
    * - FR7
      - seg_select's levels as VIN taps have no off level under the matched ramp: B stays on or the segments cycle at 1.08-1.12 V, 0.35-0.45 mA.
      - major
      - Duty levels taken from the sawtooth's own current and base, with hysteresis larger than a toggle's duty jump.
      - load sweeps at typical, 1.08 and 1.12 V, and at slow
-     - open: not built (signoff/pending, seg_select)
+     - open: the select built takes its levels from VIN taps (1.26 V off, 1.23 V on, 10 us filter) and B stays on at 1.08-1.2 V; not in the top (signoff/pending, seg_select); no load sweep run
    * - FR8
      - A power-on reset from the bias block's start-up is too early: with EN tied to VIN on a 20 us ramp at slow the calibration ends at 0.70 V on code 31 and VOUT stands at 2.645 V.
      - major
@@ -303,3 +303,21 @@ name.
      - The plan says that HOLD opens both phases.
      - reading
      - closed: the README's block table and ``spice/dead_time.spice`` say that HOLD opens both phases; read, no run
+   * - SE1
+     - Step up from 1.08 V at slow: 103 mV, over 3 us back to 1%.
+     - major
+     - Slope following VIN - VREF, fixed base, Cf 1 pF.
+     - line_dev, line_rec
+     - closed: 39.4 mV, 1.92 us (CI run of commit d7a0bbc)
+   * - SE2
+     - EN after a supply ramp: output still rising in the startup window at slow.
+     - major
+     - Cf preset near its operating charge: NRF on 0.171 VIN, NF via a transmission gate.
+     - t_start_late
+     - closed: 5.12 us (CI run of commit d7a0bbc)
+   * - SE3
+     - Efficiency 39.4% at 1.32 V, 0.5 mA against 40%.
+     - major
+     - None kept: a segment select met it, but upset the start-up.
+     - eff_all at 1.32 V
+     - open: 39.3-40.2% (CI run of commit d7a0bbc; signoff/pending, eff_all)
