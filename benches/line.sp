@@ -21,17 +21,15 @@ orange-lift line: efficiency and a 120 mV VIN step and back, whole converter on 
 *   and slow, runs l-typ and l-slow), the efficiency window 0.5-2.0 us (the reference for the step
 *   is its last 1 us), the step at 2.0 us and back at 5.0 us, each followed by 3 us: the limit
 *   on line_rec.
-* Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-12, ngspice's trtol 7; time steps
-* set by the truncation error and 0.2 ns. 100 Newton iterations a time point and the 0.2 ns
-* cap on the step carry the run past
-* time-step collapses at switching edges that the defaults meet (typical, 1.08 and 1.32 V).
+* Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-12, ngspice's trtol 7;
+* trapezoidal integration damped by xmu 0.4, time steps set by the truncation error and 1 ns.
 * gmin is the default 1e-12 here, not the startup bench's 1e-10: with 1e-10 the run at slow
-* stops at 1.03 us ('timestep too small', the PWM comparator's RSTB mid-edge), with 1e-12 it
-* runs on (doc/failures.md).
-* KLU solves the matrix: on the drawn core it took the same time points as Sparse 1.3 in 15%
-* less CPU (typical, 1.08 V, 0.5 mA, 5 us of this deck: 339 against 401 s, VOUT within 0.43 mV),
-* and at slow, 1.08 V, 0.1 mA source stepping finds the operating point with either, where an
-* earlier schematic had stopped KLU there (doc/failures.md, section 10).
+* stopped at 1.03 us ('timestep too small', the PWM comparator's RSTB mid-edge), with 1e-12 it
+* ran on (doc/failures.md).
+* KLU solves the matrix with a pivot threshold (pivrel) of 1e-2: at its default of 1e-3 it took
+* pivots that put kilovolts into a Newton iterate, the transistor model returned NaN and the run
+* stopped with 'timestep too small' (doc/failures.md, section 13). A run that stops all the same
+* is repeated with Gear integration and a 0.2 ns cap (benches/line_run.py).
 .param iload=5e-4 t_up=2u t_down=5u clk_pulses=0
 * 120 mV up and back, or down and back where up would leave the supply range (1.32 V)
 .param line_step={vdd + 0.12 > 1.3201 ? -0.12 : 0.12}
@@ -39,14 +37,14 @@ orange-lift line: efficiency and a 120 mV VIN step and back, whole converter on 
 .include $ROOT/spice/orange_lift.spice
 .include $ROOT/benches/cal_logic_settled.spice
 .include sg13g2_stdcell.spice
-.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12 rshunt=1e10 itl4=100 method=gear klu
+.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12 rshunt=1e10 itl4=100 method=trap xmu=0.4 klu pivrel=1e-2
 .include $ROOT/benches/settled.spice
 .save v(vin) v(vout) v(vin_src) i(vvin) v(clk_src) i(vclk) v(vref_src) i(vref) i(vload)
 .save v(xdut.comp) v(xdut.vboot) v(xdut.ss_go) v(xdut.hold)
 .control
 set num_threads=1
 alter @ven[pwl] = [ 0 $&vdd_en 100n $&vdd_en 101n $&vdd_en ]
-tran 0.2n 8.02u
+tran 1n 8.02u
 set filetype=binary
 write line.raw
 .endc

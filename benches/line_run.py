@@ -6,7 +6,8 @@
 1. The whole converter on transistors runs benches/line.sp at this corner: the deck gets
    signoff's header and cell netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the kit's standard
    cells and the project's root in place of $ROOT. benches/line.py reads its waveforms. A run
-   that ngspice stops runs again with the logic's XSPICE view (below), and a note says so.
+   that ngspice stops runs again with Gear integration, then also with the logic's XSPICE view
+   (below), and a note says so.
 2. At 1.2 V, the supply at which the specification compares the model with the transistors,
    the model's parameter benches run at the same corner and the model runs the same step.
 3. line_err_pct compares the two peak deviations.
@@ -24,9 +25,8 @@ DECK = ROOT / "benches" / "line.sp"
 MODEL_VDD = 1.2
 
 
-# Where ngspice stops the tie-cell run with 'timestep too small' (fast: doc/failures.md,
-# section 9), the same deck runs again with the logic's XSPICE view, cal_ctrl through d_cosim
-# holding the same settled outputs: ngspice then sets trtol to 1, as in the earlier CI runs.
+# Where ngspice stops the Gear rerun too, the deck runs again with the logic's XSPICE view,
+# cal_ctrl through d_cosim holding the same settled outputs: ngspice then sets trtol to 1.
 XSPICE_VIEW = [
     (".include $ROOT/benches/cal_logic_settled.spice",
      ".include $ROOT/spice/cal_logic.spice\n"
@@ -36,11 +36,13 @@ XSPICE_VIEW = [
 
 
 def run_transistors():
-    """benches/line.sp at this corner, rerun with the XSPICE view of the logic on a stop."""
-    fallback = [(old.replace("$ROOT", str(ROOT)), new.replace("$ROOT", str(ROOT)))
-                for old, new in XSPICE_VIEW]
-    return model.run_with_fallback(DECK, "line", fallback,
-                                   "the logic's XSPICE view (d_cosim, trtol 1)", line.figures,
+    """benches/line.sp at this corner, rerun with Gear integration, then with the XSPICE view
+    of the logic as well, on a stop."""
+    view = [(old.replace("$ROOT", str(ROOT)), new.replace("$ROOT", str(ROOT)))
+            for old, new in XSPICE_VIEW]
+    fallbacks = [(model.GEAR, model.GEAR_LABEL),
+                 (view, "the logic's XSPICE view (d_cosim, trtol 1)")]
+    return model.run_with_fallback(DECK, "line", fallbacks, line.figures,
                                    (settled_run.settled_start(),))
 
 

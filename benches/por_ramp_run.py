@@ -15,9 +15,9 @@ DECK = ROOT / "benches" / "por_ramp.sp"
 
 
 def main():
-    status = bench.main(lambda: model.run_with_fallback(
-        DECK, "por_ramp", [("xtrtol=7", "xtrtol=1")], "XSPICE's trtol of 1 (xtrtol=1)",
-        por_ramp.figures))
+    fallbacks = [([("xtrtol=7", "xtrtol=1")], "XSPICE's trtol of 1 (xtrtol=1)")]
+    status = bench.main(lambda: model.run_with_fallback(DECK, "por_ramp", fallbacks,
+                                                        por_ramp.figures))
     print(f"note: {model.cpu_seconds():.0f} s of CPU in this command and its ngspice runs")
     return status
 

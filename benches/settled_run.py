@@ -5,7 +5,8 @@
 
 benches/NAME.sp runs at this corner with signoff's header and cell netlist, the kit's standard
 cells and the project's root in place of $ROOT, and benches/NAME.py reads its waveforms. The
-deck has no XSPICE device, so ngspice keeps its analog trtol; a run that ngspice stops fails.
+deck has no XSPICE device, so ngspice keeps its analog trtol. A run that ngspice stops runs
+again with Gear integration and a 0.2 ns cap on the step; a second stop fails.
 """
 
 import importlib
@@ -58,16 +59,8 @@ def settled_start():
 def run(name):
     source = ROOT / "benches" / f"{name}.sp"
     figures = importlib.import_module(f"benches.{name}").figures
-    try:
-        deck = model.signoff_deck(model.folder() / f"{name}_tran.sp", model.transistor_deck(source, (settled_start(),)),
-                                  cells=True)
-        stop = model.run_converter(deck, name)
-    except model.BenchError as error:
-        raise measure.MeasureError(f"the transistor run failed: {error}") from error
-    if stop is not None:
-        raise measure.MeasureError(f"ngspice stopped the run at {stop * 1e6:.3f} us "
-                                   f"('timestep too small'); see {deck.with_suffix('.log')}")
-    return figures()
+    return model.run_with_fallback(source, name, [(model.GEAR, model.GEAR_LABEL)], figures,
+                                   (settled_start(),))
 
 
 def main(argv):

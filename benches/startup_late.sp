@@ -4,16 +4,16 @@ orange-lift startup_late: supply ramp, then EN 4 us later, whole converter on tr
 * so the amplifier's type-II network sits in its calibration preset for that whole time, where
 * the startup bench's EN at 0.1 us leaves it little time. benches/startup.py reads the figures,
 * from EN's rise on.
-* Tolerances, solver and saved nodes as in the startup bench (benches/startup.sp). The 0.2 ns
-* cap on the step holds while nothing switches too: each us before EN costs about two thirds
-* of a us after it, so EN waits 4 us, not the 20 us of the run that first showed the slow start.
+* Tolerances, solver and saved nodes as in the startup bench (benches/startup.sp). Each us
+* before EN costs about two thirds of a us after it, so EN waits 4 us, not the 20 us of the run
+* that first showed the slow start.
 .param iload=5e-4
 .include $ROOT/spice/orange_lift.spice
 .include $ROOT/spice/cal_logic.spice
 .include sg13g2_stdcell.spice
 .include $ROOT/build/stress_save.spice
 .model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp"]
-.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear klu xtrtol=7
+.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=trap xmu=0.4 klu pivrel=1e-2 xtrtol=7
 
 * Supply ramp through 50 mohm and 1 nH
 Vvin   vin_src 0 pwl(0 0 0.1u 0 1.1u {vdd})
@@ -45,7 +45,7 @@ Cready ready 0 10f
 .save v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 .control
 set num_threads=1
-tran 0.2n 15.02u
+tran 1n 15.02u
 set filetype=binary
 write startup.raw
 .endc

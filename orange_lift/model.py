@@ -269,16 +269,21 @@ def run_converter(deck, name):
 
 KLU = (" klu ", " ")  # the options' KLU, replaced by ngspice's default solver, Sparse 1.3
 
+# A whole-converter deck's integration (trapezoidal, damped by xmu 0.4, 1 ns cap on the step)
+# replaced by the Gear integration and 0.2 ns cap of the earlier CI runs
+GEAR = [("method=trap xmu=0.4", "method=gear"), ("\ntran 1n ", "\ntran 0.2n ")]
+GEAR_LABEL = "Gear integration and a 0.2 ns cap on the step"
 
-def run_with_fallback(source, name, fallback, label, figures, replace=()):
-    """Run a whole-converter deck at ngspice's analog truncation tolerance; if ngspice stops it
-    with 'timestep too small', run it again with the fallback replacements (the XSPICE setting
-    of trtol 1) and say so. Where KLU finds no operating point (gmin and source stepping fail
-    with it at some points, doc/failures.md, section 10), the same deck runs with Sparse 1.3,
-    once, and a note says so. Any other failure, a second stop or a second missing operating
-    point is an error. Each (old, new) of replace applies to every run."""
+
+def run_with_fallback(source, name, fallbacks, figures, replace=()):
+    """Run a whole-converter deck; each time ngspice stops it with 'timestep too small', run it
+    again with the next (replacements, label) of fallbacks added to those before, and say so.
+    Where KLU finds no operating point (gmin and source stepping fail with it at some points,
+    doc/failures.md, section 10), the same deck runs with Sparse 1.3, once, and a note says so.
+    Any other failure, a stop after the last fallback or a second missing operating point is
+    an error. Each (old, new) of replace applies to every run."""
     here = folder()
-    replace, attempt, stopped, resolved = list(replace), 0, False, False
+    replace, attempt, stops, resolved = list(replace), 0, 0, False
     while True:
         deck = signoff_deck(here / f"{name}_tran{attempt or ''}.sp",
                             case_safe_images(transistor_deck(source, tuple(replace)), here),
@@ -298,13 +303,14 @@ def run_with_fallback(source, name, fallback, label, figures, replace=()):
             raise measure.MeasureError(f"the transistor run failed: {error}") from error
         if stop is None:
             return figures()
-        if stopped:
-            raise measure.MeasureError(f"the rerun stopped too, at {stop * 1e6:.3f} us "
+        if stops == len(fallbacks):
+            raise measure.MeasureError(f"the last rerun stopped too, at {stop * 1e6:.3f} us "
                                        f"('timestep too small'); see {deck.with_suffix('.log')}")
-        stopped = True
-        replace.extend(fallback)
-        print(f"note: the run at trtol 7 stopped at {stop * 1e6:.3f} us ('timestep too small'); "
-              f"the figures come from the rerun with {label}")
+        changes, label = fallbacks[stops]
+        stops += 1
+        replace.extend(changes)
+        print(f"note: the run stopped at {stop * 1e6:.3f} us ('timestep too small'); it is "
+              f"repeated with {label}")
 
 
 def run_deck(name, replace=None, cells=False, tag=""):

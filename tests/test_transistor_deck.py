@@ -125,3 +125,47 @@ def test_no_operating_point_when_every_method_failed(monkeypatch, tmp_path):
     deck = ngspice_log(monkeypatch, tmp_path, STEPPING + "Warning: source stepping failed\n")
     with pytest.raises(model.BenchError):
         model.run_ngspice(deck, "startup", stepping=True)
+
+
+def chain(monkeypatch, tmp_path, stops):
+    """run_with_fallback on a deck whose runs stop at the given times (None runs to the end)."""
+    source = write(tmp_path, "title\n.options method=trap xmu=0.4 klu xtrtol=7\n"
+                             ".control\ntran 1n 10u\n.endc\n.end\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    decks = []
+    monkeypatch.setattr(model, "folder", lambda: run)
+    monkeypatch.setattr(model, "header_params", lambda: {"vdd", "iload"})
+    monkeypatch.setattr(model, "signoff_deck", lambda path, text, cells=False: (path.write_text(text), path)[1])
+
+    def run_converter(deck, name):
+        decks.append(deck.read_text())
+        return stops[len(decks) - 1]
+
+    monkeypatch.setattr(model, "run_converter", run_converter)
+    fallbacks = [(model.GEAR, model.GEAR_LABEL), ([("xtrtol=7", "xtrtol=1")], "trtol 1")]
+    return decks, lambda: model.run_with_fallback(source, "startup", fallbacks, lambda: {"ok": 1})
+
+
+def test_each_stop_adds_the_next_fallback_to_those_before(monkeypatch, tmp_path, capsys):
+    decks, run = chain(monkeypatch, tmp_path, [4.2e-6, 6.1e-6, None])
+    assert run() == {"ok": 1}
+    assert len(decks) == 3
+    assert "method=trap xmu=0.4" in decks[0] and "\ntran 1n 10u" in decks[0]
+    assert "method=gear" in decks[1] and "\ntran 0.2n 10u" in decks[1] and "xtrtol=7" in decks[1]
+    assert "method=gear" in decks[2] and "\ntran 0.2n 10u" in decks[2] and "xtrtol=1" in decks[2]
+    notes = capsys.readouterr().out
+    assert "stopped at 4.200 us" in notes and "stopped at 6.100 us" in notes
+
+
+def test_a_run_to_the_end_takes_no_fallback(monkeypatch, tmp_path):
+    decks, run = chain(monkeypatch, tmp_path, [None])
+    assert run() == {"ok": 1}
+    assert len(decks) == 1
+
+
+def test_a_stop_after_the_last_fallback_is_an_error(monkeypatch, tmp_path):
+    decks, run = chain(monkeypatch, tmp_path, [1e-6, 2e-6, 3e-6])
+    with pytest.raises(model.measure.MeasureError, match="3.000 us"):
+        run()
+    assert len(decks) == 3
