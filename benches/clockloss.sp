@@ -3,7 +3,7 @@ orange-lift clockloss: the clock stops low while regulating, whole converter on 
 * from enable: the logic holds its outputs as it would with no clock (benches/cal_logic_settled.spice:
 * kit tie cells through the same buffers, so no XSPICE device sets trtol to 1), and HOLD rises
 * only by the clock monitor. The 40th clock pulse is the last (it ends at 2.0 us); the run ends 2 us later.
-* Tolerances, integration and solver as in the startup bench, with ngspice's analog trtol (7).
+* Tolerances, integration and solver as in the line bench (benches/line.sp), with gmin 1e-10.
 .param iload=5e-4 line_step=0 t_up=1 t_down=2 clk_pulses=40
 .include $ROOT/benches/sources.spice
 .include $ROOT/spice/orange_lift.spice
@@ -16,7 +16,7 @@ orange-lift clockloss: the clock stops low while regulating, whole converter on 
 .control
 set num_threads=1
 alter @ven[pwl] = [ 0 $&vdd_en 100n $&vdd_en 101n $&vdd_en ]
-tran 1n 4u
+tran 0.2n 4u
 set filetype=binary
 write clockloss.raw
 .endc

@@ -22,14 +22,14 @@ orange-lift line: efficiency and a 120 mV VIN step and back, whole converter on 
 *   is its last 1 us), the step at 2.0 us and back at 5.0 us, each followed by 3 us: the limit
 *   on line_rec.
 * Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-12, ngspice's trtol 7;
-* trapezoidal integration damped by xmu 0.4, time steps set by the truncation error and 1 ns.
+* trapezoidal integration damped by xmu 0.4, time steps set by the truncation error and 0.2 ns.
 * gmin is the default 1e-12 here, not the startup bench's 1e-10: with 1e-10 the run at slow
 * stopped at 1.03 us ('timestep too small', the PWM comparator's RSTB mid-edge), with 1e-12 it
 * ran on (doc/failures.md).
 * KLU solves the matrix with a pivot threshold (pivrel) of 1e-2: at its default of 1e-3 it took
 * pivots that put kilovolts into a Newton iterate, the transistor model returned NaN and the run
 * stopped with 'timestep too small' (doc/failures.md, section 13). A run that stops all the same
-* is repeated with Gear integration and a 0.2 ns cap (benches/line_run.py).
+* is repeated with Gear integration (benches/line_run.py).
 .param iload=5e-4 t_up=2u t_down=5u clk_pulses=0
 * 120 mV up and back, or down and back where up would leave the supply range (1.32 V)
 .param line_step={vdd + 0.12 > 1.3201 ? -0.12 : 0.12}
@@ -44,7 +44,7 @@ orange-lift line: efficiency and a 120 mV VIN step and back, whole converter on 
 .control
 set num_threads=1
 alter @ven[pwl] = [ 0 $&vdd_en 100n $&vdd_en 101n $&vdd_en ]
-tran 1n 8.02u
+tran 0.2n 8.02u
 set filetype=binary
 write line.raw
 .endc

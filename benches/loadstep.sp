@@ -21,7 +21,7 @@ Vstep  step_ctl 0 pwl(0 0 2u 0 2.01u 1)
 .control
 set num_threads=1
 alter @ven[pwl] = [ 0 $&vdd_en 100n $&vdd_en 101n $&vdd_en ]
-tran 1n 7.52u
+tran 0.2n 7.52u
 set filetype=binary
 write loadstep.raw
 .endc

@@ -6,7 +6,7 @@
 benches/NAME.sp runs at this corner with signoff's header and cell netlist, the kit's standard
 cells and the project's root in place of $ROOT, and benches/NAME.py reads its waveforms. The
 deck has no XSPICE device, so ngspice keeps its analog trtol. A run that ngspice stops runs
-again with Gear integration and a 0.2 ns cap on the step; a second stop fails.
+again with Gear integration; a second stop fails.
 """
 
 import importlib

@@ -1,13 +1,12 @@
 # ------------------------------------------------------------------------------------------
-# startup_run.py  startup bench, rerun with Gear integration, then XSPICE's trtol, on a stop
+# startup_run.py  startup bench: the deck at ngspice's analog trtol, rerun at XSPICE's on a stop
 # ------------------------------------------------------------------------------------------
 """Command benches `startup` and, with the argument `late`, `startup_late`.
 
 benches/startup.sp (benches/startup_late.sp) runs at this corner with signoff's header and cell netlist, the kit's
 standard cells and the project's root in place of $ROOT, at xtrtol 7 (ngspice's analog
-default) with damped trapezoidal integration. Where ngspice stops that run with 'timestep too
-small', the same deck runs again with Gear integration and a 0.2 ns cap on the step, and after
-a second stop at XSPICE's own trtol of 1 as well (doc/failures.md, sections 9 and 13). Where
+default). Where ngspice stops that run with 'timestep too small', the same deck runs again at
+XSPICE's own trtol of 1 (doc/failures.md, sections 9 and 13). Where
 KLU finds no operating point, the deck runs again with ngspice's default solver. A note says
 which run the figures come from; benches/startup.py reads them.
 """
@@ -28,8 +27,7 @@ def main(argv):
         print("usage: python3 -m benches.startup_run [late]", file=sys.stderr)
         return 2
     deck = ROOT / "benches" / f"{DECKS[variant]}.sp"
-    fallbacks = [(model.GEAR, model.GEAR_LABEL),
-                 ([("xtrtol=7", "xtrtol=1")], "XSPICE's trtol of 1 (xtrtol=1)")]
+    fallbacks = [([("xtrtol=7", "xtrtol=1")], "XSPICE's trtol of 1 (xtrtol=1)")]
     status = bench.main(lambda: model.run_with_fallback(deck, DECKS[variant], fallbacks,
                                                         startup.figures))
     print(f"note: {model.cpu_seconds():.0f} s of CPU in this command and its ngspice runs")

@@ -269,10 +269,10 @@ def run_converter(deck, name):
 
 KLU = (" klu ", " ")  # the options' KLU, replaced by ngspice's default solver, Sparse 1.3
 
-# A whole-converter deck's integration (trapezoidal, damped by xmu 0.4, 1 ns cap on the step)
-# replaced by the Gear integration and 0.2 ns cap of the earlier CI runs
-GEAR = [("method=trap xmu=0.4", "method=gear"), ("\ntran 1n ", "\ntran 0.2n ")]
-GEAR_LABEL = "Gear integration and a 0.2 ns cap on the step"
+# A whole-converter deck's trapezoidal integration (damped by xmu 0.4) replaced by the Gear
+# integration of the earlier CI runs
+GEAR = [("method=trap xmu=0.4", "method=gear")]
+GEAR_LABEL = "Gear integration"
 
 
 def run_with_fallback(source, name, fallbacks, figures, replace=()):

@@ -130,7 +130,7 @@ def test_no_operating_point_when_every_method_failed(monkeypatch, tmp_path):
 def chain(monkeypatch, tmp_path, stops):
     """run_with_fallback on a deck whose runs stop at the given times (None runs to the end)."""
     source = write(tmp_path, "title\n.options method=trap xmu=0.4 klu xtrtol=7\n"
-                             ".control\ntran 1n 10u\n.endc\n.end\n")
+                             ".control\ntran 0.2n 10u\n.endc\n.end\n")
     run = tmp_path / "run"
     run.mkdir()
     decks = []
@@ -151,9 +151,9 @@ def test_each_stop_adds_the_next_fallback_to_those_before(monkeypatch, tmp_path,
     decks, run = chain(monkeypatch, tmp_path, [4.2e-6, 6.1e-6, None])
     assert run() == {"ok": 1}
     assert len(decks) == 3
-    assert "method=trap xmu=0.4" in decks[0] and "\ntran 1n 10u" in decks[0]
-    assert "method=gear" in decks[1] and "\ntran 0.2n 10u" in decks[1] and "xtrtol=7" in decks[1]
-    assert "method=gear" in decks[2] and "\ntran 0.2n 10u" in decks[2] and "xtrtol=1" in decks[2]
+    assert "method=trap xmu=0.4" in decks[0] and "xtrtol=7" in decks[0]
+    assert "method=gear" in decks[1] and "xtrtol=7" in decks[1]
+    assert "method=gear" in decks[2] and "xtrtol=1" in decks[2]
     notes = capsys.readouterr().out
     assert "stopped at 4.200 us" in notes and "stopped at 6.100 us" in notes
 

@@ -195,3 +195,16 @@ copy of the project of its own, on the extracted core.
 | At 1.32 V, 0.5 mA the converter's efficiency is 39.4-40.5% over the corners (line bench, step going down, segment B on; limit 40%), against 44.6-45.9% at 1.2 V. The line bench had read it at 1.2 V only. | The 3x stage loses the difference between 3 VIN and the output in its partial charging (2.5 / 3.96 = 63% at most at 1.32 V), and the gate drive, level shifters, doubler and control draw a share that does not fall with it: at typical, 1.32 V the power core's drivers and shifters take 1.93 mA from VIN, the doubler 0.37 mA (0.16 mA of it into VBOOT's loads), the PWM comparator 37 uA, the error amplifier 32 uA, the sawtooth 17 uA and the dead time 13 uA (run pw, a scratch copy of the line deck with each block's supply measured apart). | Not mended. Tried: (1) the PWM comparator's mirror at half its current: a fraction of a point, left out; (2) the doubler's switches at half width: VBOOT fell to 1.92 V at slow, under the 2.0 V that the shifters need, left out; (3) a segment select in the top (spice/seg_select.spice: VIN's divider against VREF with switched-tap hysteresis, B off above 1.26 V, on below 1.23 V) with a 1 us filter and READY gating: 44.4-46.1% at 1.32 V, but the select toggled through the line steps (line_dev 65 mV and 93 mVpp at slow, 1.2 V; run G1); (4) the select with a 10 us filter, acting from time zero: 44.9-46.1% at 1.32 V at every corner (runs L132-typical, L132-slow, L132-slow_hot, L132-fast), but segment A alone in the first cycles after HOLD forward biased S2c's junction at C2T by 0.47 V at slow_hot, 1.32 V, 0.5 mA (run S132-slow_hot); (5) the same with B on until READY: 0.26 V there (run R-S132-slow_hot), but the change of segments at READY moved COMP from 0.15 to 0.11 V and kicked the output up by about 30 mV, so at slow, 1.32 V it still moved by 4.6 and 4.9 mV across the startup window at 0.5 and 0.1 mA (runs R-S132-slow, R-S132a-slow), and t_start had no settled value there. The select stays a block, out of the top, and eff_all at 1.32 V stays open (signoff/pending). |
 | With the ramp whose slope follows VIN - VREF, the planted ramp-resistor fault stopped the model bench: at typical the patched loop's gain at 1.32 V, 0.1 mA scattered about its line by 0.16 decades, the bench exited 1, and signoff counts a run that stops as a crash, not a catch (runs F-typical, F-fast). | The bench stopped on any loop point whose margin it could not fit, while the patched loop's margin at 1.32 V, 0.5 mA was already 29 deg at typical. | A point whose loop gain scatters about its line is counted (loop_unfit_points, row loop_fit, 0 on the unpatched model at every corner) and loop_pm_deg is the lowest margin of the fitted points; any other fit failure still stops the bench. On this design the fault is caught by loop_pm at typical (37.2 deg) and by loop_osc at slow and fast (runs G-typical, G-slow, G-slow_hot, G-fast). |
 | With the ramp whose slope follows VIN - VREF, the model's line step at 1.2 V came out 32.0% below the transistors' at typical (13.1 against 19.3 mV; limit 30%) and 43.0% at slow (12.3 against 21.6 mV); 4.1% at slow_hot (CI run of commit d7a0bbc). | The new ramp cancels most of the stage's line gain, so what is left depends on smaller terms. The model took PH1's conduction past its phase (t_ph1_extra_s) at the bench supply only, where the core bench finds it 0.14 ns longer 0.12 V above it at typical (1.16 ns/V; 0.98 ns/V at slow). | The model carries that change (T_PH1_EXTRA_PER_V, from the core bench's two supplies): line bench at 1.2 V, commit 219d195, 14.7 mV at typical (24.0%), 13.2 mV at slow (38.9%), 20.8 mV at slow_hot (4.6%) (runs V-line-typical, V-line-slow, V-line-slow_hot), but 12.0 against 19.6 mV at fast (38.7%, from 27.9%; run V-line-fast). Kept: the worst corner moved from 43.0 to 38.9% and the rejection on the model rose to 25.7-29.7 dB (from 22.0-26.8). Open at slow and fast (signoff/pending, model_agree). |
+
+## 13. Stops at KLU's default pivot threshold, and the line bench's integration
+
+The profile runs are scratch copies of the line deck at typical, 1.2 V, 0.5 mA (settled start,
+1 us, one ngspice, outside the project tree); other runs are `signoff sim` runs of one bench at
+one corner and point in a clone of their own, on the extracted core, named by their folder.
+
+| failure | cause | fix |
+|---|---|---|
+| The CI of the landing of commit 6ccb06a did not finish within its 7200 s; on this machine the CI run of commit d7a0bbc took 7664 s and 826.6 CPU-minutes, with two runs repeated at trtol 1. | 88% of a whole-converter run's CPU is the transistor model's evaluation (profile run with `rusage all`: 141.6 of 160.6 s in matrix load, 37334 Newton iterations over 1 us, 3.4 a time point), and a repeat at trtol 1 costs about three first runs. Device bypass (`bypass=1`) changes nothing with these models; swapping in the sawtooth or the error amplifier of commit 0b17a6b moves the iterations by under 0.3%. | Over the profile's 1 us: trapezoidal integration damped by xmu 0.4 takes 24220 iterations at the 0.2 ns cap (-35%) and 20857 with a 1 ns cap (-44%); Gear with a 1 ns cap 32823, reltol 2e-3 28259, chgtol 1e-13 25294. The line, loadstep and clock-loss decks use the damped trapezoidal integration at 0.2 ns (rows below). |
+| With damped trapezoidal integration and a 1 ns cap, the line runs at fast, 1.2 V and slow_hot, 1.08 V stopped at 0.495 and 1.171 us ('timestep too small ... trouble with node vin_l'; runs X-l-fast12, X-l-sh108). | A scratch wrapper around the PSP model's evaluation (preloaded into ngspice, outside the project) flagged no invalid floating-point operation after the operating point until the stop. At the stop the first device to raise one, XM19 of the drawn core, was evaluated at node voltages of kilovolts (drain -1817 V, gate 857 V, source 1860 V): a Newton iterate straight from the KLU solve. From there every device returned NaN at every smaller step down to 1.25e-21 s, and vin_l, the first node in ngspice's order that a NaN reaches, is named. With 10 or 20 Newton iterations a point, or 1 pF on vin_l, the run stopped at the same 0.495 us; the Gear deck at 0.2 ns with 1 pF on vin_l stopped at the same 2.221 us as in the line run of commit 219d195 at fast (run V-line-fast). | KLU with a pivot threshold (pivrel) of 1e-2 in place of its default 1e-3: the same copy runs past the stop to its 0.6 us end, as with Sparse 1.3. Every whole-converter deck has pivrel 1e-2. |
+| The 1 ns cap moved the figures: line_dev 52.5 mV and line_rec 2.47 us at slow, 1.08 V (run X-l-slow108) against 39.3 mV and 1.92 us with Gear at 0.2 ns (run Y-g-l-slow108); ripple 75.3 mVpp at fast, 1.32 V, 0.5 mA (run X-s-fast132, PH1 pulses of 1.7-3.0 ns from cycle to cycle) against 46.9 mVpp with Gear (run Y-g-s-fast132). | Not isolated: the 1 ns cap lets the step grow between switching edges, where the 0.2 ns cap held it. | The cap stays 0.2 ns. With damped trapezoidal integration at 0.2 ns the line run at slow, 1.08 V gives 39.3 mV, 1.87 us and 52.26% (run Y-t2-l-slow108) against 39.3 mV, 1.92 us and 52.24% with Gear. |
+| With damped trapezoidal integration the startup runs stopped in the first cycles after HOLD: four of the first eight points of a CI try with the 1 ns cap (fresh clone of commit fb3d1ba, stopped there; 3.58-5.22 us), two of two rerun at 0.2 ns with KLU (4.17 and 4.32 us) and one of seven at 0.2 ns with Sparse 1.3 before the others were ended (typical, 1.32 V, 0.1 mA at 4.22 us). | The same kilovolt Newton iterate and NaN as above, with pivrel 1e-2 (typical, 1.08 V, 0.5 mA: XM93 of the drawn core at 115 kV), not moved by 10 Newton iterations a point. The first cycles after HOLD charge near-empty flying capacitors, where S2c's junction is forward biased (signoff/pending, well_fwd) and the model has no limit on a junction's voltage step. | The startup and startup_late decks keep Gear integration with pivrel 1e-2; a stop is repeated at trtol 1. The line, loadstep and clock-loss decks, which start near the settled point, take the damped trapezoidal integration, and a stop there is repeated with Gear (benches/line_run.py, benches/settled_run.py; unit tests in tests/test_transistor_deck.py). |
