@@ -78,8 +78,10 @@ def printed(folder, figure):
     return None
 
 
-def table(spec_files, spec_dir, run):
-    """The table of every [[spec]] row of spec_files (the locked limits, then the project's own)."""
+def table(spec_files, spec_dirs, run):
+    """The table of every [[spec]] row of spec_files (the locked limits, then the project's own),
+    each bench's runs taken from the first of spec_dirs (a folder or a list) that holds them."""
+    spec_dirs = [spec_dirs] if isinstance(spec_dirs, (str, Path)) else list(spec_dirs)
     specs = []
     for spec_file in spec_files:
         specs += tomllib.loads(Path(spec_file).read_text()).get("spec", [])
@@ -96,7 +98,8 @@ def table(spec_files, spec_dir, run):
     ]
     for spec in specs:
         bench_name, figure = spec["figure"].split(".", 1)
-        bench_dir = Path(spec_dir) / bench_name
+        bench_dir = next((Path(folder) / bench_name for folder in spec_dirs
+                          if (Path(folder) / bench_name).is_dir()), Path(spec_dirs[0]) / bench_name)
         cells, ran, folders = [], False, []
         for corner in CORNERS:
             values, missing = [], 0
@@ -173,11 +176,12 @@ END = "<!-- results end -->"
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m orange_lift.results SPEC_DIR 'RUN DESCRIPTION'", file=sys.stderr)
+    if len(argv) < 3:
+        print("usage: python3 -m orange_lift.results SPEC_DIR [SPEC_DIR ...] 'RUN DESCRIPTION'",
+              file=sys.stderr)
         return 2
-    text = table([ROOT / "signoff/orange-lift.limits.toml", ROOT / "signoff/orange-lift.toml"],
-                 argv[1], argv[2])
+    text = table([ROOT / "signoff/orange-lift.limits.toml", ROOT / "signoff/orange-lift.toml",
+                  ROOT / "signoff/startup_late.toml"], argv[1:-1], argv[-1])
     for document in (ROOT / "README.md", ROOT / "doc/datasheet.md"):
         old = document.read_text()
         if old.count(BEGIN) != 1 or old.count(END) != 1:

@@ -125,3 +125,17 @@ def test_source_follows_the_simulated_core(tmp_path):
     (spec_dir / "startup" / "slow_iload_0.0001_vdd_1.08" / "cells.spice").write_text("* power_core\n")
     found = rows(specs, spec_dir)
     assert found["mean"][-1] == "extracted core in 1 of 2 runs |"
+
+
+def test_a_bench_s_runs_come_from_the_folder_that_holds_them(runs, tmp_path):
+    specs, spec_dir = runs
+    other = tmp_path / "other"
+    write_run(other, "clockloss", "typical_iload_0.0005_vdd_1.2", "vout_vin_min_v = -0.2\n")
+    write_run(other, "late", "slow_iload_0.0005_vdd_1.08", "t_settle_us = 5.5\n")
+    with open(specs, "a") as file:
+        file.write('[[spec]]\nname = "late"\nfigure = "late.t_settle_us"\nmax = 8\nunit = "us"\n')
+    found = {line.split(" | ")[0].strip("| "): line.split(" | ")
+             for line in results.table([specs], [spec_dir, other], "a test").splitlines()
+             if line.startswith("| ") and not line.startswith("| row")}
+    assert found["headroom"][3] == "-0.07"
+    assert found["late"][3:7] == ["-", "5.5", "-", "-"]
