@@ -3,9 +3,8 @@
 # ------------------------------------------------------------------------------------------
 """Mean output, ripple, settling, device stress and input current from enable on.
 
-The window of the output's figures lies 6.9-8.4 us after EN's rise, which the bench reads off
-its EN waveform, so a deck may raise EN late. It ends past the 8 us of the start-up limit, and
-the output's settled level is read in it.
+The window of the output's figures lies 8.4-9.9 us after EN's rise, which the bench reads off
+its EN waveform, so a deck may raise EN late.
 """
 
 import numpy as np
@@ -13,7 +12,7 @@ import numpy as np
 from orange_lift import bench, measure
 from orange_lift.nodes import devices, switches
 
-WINDOW = (6.9e-6, 8.4e-6)
+WINDOW = (8.4e-6, 9.9e-6)
 
 
 def figures():

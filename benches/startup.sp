@@ -22,7 +22,7 @@ orange-lift startup: enable to regulation, whole converter on transistors
 .save v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 .control
 set num_threads=1
-tran 0.2n 8.52u
+tran 0.2n 10.02u
 set filetype=binary
 write startup.raw
 .endc

@@ -45,7 +45,7 @@ Cready ready 0 10f
 .save v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 .control
 set num_threads=1
-tran 0.2n 13.52u
+tran 0.2n 15.02u
 set filetype=binary
 write startup.raw
 .endc

@@ -199,7 +199,11 @@ Sign-off needs the tool `signoff` (installed on the project's machines, `signoff
 judges every row of the specification from the project's benches; its last line is the
 verdict, and only SIGNOFF PASS means signed off. Rows still open are listed, each with its
 reason, in `signoff/pending`. `.ci/run` builds, runs the tests and runs `signoff run` on
-every configuration in `signoff/`.
+every configuration in `signoff/`: the converter's (`orange-lift.toml`), the drawn core's
+(`power_core.toml`) and the start-up after a late enable (`startup_late.toml`, row
+t_start_late). The last is a configuration of its own because signoff runs a configuration's
+rows in order, the specification's first, so its one 15 us run, the longest, would start
+after the converter's other whole-converter runs and end last; beside them it starts at once.
 
 `make tables` sweeps sg13_lv and sg13_hv devices in ngspice at the four corners (gm/ID,
 intrinsic gain, fT, on-resistance, a fan-out-of-4 inverter delay) into `build/tables/`, and

@@ -208,4 +208,4 @@ one corner and point in a clone of their own, on the extracted core, named by th
 | With damped trapezoidal integration and a 1 ns cap, the line runs at fast, 1.2 V and slow_hot, 1.08 V stopped at 0.495 and 1.171 us ('timestep too small ... trouble with node vin_l'; runs X-l-fast12, X-l-sh108). | A scratch wrapper around the PSP model's evaluation (preloaded into ngspice, outside the project) flagged no invalid floating-point operation after the operating point until the stop. At the stop the first device to raise one, XM19 of the drawn core, was evaluated at node voltages of kilovolts (drain -1817 V, gate 857 V, source 1860 V): a Newton iterate straight from the KLU solve. From there every device returned NaN at every smaller step down to 1.25e-21 s, and vin_l, the first node in ngspice's order that a NaN reaches, is named. With 10 or 20 Newton iterations a point, or 1 pF on vin_l, the run stopped at the same 0.495 us; the Gear deck at 0.2 ns with 1 pF on vin_l stopped at the same 2.221 us as in the line run of commit 219d195 at fast (run V-line-fast). | KLU with a pivot threshold (pivrel) of 1e-2 in place of its default 1e-3: the same copy runs past the stop to its 0.6 us end, as with Sparse 1.3. Every whole-converter deck has pivrel 1e-2. |
 | The 1 ns cap moved the figures: line_dev 52.5 mV and line_rec 2.47 us at slow, 1.08 V (run X-l-slow108) against 39.3 mV and 1.92 us with Gear at 0.2 ns (run Y-g-l-slow108); ripple 75.3 mVpp at fast, 1.32 V, 0.5 mA (run X-s-fast132, PH1 pulses of 1.7-3.0 ns from cycle to cycle) against 46.9 mVpp with Gear (run Y-g-s-fast132). | Not isolated: the 1 ns cap lets the step grow between switching edges, where the 0.2 ns cap held it. | The cap stays 0.2 ns. With damped trapezoidal integration at 0.2 ns the line run at slow, 1.08 V gives 39.3 mV, 1.87 us and 52.26% (run Y-t2-l-slow108) against 39.3 mV, 1.92 us and 52.24% with Gear. |
 | With damped trapezoidal integration the startup runs stopped in the first cycles after HOLD: four of the first eight points of a CI try with the 1 ns cap (fresh clone of commit fb3d1ba, stopped there; 3.58-5.22 us), two of two rerun at 0.2 ns with KLU (4.17 and 4.32 us) and one of seven at 0.2 ns with Sparse 1.3 before the others were ended (typical, 1.32 V, 0.1 mA at 4.22 us). | The same kilovolt Newton iterate and NaN as above, with pivrel 1e-2 (typical, 1.08 V, 0.5 mA: XM93 of the drawn core at 115 kV), not moved by 10 Newton iterations a point. The first cycles after HOLD charge near-empty flying capacitors, where S2c's junction is forward biased (signoff/pending, well_fwd) and the model has no limit on a junction's voltage step. | The startup and startup_late decks keep Gear integration with pivrel 1e-2; a stop is repeated at trtol 1. The line, loadstep and clock-loss decks, which start near the settled point, take the damped trapezoidal integration, and a stop there is repeated with Gear (benches/line_run.py, benches/settled_run.py; unit tests in tests/test_transistor_deck.py). |
-| A CI try of commit 666bc14 (line, loadstep and clock loss at damped trapezoidal integration, startup at Gear) took 1468 CPU-seconds for its first startup run (typical, 1.08 V, 0.1 mA); with 17 startup points at Gear its wall time would again pass 100 minutes. It was stopped there. | The startup runs are more than half of the converter's CPU, and most of each is the 7.1 us after HOLD. | The startup window moves 1.5 us earlier (6.9-8.4 us after EN, still ending past the 8 us of the limit), so the startup runs end at 8.52 us and startup_late at 13.52 us: 1255-1441 CPU-seconds for the first eight startup points of the CI run of commit eb0f3b1. |
+| A CI try of commit 666bc14 (line, loadstep and clock loss at damped trapezoidal integration, startup at Gear) took 1468 CPU-seconds for its first startup run (typical, 1.08 V, 0.1 mA); with 17 startup points at Gear its wall time would again pass 100 minutes. It was stopped there. | The startup runs are more than half of the converter's CPU, and most of each is the 7.1 us after HOLD. | Tried: the startup window 1.5 us earlier (6.9-8.4 us after EN, runs to 8.52 us): 1121-1595 CPU-seconds a startup run in the CI run of commit eb0f3b1, but at slow the output still fell by 5.1-6.7 mV across that window at three of four points (1.08 V, 0.1 mA; 1.32 V, 0.1 and 0.5 mA), so they printed no t_settle_us and t_start had no value there (at most 1.13 mV in the window 8.4-9.9 us at every startup point, CI run of commit d7a0bbc). The window is back at 8.4-9.9 us. The late-enable start, whose one 15 us run started last as its configuration's last row, is a configuration of its own that .ci/run starts beside the converter's (signoff/startup_late.toml). |
