@@ -152,7 +152,7 @@ name.
      - major
      - Shorter windows, fewer edges and devices in the core; at most 8 CPU-minutes a run, CI at most 45 minutes.
      - run times in the README, CI wall time
-     - open: 9-15 minutes a startup run at ngspice's analog trtol (from 35-53 at XSPICE's trtol 1), with the collapses at the doubler's clock inverter and the PWM comparator's nets mended by wire loads (CI run of commit 555c18a; DC7, doc/failures.md, section 9); CI took 47 minutes of wall time on 8 cores and 307.3 CPU-minutes against the budget of 240 (51 minutes and 335.2 CPU-minutes in the CI run of commit 242e033): the README gives the CI's CPU sum and wall time
+     - open: 16.2-20.0 CPU-minutes a line run with damped trapezoidal integration and 18.7-26.6 a startup run at Gear with KLU's pivot threshold at 1e-2, no run repeated at trtol 1; CI took 761.0 CPU-minutes and 7049 s on 8 cores (CI run of commit eb0f3b1, with a startup window since taken back; doc/failures.md, section 13; signoff/pending, sim_cost)
    * - FC7
      - Switch wells forward biased: S2b's source-well junction up to 0.24 V (C1T above VBOOT).
      - major
@@ -194,7 +194,7 @@ name.
      - major
      - At most 8 CPU-minutes a run; the line bench also runs the model's agreement.
      - run times in the README, CI wall time
-     - open: see FC6; the line bench runs the model's same step at 1.2 V and prints line_err_pct (benches/line_run.py): 24.0 / 38.9 / 4.6 / 38.7% at typical / slow / slow_hot / fast with the model's PH1 change (runs V-line-*, commit 219d195; signoff/pending, model_agree)
+     - open: see FC6; the line bench runs the model's same step at 1.2 V and prints line_err_pct (benches/line_run.py): 9.1 / 38.8 / 0.8 / 26.8% at typical / slow / slow_hot / fast (CI run of commit eb0f3b1, damped trapezoidal integration; 24.0 / 38.9 / 4.6 / 38.7% with Gear, runs V-line-* of commit 219d195; signoff/pending, model_agree)
    * - RV4
      - Soft-start at 4 uA begins too high: junctions to VOUT wells forward by 0.34-0.42 V.
      - major
@@ -242,7 +242,7 @@ name.
      - major
      - The whole .ci/run within 240 CPU-minutes; benches in which the logic only holds its outputs take a tie-cell view, so ngspice keeps its analog trtol, once the collapse that stops such a run is mended; the extracted core merged.
      - README: CPU minutes of each bench, the CI's total and wall time
-     - partly: the whole-converter runs keep ngspice's analog trtol (the collapses mended by 5 fF wire loads on the doubler's, the PWM comparator's and the dead-time generator's short nets; doc/failures.md, sections 9 and 10), no point reran at trtol 1, and the extracted core is merged (379 MOS into 149, 50 cap_cmim units into 2) and in every whole-converter row, at the schematic's cost (655 against 664 CPU-seconds, runs s8-typ and s8-sch-typ). The CI's CPU sum, 354.6 minutes in the CI run of commit 2c9e0ef (2921 s of wall time), still misses 240 (README; signoff/pending, sim_cost)
+     - partly: every whole-converter deck keeps ngspice's analog trtol and KLU with a pivot threshold of 1e-2, which ends the kilovolt Newton iterates behind the stops (no run repeated at trtol 1 in the CI run of commit eb0f3b1); the line, loadstep and clock-loss decks take damped trapezoidal integration; the late-enable start runs beside the converter's configuration. CI's 761.0 CPU-minutes still miss 240 (README; signoff/pending, sim_cost)
    * - FR1
      - The feed-forward cancels only a third of the line gain: at fixed COMP the stage moves by about 2.1 V/V with a slope proportional to VIN, and the model rejects a 200 kHz VIN tone by 6.5 / 13.8 / 19.2 dB at 1.08 / 1.2 / 1.32 V.
      - major
@@ -272,7 +272,7 @@ name.
      - minor
      - The specification's 30 minutes on 8 cores (240 CPU-minutes) stays the aim; the ceiling is 45 minutes of wall time alone.
      - the CPU sum and wall time that ``.ci/run`` prints
-     - open: the CI run of commit 0b17a6b took 357.7 CPU-minutes and 3126 s of wall time on 8 cores with nothing else running (two startup points repeated), and that of commit 3224374 343.8 CPU-minutes and 2787 s, over both the aim of 240 CPU-minutes and the ceiling of 45 minutes (signoff/pending, sim_cost, with its five attempts)
+     - open: the CI run of commit eb0f3b1 took 761.0 CPU-minutes and 7049 s of wall time on 8 cores, that of commit d7a0bbc 826.6 CPU-minutes and 7664 s, over both the aim of 240 CPU-minutes and the ceiling of 45 minutes (signoff/pending, sim_cost)
    * - FR6
      - The ramp's base is feed-forward that the model lacks: the base (the ramp current through 16 kohm, 0.08 VIN) moves the PWM pulse about as much as the slope, while the model holds it fixed.
      - major

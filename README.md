@@ -144,36 +144,39 @@ loads; every whole-converter row), the schematic (the blocks' own benches: offse
 bias, divider), the model, the logic's RTL in Icarus and the routed logic (OpenROAD).
 
 Each whole-converter run uses one core, and signoff runs eight at a time on this machine's 8
-cores. CPU time of each run in the CI run of commit d7a0bbc, as the commands print it (user and
-system time of the command and the ngspice, iverilog and vvp runs it waited for):
+cores. CPU time of each run in the CI run of commit eb0f3b1, as the commands print it (user and
+system time of the command and the ngspice, iverilog and vvp runs it waited for). That commit
+had the startup window 1.5 us earlier (6.9-8.4 us after EN, runs to 8.52 and 13.52 us), where
+the output at slow still moved, so t_start had no value at three slow points and that run ended
+SIGNOFF FAIL. The window is back at 8.4-9.9 us, so a startup run costs about what it did in
+the CI run of commit d7a0bbc (18.5-29.2 CPU-minutes, 410.8 for the 17 points; 27.2 for
+startup_late).
 
 | bench | runs | CPU minutes each | CPU minutes in all |
 |---|---|---|---|
-| startup (10 us from enable; xtrtol 7) | 17 | 18.5-29.2; slow, 1.32 V, 0.1 mA 34.9 (KLU found no operating point; repeated with Sparse 1.3) | 410.8 |
-| startup_late (15 us, EN 4 us after a supply ramp) | 1 | 27.2 | 27.2 |
-| line (8 us from near the settled point, tie-cell view of the logic; at 1.2 V then the model's blocks and step) | 12 | 19.1-23.1; fast, 1.2 V 49.2 (stopped at trtol 7, rerun at trtol 1) | 283.2 |
-| loadstep (7.5 us from near the settled point) | 1 | 19.8 | 19.8 |
-| clockloss (4 us from near the settled point) | 1 | 7.2 | 7.2 |
-| model (block benches, then the model in Icarus) | 4 | 2.2-2.3 | 9.1 |
-| offset, divider_match (30 seeds each), ota_ac, bias, por (four corners each), logic | 73 | under 1 (wall) | |
-| flow (OpenROAD) | 1 | 1 (wall) | |
-| faults (4 planted in copies; the model fault twice at four corners) | 4 | 354 s of wall time in all | |
-| the drawn core's configuration (DRC, LVS, extraction, open-loop runs, its fault), beside the first at nice 10 | 1 | 3367 s of wall time in all | |
+| startup (8.52 us from enable; Gear, xtrtol 7) | 17 | 18.7-26.6 (fast, 1.08 V, 0.1 mA: KLU found no operating point; repeated with Sparse 1.3) | 374.4 |
+| startup_late (13.52 us, EN 4 us after a supply ramp) | 1 | 26.1 | 26.1 |
+| line (8 us from near the settled point, tie-cell view of the logic, damped trapezoidal integration; at 1.2 V then the model's blocks and step) | 12 | 16.2-20.0; slow, 1.2 and 1.32 V 38.4 and 33.0 (stopped, repeated with Gear) | 250.1 |
+| loadstep (7.5 us from near the settled point) | 1 | 14.8 | 14.8 |
+| clockloss (4 us from near the settled point) | 1 | 5.8 | 5.8 |
+| model (block benches, then the model in Icarus) | 4 | 2.5-2.8 | 10.5 |
 
-In all the whole `.ci/run` took 826.6 CPU-minutes (bash's `times` over its children, printed
-at its end) and 7664 s of wall time; the cores were not its alone: scratch startup runs (two to
-four) shared them in its first 15 minutes, and the model's verification runs below in its last
-27. That is far over the budget of 240 CPU-minutes
-and over the ceiling of 45 minutes of wall time (`signoff/pending`, sim_cost): the line bench
-now runs at three supplies (12 runs against 4), the startup_late bench adds a 15 us run, and a
-whole-converter run costs about 1.5 to 2 times what it did in the CI run of commit 0b17a6b
-(startup 18.5-29.2 CPU-minutes against 11.7-15.0), not yet traced to a block.
+In all the whole `.ci/run` took 761.0 CPU-minutes (bash's `times` over its children, printed
+at its end) and 7049 s of wall time; beside it, in its minutes 74-102, ran only a `signoff run`
+of the late-enable configuration alone (commit 489ccb7, 1587 CPU-seconds). That is over the
+budget of 240 CPU-minutes and the ceiling of 45 minutes of wall time (`signoff/pending`, sim_cost). KLU's
+pivot threshold at 1e-2 ended the stops that repeated runs at trtol 1, and damped trapezoidal
+integration cut a line run by about a fifth; the startup runs, more than half of the CPU, keep
+Gear integration, with which none of the 17 stopped (`doc/failures.md`, section 13). The late-enable
+start now runs as a configuration of its own beside the converter's, where as the
+converter's last row it had started last; that commit has not run through `.ci/run` here.
 
-The model's change that followed that CI run (PH1's conduction with VIN, commit 219d195) was
-run on its own: the line bench at 1.2 V at every corner and the model bench at every corner,
-each a `signoff sim` run of that commit (runs V-line-* and V-model-*), and the planted model
-fault on a patched copy (runs V-fault-*). The results table takes the model rows (model_agree,
-rejection, loop_pm, loop_osc, loop_fit) from those runs.
+With damped trapezoidal integration the line bench's step at 1.2 V came out 16.1 mV at
+typical and 16.4 mV at fast in that CI run, against 19.3 and 19.6 mV with Gear (runs
+V-line-typical and V-line-fast of commit 219d195), which moves model_agree to 9.1% at typical
+and 26.8% at fast. At slow the figure comes from the Gear repeat after a stop (38.8%), at
+slow_hot it is 0.8% (4.6% with Gear), and at slow, 1.08 V the two methods give the same step
+(39.3 mV; `signoff/pending`, model_agree).
 
 ## 3. Using it
 
@@ -289,17 +292,20 @@ the runs of commit 219d195 named in section 2):
 - S2c's junction at C2T is forward biased in the first cycles after HOLD by up to 0.48 V at
   fast (1.08 and 1.32 V) and 0.34 V at slow, 1.08 V, 0.5 mA (row well_fwd; 5 of 16 startup
   points above 0.3 V).
-- The model's line step at 1.2 V is 38.9% off the transistors' at slow and 38.7% at fast
-  (model_agree, limit 30%); 24.0% at typical and 4.6% at slow_hot. The stretch row rejection on the model is
-  25.7 dB at fast against 26 dB (27.9-29.7 dB at the other corners).
+- The model's line step at 1.2 V is 38.8% off the transistors' at slow (model_agree, limit
+  30%); 26.8% at fast, 9.1% at typical and 0.8% at slow_hot, with the line bench's damped
+  trapezoidal integration (CI run of commit eb0f3b1). With Gear it was 38.7% at fast and 24.0%
+  at typical: at fast the row passes by less than the two methods differ. The stretch row
+  rejection on the model is 25.7 dB at fast against 26 dB (27.9-29.7 dB at the other corners).
 - The calibration ends on the nearest code in 25 of 30 schematic seeds and one code away in
   five, where the trim DAC's mismatch makes a local step differ from one LSB (row cal_nearest);
   the logic bench ends all 346 cases on the nearest code.
 - The clock's return is built in the logic (a lost clock resets it) but no transistor run
   restarts the clock yet (clock_return). At slow_hot the error amplifier reaches 60 dB of gain
   only above the power-on reset's 1.03 V ceiling (por_gain).
-- CI costs 826.6 CPU-minutes against 240 and 7664 s of wall time against 45 minutes
-  (sim_cost). The drawn core misses the kit's recommended MIM density.
+- CI costs 761.0 CPU-minutes against 240 and 7049 s of wall time against 45 minutes (CI run
+  of commit eb0f3b1; sim_cost), and the last commit has not run through it here. The drawn
+  core misses the kit's recommended MIM density.
 - `signoff run --release` has not been run.
 
 The design review (every finding, its fix, the run or test that shows it and its status) is

@@ -286,7 +286,7 @@ against 40%; 40.2% at slow), where the segment select that met 40% is built but 
 since switching segment B off as the start-up ends kept the output at slow, 1.32 V from
 settling; a power switch's junction (S2c at C2T) forward biased by up to 0.48 V in the first
 cycles after HOLD at fast and 0.34 V at slow, 1.08 V (row well_fwd, 5 of 16 startup points); the
-model's line step 38.9% and 38.7% off the transistors' at slow and fast (model_agree) and its VIN rejection 0.3 dB
+model's line step 38.8% off the transistors' at slow (model_agree; 26.8% at fast, CI run of commit eb0f3b1, where the line bench's damped trapezoidal integration gives a 3 mV smaller step at typical and fast than Gear did) and its VIN rejection 0.3 dB
 short of the stretch goal at fast; the calibration one code from the nearest in 5 of 30
 schematic seeds (row cal_nearest); no transistor run restarts the clock after a loss yet; at
 slow_hot the error amplifier reaches 60 dB of gain only above the power-on reset's ceiling; the
