@@ -160,8 +160,8 @@ startup_late).
 | loadstep (7.5 us from near the settled point) | 1 | 14.8 | 14.8 |
 | clockloss (4 us from near the settled point) | 1 | 5.8 | 5.8 |
 | model (block benches, then the model in Icarus) | 4 | 2.5-2.8 | 10.5 |
-| offset, divider_match (30 seeds each), ota_ac, bias, por (four corners each), logic | 73 | under 1 (wall) | |
-| flow (OpenROAD) | 1 | 1 (wall) | |
+| offset, divider_match (30 seeds each), ota_ac, bias, por (four corners each), logic | 73 | not timed one by one (deck benches print no CPU time) | |
+| flow (OpenROAD) | 1 | not timed one by one | |
 | faults (4 planted in copies; the model fault twice at four corners) | 4 | 368 s of wall time in all | |
 | the drawn core's configuration (DRC, LVS, extraction, open-loop runs, its fault), beside the first at nice 10 | 1 | 3658 s of wall time in all | |
 
