@@ -10,7 +10,7 @@ orange-lift clockloss: the clock stops low while regulating, whole converter on 
 .include $ROOT/benches/cal_logic_settled.spice
 .include sg13g2_stdcell.spice
 .include $ROOT/build/stress_save.spice
-.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=trap xmu=0.4 klu pivrel=1e-2
+.options reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=trap xmu=0.4 klu pivrel=1e-2
 .include $ROOT/benches/settled.spice
 .save v(vin) v(vout) v(xdut.hold) v(xdut.loss) i(vvin)
 .control

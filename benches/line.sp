@@ -21,8 +21,9 @@ orange-lift line: efficiency and a 120 mV VIN step and back, whole converter on 
 *   and slow, runs l-typ and l-slow), the efficiency window 0.5-2.0 us (the reference for the step
 *   is its last 1 us), the step at 2.0 us and back at 5.0 us, each followed by 3 us: the limit
 *   on line_rec.
-* Tolerances: reltol 1e-3, abstol 1e-10, vntol 1e-5, gmin 1e-12, ngspice's trtol 7;
-* trapezoidal integration damped by xmu 0.4, time steps set by the truncation error and 0.2 ns.
+* Tolerances: reltol 1e-3, chgtol 1e-13 (as in the startup bench), abstol 1e-10, vntol 1e-5,
+* gmin 1e-12, ngspice's trtol 7; trapezoidal integration damped by xmu 0.4, time steps set by the
+* truncation error and 0.2 ns.
 * gmin is the default 1e-12 here, not the startup bench's 1e-10: with 1e-10 the run at slow
 * stopped at 1.03 us ('timestep too small', the PWM comparator's RSTB mid-edge), with 1e-12 it
 * ran on (doc/failures.md).
@@ -37,7 +38,7 @@ orange-lift line: efficiency and a 120 mV VIN step and back, whole converter on 
 .include $ROOT/spice/orange_lift.spice
 .include $ROOT/benches/cal_logic_settled.spice
 .include sg13g2_stdcell.spice
-.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-12 rshunt=1e10 itl4=100 method=trap xmu=0.4 klu pivrel=1e-2
+.options reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5 gmin=1e-12 rshunt=1e10 itl4=100 method=trap xmu=0.4 klu pivrel=1e-2
 .include $ROOT/benches/settled.spice
 .save v(vin) v(vout) v(vin_src) i(vvin) v(clk_src) i(vclk) v(vref_src) i(vref) i(vload)
 .save v(xdut.comp) v(xdut.vboot) v(xdut.ss_go) v(xdut.hold)

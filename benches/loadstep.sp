@@ -11,7 +11,7 @@ orange-lift loadstep: 0.1 to 0.5 mA load step, whole converter on transistors
 .include $ROOT/spice/orange_lift.spice
 .include $ROOT/benches/cal_logic_settled.spice
 .include sg13g2_stdcell.spice
-.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=trap xmu=0.4 klu pivrel=1e-2
+.options reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=trap xmu=0.4 klu pivrel=1e-2
 .include $ROOT/benches/settled.spice
 Rstep  vout step_m 6.25k
 Sstep  step_m 0 step_ctl 0 load_switch

@@ -13,7 +13,7 @@ orange-lift startup_late: supply ramp, then EN 4 us later, whole converter on tr
 .include sg13g2_stdcell.spice
 .include $ROOT/build/stress_save.spice
 .model cal_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl.vvp"]
-.options reltol=1e-3 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear klu pivrel=1e-2 xtrtol=7
+.options reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5 gmin=1e-10 rshunt=1e10 itl4=100 method=gear klu pivrel=1e-2 xtrtol=7
 
 * Supply ramp through 50 mohm and 1 nH
 Vvin   vin_src 0 pwl(0 0 0.1u 0 1.1u {vdd})
