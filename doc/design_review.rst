@@ -62,7 +62,7 @@ name.
      - major
      - Drivers on VBOOT, two switch segments, control at most 85 uA; lv S1b and S2a, input decoupling.
      - eff_typ, eff_all, iq_noload
-     - open: eff_typ 44.8% at typical, 1.2 V; eff_all 44.7-46.0% at 1.2 V and 39.3-40.2% at 1.32 V over the corners (CI run of commit d7a0bbc; signoff/pending, eff_typ and eff_all)
+     - open: eff_typ 44.7% at typical, 1.2 V; eff_all 44.6-45.9% at 1.2 V and 39.2-40.2% at 1.32 V over the corners (CI run of commit b43fea0; signoff/pending, eff_typ and eff_all)
    * - DR7
      - No output headroom at slow_hot, 1.08 V: output resistance 1.4-1.6 kohm.
      - major
@@ -128,7 +128,7 @@ name.
      - major
      - S1b and S2a as sg13_lv switches driven 0/VIN from the VIN domain; segment A resized to 35%; seg_select.
      - eff_typ, iq_noload, eff_all
-     - open: lv S1b and S2a from the shifted phases and segment A at 35% built; efficiency 44.8% at typical, 1.2 V and 39.3-40.2% at 1.32 V (CI run of commit d7a0bbc); the segment select is built and not in the top (SE3)
+     - open: lv S1b and S2a from the shifted phases and segment A at 35% built; efficiency 44.7% at typical, 1.2 V and 39.2-40.2% at 1.32 V (CI run of commit b43fea0); the segment select is built and not in the top (SE3)
    * - FC3
      - Ripple 113 mVpp at fast, 1.32 V, 0.5 mA: the shortest pulse moves more than a cycle's charge, PH1 pulses skipped.
      - major
@@ -152,7 +152,7 @@ name.
      - major
      - Shorter windows, fewer edges and devices in the core; at most 8 CPU-minutes a run, CI at most 45 minutes.
      - run times in the README, CI wall time
-     - open: 16.2-20.0 CPU-minutes a line run with damped trapezoidal integration and 18.7-26.6 a startup run at Gear with KLU's pivot threshold at 1e-2, no run repeated at trtol 1; CI took 761.0 CPU-minutes and 7049 s on 8 cores (CI run of commit eb0f3b1, with a startup window since taken back; doc/failures.md, section 13; signoff/pending, sim_cost)
+     - open: 12.0-14.8 CPU-minutes a line run with damped trapezoidal integration and 14.8-17.0 a startup run at Gear, with chgtol 1e-13 and KLU's pivot threshold at 1e-2 (one run of each repeated); CI took 563.5 CPU-minutes and 4949 s on 8 cores (CI run of commit b43fea0; doc/failures.md, section 13; signoff/pending, sim_cost)
    * - FC7
      - Switch wells forward biased: S2b's source-well junction up to 0.24 V (C1T above VBOOT).
      - major
@@ -194,7 +194,7 @@ name.
      - major
      - At most 8 CPU-minutes a run; the line bench also runs the model's agreement.
      - run times in the README, CI wall time
-     - open: see FC6; the line bench runs the model's same step at 1.2 V and prints line_err_pct (benches/line_run.py): 9.1 / 38.8 / 0.8 / 26.8% at typical / slow / slow_hot / fast (CI run of commit eb0f3b1, damped trapezoidal integration; 24.0 / 38.9 / 4.6 / 38.7% with Gear, runs V-line-* of commit 219d195; signoff/pending, model_agree)
+     - open: see FC6; the line bench runs the model's same step at 1.2 V and prints line_err_pct (benches/line_run.py): 15.1 / 38.7 / 2.2 / 38.9% at typical / slow / slow_hot / fast (CI run of commit b43fea0, damped trapezoidal integration at chgtol 1e-13; 24.0 / 38.9 / 4.6 / 38.7% with Gear, runs V-line-* of commit 219d195; signoff/pending, model_agree)
    * - RV4
      - Soft-start at 4 uA begins too high: junctions to VOUT wells forward by 0.34-0.42 V.
      - major
@@ -242,7 +242,7 @@ name.
      - major
      - The whole .ci/run within 240 CPU-minutes; benches in which the logic only holds its outputs take a tie-cell view, so ngspice keeps its analog trtol, once the collapse that stops such a run is mended; the extracted core merged.
      - README: CPU minutes of each bench, the CI's total and wall time
-     - partly: every whole-converter deck keeps ngspice's analog trtol and KLU with a pivot threshold of 1e-2, which ends the kilovolt Newton iterates behind the stops (no run repeated at trtol 1 in the CI run of commit eb0f3b1); the line, loadstep and clock-loss decks take damped trapezoidal integration; the late-enable start runs beside the converter's configuration. CI's 761.0 CPU-minutes still miss 240 (README; signoff/pending, sim_cost)
+     - partly: every whole-converter deck keeps ngspice's analog trtol and KLU with a pivot threshold of 1e-2, which ends the kilovolt Newton iterates behind the stops (no run repeated at trtol 1 in the CI run of commit b43fea0); the line, loadstep and clock-loss decks take damped trapezoidal integration; every such deck takes chgtol 1e-13; the late-enable start runs beside the converter's configuration. CI's 563.5 CPU-minutes and 4949 s still miss 240 and 45 minutes (README; signoff/pending, sim_cost)
    * - FR1
      - The feed-forward cancels only a third of the line gain: at fixed COMP the stage moves by about 2.1 V/V with a slope proportional to VIN, and the model rejects a 200 kHz VIN tone by 6.5 / 13.8 / 19.2 dB at 1.08 / 1.2 / 1.32 V.
      - major
@@ -272,7 +272,7 @@ name.
      - minor
      - The specification's 30 minutes on 8 cores (240 CPU-minutes) stays the aim; the ceiling is 45 minutes of wall time alone.
      - the CPU sum and wall time that ``.ci/run`` prints
-     - open: the CI run of commit eb0f3b1 took 761.0 CPU-minutes and 7049 s of wall time on 8 cores, that of commit d7a0bbc 826.6 CPU-minutes and 7664 s, over both the aim of 240 CPU-minutes and the ceiling of 45 minutes (signoff/pending, sim_cost)
+     - open: the CI run of commit b43fea0 took 563.5 CPU-minutes and 4949 s of wall time on 8 cores, that of commit d7a0bbc 826.6 CPU-minutes and 7664 s, over both the aim of 240 CPU-minutes and the ceiling of 45 minutes (signoff/pending, sim_cost)
    * - FR6
      - The ramp's base is feed-forward that the model lacks: the base (the ramp current through 16 kohm, 0.08 VIN) moves the PWM pulse about as much as the slope, while the model holds it fixed.
      - major
@@ -308,16 +308,16 @@ name.
      - major
      - Slope following VIN - VREF, fixed base, Cf 1 pF.
      - line_dev, line_rec
-     - closed: 39.4 mV, 1.92 us (CI run of commit d7a0bbc)
+     - closed: 41.2 mV, 1.97 us (CI run of commit b43fea0)
    * - SE2
      - EN after a supply ramp: output still rising in the startup window at slow.
      - major
      - Cf preset near its operating charge: NRF on 0.171 VIN, NF via a transmission gate.
      - t_start_late
-     - closed: 5.12 us (CI run of commit d7a0bbc)
+     - closed: 5.12 us (CI run of commit b43fea0)
    * - SE3
      - Efficiency 39.4% at 1.32 V, 0.5 mA against 40%.
      - major
      - None kept: a segment select met it, but upset the start-up.
      - eff_all at 1.32 V
-     - open: 39.3-40.2% (CI run of commit d7a0bbc; signoff/pending, eff_all)
+     - open: 39.2-40.2% (CI run of commit b43fea0; signoff/pending, eff_all)

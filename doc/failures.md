@@ -209,4 +209,4 @@ one corner and point in a clone of their own, on the extracted core, named by th
 | The 1 ns cap moved the figures: line_dev 52.5 mV and line_rec 2.47 us at slow, 1.08 V (run X-l-slow108) against 39.3 mV and 1.92 us with Gear at 0.2 ns (run Y-g-l-slow108); ripple 75.3 mVpp at fast, 1.32 V, 0.5 mA (run X-s-fast132, PH1 pulses of 1.7-3.0 ns from cycle to cycle) against 46.9 mVpp with Gear (run Y-g-s-fast132). | Not isolated: the 1 ns cap lets the step grow between switching edges, where the 0.2 ns cap held it. | The cap stays 0.2 ns. With damped trapezoidal integration at 0.2 ns the line run at slow, 1.08 V gives 39.3 mV, 1.87 us and 52.26% (run Y-t2-l-slow108) against 39.3 mV, 1.92 us and 52.24% with Gear. |
 | With damped trapezoidal integration the startup runs stopped in the first cycles after HOLD: four of the first eight points of a CI try with the 1 ns cap (fresh clone of commit fb3d1ba, stopped there; 3.58-5.22 us), two of two rerun at 0.2 ns with KLU (4.17 and 4.32 us) and one of seven at 0.2 ns with Sparse 1.3 before the others were ended (typical, 1.32 V, 0.1 mA at 4.22 us). | The same kilovolt Newton iterate and NaN as above, with pivrel 1e-2 (typical, 1.08 V, 0.5 mA: XM93 of the drawn core at 115 kV), not moved by 10 Newton iterations a point. The first cycles after HOLD charge near-empty flying capacitors, where S2c's junction is forward biased (signoff/pending, well_fwd) and the model has no limit on a junction's voltage step. | The startup and startup_late decks keep Gear integration with pivrel 1e-2; a stop is repeated at trtol 1. The line, loadstep and clock-loss decks, which start near the settled point, take the damped trapezoidal integration, and a stop there is repeated with Gear (benches/line_run.py, benches/settled_run.py; unit tests in tests/test_transistor_deck.py). |
 | A CI try of commit 666bc14 (line, loadstep and clock loss at damped trapezoidal integration, startup at Gear) took 1468 CPU-seconds for its first startup run (typical, 1.08 V, 0.1 mA); with 17 startup points at Gear its wall time would again pass 100 minutes. It was stopped there. | The startup runs are more than half of the converter's CPU, and most of each is the 7.1 us after HOLD. | Tried: the startup window 1.5 us earlier (6.9-8.4 us after EN, runs to 8.52 us): 1121-1595 CPU-seconds a startup run in the CI run of commit eb0f3b1, but at slow the output still fell by 5.1-6.7 mV across that window at three of four points (1.08 V, 0.1 mA; 1.32 V, 0.1 and 0.5 mA), so they printed no t_settle_us and t_start had no value there (at most 1.13 mV in the window 8.4-9.9 us at every startup point, CI run of commit d7a0bbc). The window is back at 8.4-9.9 us. The late-enable start, whose one 15 us run started last as its configuration's last row, is a configuration of its own that .ci/run starts beside the converter's (signoff/startup_late.toml). |
-| The CI of the landing of commit 45532a3 did not finish within its 7200 s either (its spec check alone took 7139 s there). | The 29 whole-converter runs at their Newton iterations: with ngspice's default chgtol of 1e-14 a settled 1 us copy at typical took 36879 iterations and 165 CPU-seconds with Gear at the 0.2 ns cap, 24241 with the damped trapezoidal rule (profile runs G0, R0). Larger step caps with Gear stopped line runs ('timestep too small' at 0.64 and 3.62 us with 1 and 0.5 ns, slow, 1.08 V), and with the damped trapezoidal rule a 0.5 ns cap took a third fewer time points for the same CPU (runs L-t05-slow108, L-t05-fast132). | chgtol 1e-13 in every whole-converter deck: the same copy took 24877 iterations and 96 CPU-seconds with Gear (GC13), 19657 with the damped trapezoidal rule (TC13); a 1e-12 floor saved no more CPU (GC12). At the points that had stopped with it before KLU's pivot threshold was raised (section 5) every run went through: startup runs took 952-1012 CPU-seconds to 10 us (slow, 1.08 V, 0.5 mA; slow, 1.32 V, 0.1 mA; typical, 1.2 V, no load; typical and fast, 1.32 V, 0.5 mA: runs C-s-slow108, C-s-slow132a, C-s-typ0, C-s-typ132, C-s-fast132) and line runs 736-838 (slow, 1.08 and 1.2 V; typical, 1.2 V; fast, 1.32 V), with no repeat, where the line run at slow, 1.2 V had stopped with the trapezoidal rule and taken a Gear repeat. Against the runs before it, t_settle_us moved by at most 0.45 us (fast, 1.32 V, 0.5 mA: 4.42 against 3.97 us) and vmax_dev_v there 2.767 against 2.789 V, iin_ma at no load 0.786 against 0.782 mA, well_fwd_v at fast, 1.32 V 0.459 against 0.479 V, line_dev_mv at slow, 1.08 V 41.2 against 39.3 mV, eff_pct 39.21 against 39.34% at fast, 1.32 V and 44.68 against 44.77% at typical, 1.2 V, line_err_pct 15.1 against 9.1% at typical and 38.7 against 38.8% at slow. |
+| The CI of the landing of commit 45532a3 did not finish within its 7200 s either (its spec check alone took 7139 s there). | The 29 whole-converter runs at their Newton iterations: with ngspice's default chgtol of 1e-14 a settled 1 us copy at typical took 36879 iterations and 165 CPU-seconds with Gear at the 0.2 ns cap, 24241 with the damped trapezoidal rule (profile runs G0, R0). Larger step caps with Gear stopped line runs ('timestep too small' at 0.64 and 3.62 us with 1 and 0.5 ns, slow, 1.08 V), and with the damped trapezoidal rule a 0.5 ns cap took a third fewer time points for the same CPU (runs L-t05-slow108, L-t05-fast132). | chgtol 1e-13 in every whole-converter deck: the same copy took 24877 iterations and 96 CPU-seconds with Gear (GC13), 19657 with the damped trapezoidal rule (TC13); a 1e-12 floor saved no more CPU (GC12). At the points that had stopped with it before KLU's pivot threshold was raised (section 5) every run went through: startup runs took 952-1012 CPU-seconds to 10 us (slow, 1.08 V, 0.5 mA; slow, 1.32 V, 0.1 mA; typical, 1.2 V, no load; typical and fast, 1.32 V, 0.5 mA: runs C-s-slow108, C-s-slow132a, C-s-typ0, C-s-typ132, C-s-fast132) and line runs 736-838 (slow, 1.08 and 1.2 V; typical, 1.2 V; fast, 1.32 V), with no repeat, where the line run at slow, 1.2 V had stopped with the trapezoidal rule and taken a Gear repeat. Against the runs before it, t_settle_us moved by at most 0.45 us (fast, 1.32 V, 0.5 mA: 4.42 against 3.97 us) and vmax_dev_v there 2.767 against 2.789 V, iin_ma at no load 0.786 against 0.782 mA, well_fwd_v at fast, 1.32 V 0.459 against 0.479 V, line_dev_mv at slow, 1.08 V 41.2 against 39.3 mV, eff_pct 39.21 against 39.34% at fast, 1.32 V and 44.68 against 44.77% at typical, 1.2 V, line_err_pct 15.1 against 9.1% at typical and 38.7 against 38.8% at slow. The CI run of commit b43fea0 on a fresh clone took 563.5 CPU-minutes and 4949 s (startup runs 14.8-19.5 CPU-minutes, line runs 12.0-26.5, one of each repeated); there the line step at fast, 1.2 V came out 19.7 mV, as with Gear (19.6 mV), against 16.4 mV with the trapezoidal rule at the default chgtol, so model_agree reads 38.9% at fast (26.8% before) and is listed as failing there as at slow. |
