@@ -28,6 +28,12 @@ module orange_lift_model #(
     parameter real VDD_BENCH       = 1.2,
     parameter real RAMP_A_SHARE    = 1.0 / 3.0, // slope with segment A alone, relative
     parameter real RAMP_TAU_S      = 0.0,   // the slope follows VIN with this lag
+    // The base follows the bias's current: RAMP_BASE_V + RAMP_BASE_PER_V (VIN - VDD_BENCH)
+    // + RAMP_BASE_DYN_PER_V (VIN - VIN lagged by BIAS_TAU_S), the last while the bias's PMOS
+    // gate trails a VIN step
+    parameter real RAMP_BASE_PER_V     = 0.0,
+    parameter real RAMP_BASE_DYN_PER_V = 0.0,
+    parameter real BIAS_TAU_S          = 100.0e-9,
     // PWM comparator and latch, dead time, drivers
     parameter real T_CMP_S   = 1.5e-9,    // comparator and latch, from its bench
     parameter real T_DRIVE_S = 3.0e-9,    // dead-time gates, shifters, drivers to the switches
@@ -109,6 +115,8 @@ module orange_lift_model #(
   real conduct1, conduct2;
   real slope;
   real vin_ramp;               // VIN as the sawtooth's current follows it
+  real vin_bias;               // VIN as the bias's PMOS gate follows it
+  real base;                   // the ramp's base, set while CLK is low
   real comp_old;               // COMP at the step before, for Cp
   real vout_divider_old;       // the divider's top at the step before, for Cff
 
@@ -125,6 +133,7 @@ module orange_lift_model #(
     vc1 = 0.0; vc2 = 0.0; v_nrf = 0.0;
     clk = 1'b0; ph1 = 1'b0; ph2 = 1'b0; segb = 1'b1; latch = 1'b0;
     t_rise = -1.0; x_prev = -1.0; t_ss_go = -1.0; vin_ramp = -1.0; vin_seg = -1.0;
+    vin_bias = -1.0; base = RAMP_BASE_V;
     vin_high = 1'b0;
     ph1_on = 1.0; ph1_off = 0.0; ph2_on = 1.0; ph2_off = 0.0;
     #(0.5 * STEP_NS);
@@ -161,13 +170,13 @@ module orange_lift_model #(
       clk    = 1'b1;
       t_rise = t1 - phase;
       // set at CLK rise unless RAMP already lies above COMP (reset-dominant: a skipped pulse)
-      if (!hold && comp > RAMP_BASE_V) begin
+      if (!hold && comp > base) begin
         latch   = 1'b1;
         ph2_off = t_rise + T_CMP_S + T_DRIVE_S;
         ph1_on  = ph2_off + T_GAP_S;
         ph1_off = 1.0;             // until the reset
       end
-      x_prev = RAMP_BASE_V - comp;
+      x_prev = base - comp;
     end else if (clk && phase >= 0.5 * T_CLK_S) begin
       clk = 1'b0;
       if (latch) begin
@@ -181,7 +190,11 @@ module orange_lift_model #(
     else vin_ramp = vin_ramp + (vin - vin_ramp) * (1.0 - $exp(-STEP_S / RAMP_TAU_S));
     slope = (RAMP_SLOPE_PER_V * VDD_BENCH + RAMP_GAIN_PER_V * (vin_ramp - VDD_BENCH))
             * (segb ? 1.0 : RAMP_A_SHARE);
-    ramp  = clk ? RAMP_BASE_V + slope * (t1 - t_rise) : RAMP_BASE_V;
+    if (vin_bias < 0.0) vin_bias = vin;
+    else vin_bias = vin_bias + (vin - vin_bias) * (1.0 - $exp(-STEP_S / BIAS_TAU_S));
+    if (!clk) base = RAMP_BASE_V + RAMP_BASE_PER_V * (vin - VDD_BENCH)
+                     + RAMP_BASE_DYN_PER_V * (vin - vin_bias);
+    ramp  = clk ? base + slope * (t1 - t_rise) : base;
 
     // ---- PWM reset: RAMP crosses COMP, time interpolated inside the step ----------------------
     x = ramp - comp;

@@ -14,6 +14,7 @@ module orange_lift_tb;
   parameter real C1_PLATE = 1.8e-12, C2_PLATE = 1.8e-12;
   parameter real RAMP_BASE_V = 0.1, RAMP_SLOPE_PER_V = 16.7e6, RAMP_A_SHARE = 1.0 / 3.0;
   parameter real RAMP_TAU_S = 0.0, RAMP_GAIN_PER_V = 16.7e6, VDD_BENCH = 1.2;
+  parameter real RAMP_BASE_PER_V = 0.0, RAMP_BASE_DYN_PER_V = 0.0, BIAS_TAU_S = 100.0e-9;
   parameter real T_CMP_S = 1.5e-9, T_PH1_EXTRA_S = 0.0, T_PH1_EXTRA_PER_V = 0.0, T_DRIVE_S = 3.0e-9;
   parameter real A0_DB = 70.0, GBW_HZ = 30.0e6, P2_HZ = 67.0e6;
   parameter real R_TOP = 680.0e3, R_BOTTOM = 320.0e3, C_FF = 0.315e-12;
@@ -34,6 +35,8 @@ module orange_lift_tb;
       .C1(C1), .C2(C2), .C1_PLATE(C1_PLATE), .C2_PLATE(C2_PLATE), .COUT(COUT),
       .RAMP_BASE_V(RAMP_BASE_V), .RAMP_SLOPE_PER_V(RAMP_SLOPE_PER_V),
       .RAMP_A_SHARE(RAMP_A_SHARE), .RAMP_TAU_S(RAMP_TAU_S), .RAMP_GAIN_PER_V(RAMP_GAIN_PER_V),
+      .RAMP_BASE_PER_V(RAMP_BASE_PER_V), .RAMP_BASE_DYN_PER_V(RAMP_BASE_DYN_PER_V),
+      .BIAS_TAU_S(BIAS_TAU_S),
       .VDD_BENCH(VDD_BENCH), .T_CMP_S(T_CMP_S), .T_PH1_EXTRA_S(T_PH1_EXTRA_S),
       .T_PH1_EXTRA_PER_V(T_PH1_EXTRA_PER_V),
       .T_DRIVE_S(T_DRIVE_S), .A0_DB(A0_DB), .GBW_HZ(GBW_HZ), .P2_HZ(P2_HZ),

@@ -435,7 +435,9 @@ def conduction(t, v, t_start, t_end, sign):
 
 
 def ramp_step():
-    """How the ramp's slope follows a VIN step: its change per volt and its lag.
+    """How the ramp's slope and base follow a VIN step: the slope's change per volt and lag, and
+    the base's settled change per volt, its change per volt of VIN above a lagged VIN, and that
+    lag (base_response).
 
     The slope is affine in VIN between the levels before and after the step (it need not pass
     through zero). The lag is the area between the normalised steps of VIN and of the slope, the
@@ -465,7 +467,65 @@ def ramp_step():
     tau = float(np.sum(step_vin - step_slope) * PERIOD)
     if not math.isfinite(tau) or tau < -PERIOD:
         raise BenchError(f"ramp bench: the slope leads VIN ({tau} s)")
-    return gain, max(tau, 0.0)
+    return (gain, max(tau, 0.0)) + base_response(t, vin, ramp)
+
+
+# The bias's lag is sought between these
+BIAS_TAUS = np.geomspace(10e-9, 2e-6, 241)
+LAG_GRID = 1e-9  # short against every lag sought
+NO_EXCURSION = 0.2e-3  # V rms: a base this close to its settled line has no lag to fit
+
+
+def lagged(v, step, tau):
+    """Samples v, a step apart, through a first-order lag of time constant tau, updated as the
+    model does it: each step by 1 - exp(-step / tau) of the difference."""
+    keep = 1.0 - math.exp(-step / tau)
+    out = np.empty_like(v)
+    out[0] = v[0]
+    for index in range(1, v.size):
+        out[index] = out[index - 1] + (v[index] - out[index - 1]) * keep
+    return out
+
+
+def base_response(t, vin, ramp):
+    """The ramp's base against a VIN step: base = base0 + a (VIN - VIN0) + b (VIN - lag(VIN)).
+
+    The base is RAMP 0.5 ns before each CLK rise, where the reset has held it through CLK low.
+    a is its settled change per volt; b, with the lag's time constant, its excursion while the
+    bias's PMOS gate trails VIN (the sawtooth's base current is a mirror of the bias's, from VIN).
+    a and b are least squares over the cycles from 250 ns on for each time constant of BIAS_TAUS;
+    the time constant kept is the one with the least residual, and one at either end of that
+    range fails: the fit found no lag inside it. A base within NO_EXCURSION (rms) of a alone
+    has no excursion to fit: b is 0 then.
+    """
+    rises = np.arange(RAMP_FIRST_RISE, t[-1] - PERIOD, PERIOD)
+    rises = rises[rises > 250e-9]
+    base = np.interp(rises - 0.5e-9, t, ramp)
+    supply = np.interp(rises - 0.5e-9, t, vin)
+    settled = rises < RAMP_STEP
+    if np.count_nonzero(settled) < 3 or np.count_nonzero(~settled) < 6:
+        raise BenchError("ramp bench: too few cycles for the base's response")
+    base0, vin0 = base[settled].mean(), supply[settled].mean()
+    (alone,), *_ = np.linalg.lstsq((supply - vin0)[:, None], base - base0, rcond=None)
+    if np.sqrt(np.mean((alone * (supply - vin0) - (base - base0)) ** 2)) < NO_EXCURSION:
+        return float(alone), 0.0, float(BIAS_TAUS[0])
+    grid_t = np.arange(t[0], t[-1], LAG_GRID)
+    grid_v = np.interp(grid_t, t, vin)
+    best = None
+    for index, tau in enumerate(BIAS_TAUS):
+        excess = supply - np.interp(rises - 0.5e-9, grid_t, lagged(grid_v, LAG_GRID, tau))
+        design = np.stack([supply - vin0, excess], axis=1)
+        (per_v, dyn_per_v), *_ = np.linalg.lstsq(design, base - base0, rcond=None)
+        residual = float(np.sum((design @ (per_v, dyn_per_v) - (base - base0)) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, index, float(per_v), float(dyn_per_v))
+    residual, index, per_v, dyn_per_v = best
+    if index in (0, BIAS_TAUS.size - 1):
+        raise BenchError(f"ramp bench: the base's lag lies outside {BIAS_TAUS[0]:.3g}-"
+                         f"{BIAS_TAUS[-1]:.3g} s")
+    if not (math.isfinite(per_v) and math.isfinite(dyn_per_v)):
+        raise BenchError("ramp bench: the base's response is not finite")
+    return per_v, dyn_per_v, float(BIAS_TAUS[index])
 
 
 def parameters():
@@ -476,7 +536,8 @@ def parameters():
     values.update(zip(["ramp_base_v", "ramp_slope_per_v", "ramp_a_share"],
                       need(ramp, ["ramp_base_v", "ramp_slope_per_v", "ramp_a_share",
                                   "ramp_step_done"], "ramp")))
-    values["ramp_gain_per_v"], values["ramp_tau_s"] = ramp_step()
+    (values["ramp_gain_per_v"], values["ramp_tau_s"], values["ramp_base_per_v"],
+     values["ramp_base_dyn_per_v"], values["bias_tau_s"]) = ramp_step()
     values["t_cmp_s"] = need(run_deck("cmp", cells=True), ["t_cmp_s"], "cmp")[0]
     ota = run_deck("ota", cells=True)
     values["a0_db"], values["gbw_hz"], ota_margin = need(ota, ["a0_db", "gbw_hz", "pm_deg"], "ota")
@@ -491,7 +552,7 @@ def parameters():
     for name, value in values.items():
         if not math.isfinite(value) or (value <= 0 and name not in (
                 "t_ph1_extra_s", "t_ph1_extra_per_v", "ramp_tau_s", "r_ph1_per_v",
-                "r_ph2_per_v")):
+                "r_ph2_per_v", "ramp_base_per_v", "ramp_base_dyn_per_v")):
             raise BenchError(f"parameter {name} = {value} is not positive")
     return values
 
@@ -504,6 +565,8 @@ COMPILE = {  # testbench parameter: bench figure
     "C2_PLATE": "c2_plate", "COUT": "cout", "RAMP_BASE_V": "ramp_base_v",
     "RAMP_SLOPE_PER_V": "ramp_slope_per_v", "RAMP_A_SHARE": "ramp_a_share",
     "RAMP_TAU_S": "ramp_tau_s", "RAMP_GAIN_PER_V": "ramp_gain_per_v",
+    "RAMP_BASE_PER_V": "ramp_base_per_v", "RAMP_BASE_DYN_PER_V": "ramp_base_dyn_per_v",
+    "BIAS_TAU_S": "bias_tau_s",
     "VDD_BENCH": "bench_vdd_v", "T_CMP_S": "t_cmp_s", "T_PH1_EXTRA_S": "t_ph1_extra_s",
     "T_PH1_EXTRA_PER_V": "t_ph1_extra_per_v",
     "A0_DB": "a0_db", "GBW_HZ": "gbw_hz", "P2_HZ": "p2_hz", "T_DRIVE_S": "t_drive_s",

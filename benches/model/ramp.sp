@@ -3,17 +3,24 @@ orange-lift model bench: slope and base of the sawtooth
 * ramp). Slope over 5-20 ns after the fourth CLK rise; base just before it. The second run turns
 * segment B off: the ramp's slope follows the active switch width. The third, with B on again,
 * steps VIN by 0.12 V in 100 ns at 0.5 us (the line bench's step), and writes RAMP and VIN from
-* which the runner takes how fast the slope follows VIN.
+* which the runner takes how fast the slope and the base follow VIN.
+* Both blocks take their bias currents from the bias block, as in the top (its other three
+* outputs sink from VIN: their cascodes keep its core's load as in the top). The bias's PMOS gate
+* follows a VIN step with a lag, so the sawtooth's base current, and with it the base, rises for
+* some hundreds of nanoseconds after a step up: in the line runs at 1.2 V the base stood
+* 21-24 mV above its level two cycles after the 0.12 V step and fell back over about 0.3 us, at
+* every corner (runs lt, ls, lh, ss: copies of the line deck that saved the sawtooth's nodes).
+* Ideal 1 uA sources here gave no such rise, and a base 2-31 mV off the top's at 1.2 V.
 * Step caps: 50 ps in the 200 ns runs and 0.1 ns in the step run. Against 20 ps in all three, base,
 * slope and segment A's share moved by under 0.01% and the step's gain and lag by under 0.03%
-* (slow_hot, scratch copies of the model bench's deck), for a quarter of the CPU time (62 -> 16 s).
+* (slow_hot, scratch copies of the model bench's deck with ideal bias sources), for a quarter of
+* the CPU time (62 -> 16 s).
 .param segb_v={vdd}
 .param vstep=0
 .csparam supply={vdd}
 VS     vs 0 pwl(0 {vdd} 500n {vdd} 600n {vdd + vstep})
 RS     vs vin 50m
-IB     ib 0 1u
-IB2    ib2 0 1u
+Xbias  vin vin ib2 ib vin vin vin 0 bias
 Vclk   clk_src 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
 Rclk   clk_src clk 200
 Vsegb  segb_src 0 {segb_v}

@@ -1,7 +1,7 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix. Figures come from
-schematic simulations in ngspice at the corner named, but in sections 10 to 12, whose
+schematic simulations in ngspice at the corner named, but in sections 10 to 14, whose
 whole-converter runs simulate the extracted layout of the power core.
 
 ## 1. Error amplifier
@@ -194,7 +194,7 @@ copy of the project of its own, on the extracted core.
 | With VIN ramped up and EN raised 4 us after it (startup_late bench, slow, 1.08 V, 0.5 mA) the output had no settled level within 8.4-9.9 us after EN: it still rose by 10.7 mV across that window, and its mean there was 2.447 V (runs late-head, late-head5). The startup bench, with VIN present at time zero and EN at 0.1 us, settled in 5.3 us at the same point. | While CAL, Cf was preset with NF on VREF and the Rf end NRF on ground, -0.8 V across it, where in regulation it holds COMP - VREF, near -0.55 V. After HOLD fell NRF had to rise to COMP through Rf, and that current flowed into VFB, which the loop holds at VREF, so VOUT stood low by it times the divider's upper leg until Cf had its charge. In the startup bench NF began at VFB's level, because CAL is low in the operating point at time zero, and the NMOS that ties NF to VREF (0.28 V of drive at 1.08 V) had not brought it to VREF when HOLD fell, so Cf began near its operating charge by chance. | NRF is preset to VPR, a tap of the clamp's divider at 0.171 VIN (0.18-0.23 V, near COMP's level in regulation), and NF to VREF through a transmission gate, so the preset no longer depends on how long EN has been low: t_start_late 5.12 us (run late2, and the CI run of commit d7a0bbc). |
 | At 1.32 V, 0.5 mA the converter's efficiency is 39.4-40.5% over the corners (line bench, step going down, segment B on; limit 40%), against 44.6-45.9% at 1.2 V. The line bench had read it at 1.2 V only. | The 3x stage loses the difference between 3 VIN and the output in its partial charging (2.5 / 3.96 = 63% at most at 1.32 V), and the gate drive, level shifters, doubler and control draw a share that does not fall with it: at typical, 1.32 V the power core's drivers and shifters take 1.93 mA from VIN, the doubler 0.37 mA (0.16 mA of it into VBOOT's loads), the PWM comparator 37 uA, the error amplifier 32 uA, the sawtooth 17 uA and the dead time 13 uA (run pw, a scratch copy of the line deck with each block's supply measured apart). | Not mended. Tried: (1) the PWM comparator's mirror at half its current: a fraction of a point, left out; (2) the doubler's switches at half width: VBOOT fell to 1.92 V at slow, under the 2.0 V that the shifters need, left out; (3) a segment select in the top (spice/seg_select.spice: VIN's divider against VREF with switched-tap hysteresis, B off above 1.26 V, on below 1.23 V) with a 1 us filter and READY gating: 44.4-46.1% at 1.32 V, but the select toggled through the line steps (line_dev 65 mV and 93 mVpp at slow, 1.2 V; run G1); (4) the select with a 10 us filter, acting from time zero: 44.9-46.1% at 1.32 V at every corner (runs L132-typical, L132-slow, L132-slow_hot, L132-fast), but segment A alone in the first cycles after HOLD forward biased S2c's junction at C2T by 0.47 V at slow_hot, 1.32 V, 0.5 mA (run S132-slow_hot); (5) the same with B on until READY: 0.26 V there (run R-S132-slow_hot), but the change of segments at READY moved COMP from 0.15 to 0.11 V and kicked the output up by about 30 mV, so at slow, 1.32 V it still moved by 4.6 and 4.9 mV across the startup window at 0.5 and 0.1 mA (runs R-S132-slow, R-S132a-slow), and t_start had no settled value there. The select stays a block, out of the top, and eff_all at 1.32 V stays open (signoff/pending). |
 | With the ramp whose slope follows VIN - VREF, the planted ramp-resistor fault stopped the model bench: at typical the patched loop's gain at 1.32 V, 0.1 mA scattered about its line by 0.16 decades, the bench exited 1, and signoff counts a run that stops as a crash, not a catch (runs F-typical, F-fast). | The bench stopped on any loop point whose margin it could not fit, while the patched loop's margin at 1.32 V, 0.5 mA was already 29 deg at typical. | A point whose loop gain scatters about its line is counted (loop_unfit_points, row loop_fit, 0 on the unpatched model at every corner) and loop_pm_deg is the lowest margin of the fitted points; any other fit failure still stops the bench. On this design the fault is caught by loop_pm at typical (37.2 deg) and by loop_osc at slow and fast (runs G-typical, G-slow, G-slow_hot, G-fast). |
-| With the ramp whose slope follows VIN - VREF, the model's line step at 1.2 V came out 32.0% below the transistors' at typical (13.1 against 19.3 mV; limit 30%) and 43.0% at slow (12.3 against 21.6 mV); 4.1% at slow_hot (CI run of commit d7a0bbc). | The new ramp cancels most of the stage's line gain, so what is left depends on smaller terms. The model took PH1's conduction past its phase (t_ph1_extra_s) at the bench supply only, where the core bench finds it 0.14 ns longer 0.12 V above it at typical (1.16 ns/V; 0.98 ns/V at slow). | The model carries that change (T_PH1_EXTRA_PER_V, from the core bench's two supplies): line bench at 1.2 V, commit 219d195, 14.7 mV at typical (24.0%), 13.2 mV at slow (38.9%), 20.8 mV at slow_hot (4.6%) (runs V-line-typical, V-line-slow, V-line-slow_hot), but 12.0 against 19.6 mV at fast (38.7%, from 27.9%; run V-line-fast). Kept: the worst corner moved from 43.0 to 38.9% and the rejection on the model rose to 25.7-29.7 dB (from 22.0-26.8). Open at slow and fast (signoff/pending, model_agree). |
+| With the ramp whose slope follows VIN - VREF, the model's line step at 1.2 V came out 32.0% below the transistors' at typical (13.1 against 19.3 mV; limit 30%) and 43.0% at slow (12.3 against 21.6 mV); 4.1% at slow_hot (CI run of commit d7a0bbc). | The new ramp cancels most of the stage's line gain, so what is left depends on smaller terms. The model took PH1's conduction past its phase (t_ph1_extra_s) at the bench supply only, where the core bench finds it 0.14 ns longer 0.12 V above it at typical (1.16 ns/V; 0.98 ns/V at slow). | The model carries that change (T_PH1_EXTRA_PER_V, from the core bench's two supplies): line bench at 1.2 V, commit 219d195, 14.7 mV at typical (24.0%), 13.2 mV at slow (38.9%), 20.8 mV at slow_hot (4.6%) (runs V-line-typical, V-line-slow, V-line-slow_hot), but 12.0 against 19.6 mV at fast (38.7%, from 27.9%; run V-line-fast). Kept: the worst corner moved from 43.0 to 38.9% and the rejection on the model rose to 25.7-29.7 dB (from 22.0-26.8). Still 38.7% at slow and 38.9% at fast in the CI run of commit b43fea0; see section 14. |
 
 ## 13. Stops at KLU's default pivot threshold, and the line bench's integration
 
@@ -210,3 +210,16 @@ one corner and point in a clone of their own, on the extracted core, named by th
 | With damped trapezoidal integration the startup runs stopped in the first cycles after HOLD: four of the first eight points of a CI try with the 1 ns cap (fresh clone of commit fb3d1ba, stopped there; 3.58-5.22 us), two of two rerun at 0.2 ns with KLU (4.17 and 4.32 us) and one of seven at 0.2 ns with Sparse 1.3 before the others were ended (typical, 1.32 V, 0.1 mA at 4.22 us). | The same kilovolt Newton iterate and NaN as above, with pivrel 1e-2 (typical, 1.08 V, 0.5 mA: XM93 of the drawn core at 115 kV), not moved by 10 Newton iterations a point. The first cycles after HOLD charge near-empty flying capacitors, where S2c's junction is forward biased (signoff/pending, well_fwd) and the model has no limit on a junction's voltage step. | The startup and startup_late decks keep Gear integration with pivrel 1e-2; a stop is repeated at trtol 1. The line, loadstep and clock-loss decks, which start near the settled point, take the damped trapezoidal integration, and a stop there is repeated with Gear (benches/line_run.py, benches/settled_run.py; unit tests in tests/test_transistor_deck.py). |
 | A CI try of commit 666bc14 (line, loadstep and clock loss at damped trapezoidal integration, startup at Gear) took 1468 CPU-seconds for its first startup run (typical, 1.08 V, 0.1 mA); with 17 startup points at Gear its wall time would again pass 100 minutes. It was stopped there. | The startup runs are more than half of the converter's CPU, and most of each is the 7.1 us after HOLD. | Tried: the startup window 1.5 us earlier (6.9-8.4 us after EN, runs to 8.52 us): 1121-1595 CPU-seconds a startup run in the CI run of commit eb0f3b1, but at slow the output still fell by 5.1-6.7 mV across that window at three of four points (1.08 V, 0.1 mA; 1.32 V, 0.1 and 0.5 mA), so they printed no t_settle_us and t_start had no value there (at most 1.13 mV in the window 8.4-9.9 us at every startup point, CI run of commit d7a0bbc). The window is back at 8.4-9.9 us. The late-enable start, whose one 15 us run started last as its configuration's last row, is a configuration of its own that .ci/run starts beside the converter's (signoff/startup_late.toml). |
 | The CI of the landing of commit 45532a3 did not finish within its 7200 s either (its spec check alone took 7139 s there). | The 29 whole-converter runs at their Newton iterations: with ngspice's default chgtol of 1e-14 a settled 1 us copy at typical took 36879 iterations and 165 CPU-seconds with Gear at the 0.2 ns cap, 24241 with the damped trapezoidal rule (profile runs G0, R0). Larger step caps with Gear stopped line runs ('timestep too small' at 0.64 and 3.62 us with 1 and 0.5 ns, slow, 1.08 V), and with the damped trapezoidal rule a 0.5 ns cap took a third fewer time points for the same CPU (runs L-t05-slow108, L-t05-fast132). | chgtol 1e-13 in every whole-converter deck: the same copy took 24877 iterations and 96 CPU-seconds with Gear (GC13), 19657 with the damped trapezoidal rule (TC13); a 1e-12 floor saved no more CPU (GC12). At the points that had stopped with it before KLU's pivot threshold was raised (section 5) every run went through: startup runs took 952-1012 CPU-seconds to 10 us (slow, 1.08 V, 0.5 mA; slow, 1.32 V, 0.1 mA; typical, 1.2 V, no load; typical and fast, 1.32 V, 0.5 mA: runs C-s-slow108, C-s-slow132a, C-s-typ0, C-s-typ132, C-s-fast132) and line runs 736-838 (slow, 1.08 and 1.2 V; typical, 1.2 V; fast, 1.32 V), with no repeat, where the line run at slow, 1.2 V had stopped with the trapezoidal rule and taken a Gear repeat. Against the runs before it, t_settle_us moved by at most 0.45 us (fast, 1.32 V, 0.5 mA: 4.42 against 3.97 us) and vmax_dev_v there 2.767 against 2.789 V, iin_ma at no load 0.786 against 0.782 mA, well_fwd_v at fast, 1.32 V 0.459 against 0.479 V, line_dev_mv at slow, 1.08 V 41.2 against 39.3 mV, eff_pct 39.21 against 39.34% at fast, 1.32 V and 44.68 against 44.77% at typical, 1.2 V, line_err_pct 15.1 against 9.1% at typical and 38.7 against 38.8% at slow. The CI run of commit b43fea0 on a fresh clone took 563.5 CPU-minutes and 4949 s (startup runs 14.8-19.5 CPU-minutes, line runs 12.0-26.5, one of each repeated); there the line step at fast, 1.2 V came out 19.7 mV, as with Gear (19.6 mV), against 16.4 mV with the trapezoidal rule at the default chgtol, so model_agree reads 38.9% at fast (26.8% before) and is listed as failing there as at slow. |
+
+## 14. The model's line step and the bias's lag
+
+The line runs here are `signoff sim` runs of the line bench at 1.2 V, 0.5 mA on the extracted
+core, in clones of their own: runs lt, ls, lh and ss (typical, slow, slow_hot, fast) of commit
+423e221 with the deck saving also PWM, PH1, PH2, RAMP and the flying capacitors' plates, then
+the same runs to 3.2 us saving also the sawtooth's and the bias inputs' nodes. Model figures
+come from the model bench's own functions on its block benches at the corner; the other block
+runs are scratch copies of the model bench's decks.
+
+| failure | cause | fix |
+|---|---|---|
+| The model's line step at 1.2 V, 0.5 mA stayed about 40% below the transistors' at slow and fast: 13.2 against 21.5 mV at slow (38.7%) and 12.0 against 19.7 mV at fast (38.9%), 14.7 against 17.3 mV at typical, 20.8 against 20.3 mV at slow_hot (CI run of commit b43fea0; the same at slow and fast in runs ls and ss). At slow the transistors' output rose 11 mV in the step's first cycle and fell 20.5 mV below its reference two cycles later; the model's rose 13 mV and fell 3.5 mV. | In the two cycles after the step up PH1's logic pulse fell from 4.31 ns to 2.37 and 2.04 ns (2.7-3.1 ns settled at 1.32 V) and C1's charge in PH1 to 39% and 30% of its level before (slow). The ramp's base, the level that each ramp starts from, stood 21-24 mV above its settled level two cycles after the step at every corner (slow: 92.9 mV before, 117.2 mV, 98.1 mV 0.75 us later) and so cut about 1 ns off each of those pulses. The bias block's PMOS gate trails a VIN step (ramp bench with the bias block at slow, run pgng: VIN - PG up 10.5 mV, its NMOS gate up 8 mV), so every output sinks more for some hundreds of nanoseconds, and the sawtooth's 4 uA base source, a mirror of that current from VIN, with it (its diode's VSG up 22 mV). The model's ramp bench fed the sawtooth and the comparator from ideal 1 uA sources: its base held still through the step, and stood 2-31 mV off the top's at 1.2 V. The terms listed before as the likely gap were smaller: the core bench with its boot block through the same step at a fixed 4.3 ns pulse put R_PH1 61% of the way to its new level in the first whole cycle at 1.32 V and 85% in the next (VBOOT's lag; slow, run core-step), and PWM comparator plus dead time moved PH1's logic edges by -0.55 and -0.63 ns (rise and fall), 0.08 ns of width. | The ramp bench takes both bias currents from the bias block, as the top does (benches/model/ramp.sp), and the model's base is RAMP_BASE_V + RAMP_BASE_PER_V (VIN - VDD_BENCH) + RAMP_BASE_DYN_PER_V (VIN - VIN lagged by BIAS_TAU_S), fitted by least squares to the base of each cycle of the bench's step run (orange_lift/model.py, base_response; unit test tests/test_model_ramp.py). At slow the bench gives 0.029 V/V, 0.232 V/V and 169 ns, within 0.8 mV rms of its cycles. The model's line step: 20.4 / 23.0 / 17.9 / 23.8 mV at typical / slow / slow_hot / fast against the transistors' 17.3 / 21.5 / 20.3 / 19.7 mV, 18 / 7 / 12 / 21% (model bench's functions on the block benches at each corner, run A). The stretch row rejection on the model fell to 23.9 / 22.7 / 25.3 / 23.1 dB (from 27.9 / 29.7 / 28.2 / 25.7; model bench runs M-typical, M-slow, M-slow_hot, M-fast), loop_pm 70.6 / 65.9 / 70.3 / 61.6 deg. The planted ramp-resistor fault is still caught: loop_pm 37.3 deg at typical, loop_osc 1 at fast (runs F-typical, F-fast). |
