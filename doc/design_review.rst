@@ -152,7 +152,7 @@ name.
      - major
      - Shorter windows, fewer edges and devices in the core; at most 8 CPU-minutes a run, CI at most 45 minutes.
      - run times in the README, CI wall time
-     - open: 12.0-14.8 CPU-minutes a line run with damped trapezoidal integration and 14.8-17.0 a startup run at Gear, with chgtol 1e-13 and KLU's pivot threshold at 1e-2 (one run of each repeated); CI took 563.5 CPU-minutes and 4949 s on 8 cores (CI run of commit b43fea0; doc/failures.md, section 13; signoff/pending, sim_cost)
+     - open: 8.4-10.2 CPU-minutes a line run with damped trapezoidal integration and 8.5-11.2 a startup run at Gear, with chgtol 1e-13 and KLU's pivot threshold at 1e-2 (one run of each repeated); CI took 369.2 CPU-minutes and 3254 s on 8 cores (CI run of commit cad5335; doc/failures.md, section 13; signoff/pending, sim_cost)
    * - FC7
      - Switch wells forward biased: S2b's source-well junction up to 0.24 V (C1T above VBOOT).
      - major
@@ -194,7 +194,7 @@ name.
      - major
      - At most 8 CPU-minutes a run; the line bench also runs the model's agreement.
      - run times in the README, CI wall time
-     - open: see FC6; the line bench runs the model's same step at 1.2 V and prints line_err_pct (benches/line_run.py): 15.1 / 38.7 / 2.2 / 38.9% at typical / slow / slow_hot / fast (CI run of commit b43fea0, damped trapezoidal integration at chgtol 1e-13; 24.0 / 38.9 / 4.6 / 38.7% with Gear, runs V-line-* of commit 219d195; signoff/pending, model_agree)
+     - open for the run cost: see FC6. The line bench runs the model's same step at 1.2 V and prints line_err_pct (benches/line_run.py), row model_agree (README, section 2; doc/failures.md, section 14)
    * - RV4
      - Soft-start at 4 uA begins too high: junctions to VOUT wells forward by 0.34-0.42 V.
      - major
@@ -242,13 +242,13 @@ name.
      - major
      - The whole .ci/run within 240 CPU-minutes; benches in which the logic only holds its outputs take a tie-cell view, so ngspice keeps its analog trtol, once the collapse that stops such a run is mended; the extracted core merged.
      - README: CPU minutes of each bench, the CI's total and wall time
-     - partly: every whole-converter deck keeps ngspice's analog trtol and KLU with a pivot threshold of 1e-2, which ends the kilovolt Newton iterates behind the stops (no run repeated at trtol 1 in the CI run of commit b43fea0); the line, loadstep and clock-loss decks take damped trapezoidal integration; every such deck takes chgtol 1e-13; the late-enable start runs beside the converter's configuration. CI's 563.5 CPU-minutes and 4949 s still miss 240 and 45 minutes (README; signoff/pending, sim_cost)
+     - partly: every whole-converter deck keeps ngspice's analog trtol and KLU with a pivot threshold of 1e-2, which ends the kilovolt Newton iterates behind the stops (no run repeated at trtol 1 in the CI run of commit cad5335); the line, loadstep and clock-loss decks take damped trapezoidal integration; every such deck takes chgtol 1e-13; the late-enable start runs beside the converter's configuration. CI's 369.2 CPU-minutes and 3254 s still miss 240 and 45 minutes (README; signoff/pending, sim_cost)
    * - FR1
      - The feed-forward cancels only a third of the line gain: at fixed COMP the stage moves by about 2.1 V/V with a slope proportional to VIN, and the model rejects a 200 kHz VIN tone by 6.5 / 13.8 / 19.2 dB at 1.08 / 1.2 / 1.32 V.
      - major
      - A ramp slope proportional to VIN - V3, V3 about VOUT/3 from a buffered VREF (never from VFB or VOUT), its gain tuned on the model; more loop gain at 1.08 V.
      - rejection at every corner (stretch 26 dB), line_dev, loop_pm
-     - closed for the slope: the sawtooth's current is (VIN - VREF) / R from a resistor held at VREF by an OTA (spice/sawtooth.spice), so the slope moves by 1 / (VIN - 0.8 V); line_dev 18.2-39.4 mV and line_rec 0-1.92 us at 1.08, 1.2 and 1.32 V at every corner (CI run of commit d7a0bbc; doc/failures.md, section 12). The stretch row rejection: 27.9 / 29.7 / 28.2 / 25.7 dB at typical / slow / slow_hot / fast on the model (model bench runs V-model-typical, V-model-slow, V-model-slow_hot, V-model-fast), fast 0.3 dB short (signoff/pending, model)
+     - closed for the slope: the sawtooth's current is (VIN - VREF) / R from a resistor held at VREF by an OTA (spice/sawtooth.spice), so the slope moves by 1 / (VIN - 0.8 V); line_dev 18.2-39.4 mV and line_rec 0-1.92 us at 1.08, 1.2 and 1.32 V at every corner (CI run of commit d7a0bbc; doc/failures.md, section 12). The stretch row rejection on the model, which now carries the bias's lag after a VIN step, misses 26 dB at every corner (signoff/pending, model)
    * - FR2
      - Segment select cannot reach the efficiency row's point: at typical, 1.2 V, 0.5 mA segment B must switch, and about 0.7 mW goes to drive, shifters, doubler, control and bias against 0.27 mW planned (45.9%).
      - major
@@ -272,13 +272,13 @@ name.
      - minor
      - The specification's 30 minutes on 8 cores (240 CPU-minutes) stays the aim; the ceiling is 45 minutes of wall time alone.
      - the CPU sum and wall time that ``.ci/run`` prints
-     - open: the CI run of commit b43fea0 took 563.5 CPU-minutes and 4949 s of wall time on 8 cores, that of commit d7a0bbc 826.6 CPU-minutes and 7664 s, over both the aim of 240 CPU-minutes and the ceiling of 45 minutes (signoff/pending, sim_cost)
+     - open: the CI run of commit cad5335 took 369.2 CPU-minutes and 3254 s of wall time on 8 cores, that of commit b43fea0 563.5 CPU-minutes and 4949 s with the same transistor decks on another machine, over both the aim of 240 CPU-minutes and the ceiling of 45 minutes (signoff/pending, sim_cost)
    * - FR6
      - The ramp's base is feed-forward that the model lacks: the base (the ramp current through 16 kohm, 0.08 VIN) moves the PWM pulse about as much as the slope, while the model holds it fixed.
      - major
      - The ramp bench prints base and slope against VIN and the model carries both, or the base comes from a fixed bias current.
      - model_agree, the ramp bench's figures
-     - closed: the ramp's base is a fixed 4 uA into 25 kohm, no longer from VIN, as the model holds it (spice/sawtooth.spice)
+     - closed: the base is a 4 uA mirror of the bias into 25 kohm (spice/sawtooth.spice); the ramp bench takes the bias block, and the model carries the base's rise while the bias lags a VIN step (doc/failures.md, section 14)
    * - FR7
      - seg_select's levels as VIN taps have no off level under the matched ramp: B stays on or the segments cycle at 1.08-1.12 V, 0.35-0.45 mA.
      - major

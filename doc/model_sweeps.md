@@ -4,14 +4,14 @@
 load and the frequency of a VIN tone, and reads the calibration's residual offsets from the
 logic bench. Every figure below comes from the model, at the typical corner, with the
 parameters of one model bench run; none comes from a transistor simulation. The run below
-(2026-12-25) predates the ramp whose slope follows VIN - VREF, its fixed base and Cf of 1 pF,
-and the sweeps were not rerun since: its figures are those of the former ramp and network.
+(2026-12-27) has the ramp whose slope follows VIN - VREF, Cf of 1 pF, and the ramp bench on the
+bias block, whose lag after a VIN step the model carries in the ramp's base.
 
 ## What the target runs
 
 1. `signoff sim signoff/orange-lift.toml model --corner typical`: the model bench
    (`orange_lift/model.py`) runs its block benches on the schematics at typical (tt, 1.2 V,
-   27 C) and prints the model's 27 parameters as `name = value` lines into
+   27 C) and prints the model's 31 parameters as `name = value` lines into
    `build/signoff/orange-lift.sim.model/spec/model/typical_iload_0.0005_vdd_1.2/command.log`.
    That command exits 1 while the rows it prints are unmet (rejection, loop_pm); the target
    goes on, and the next step judges the log itself.
@@ -20,7 +20,7 @@ and the sweeps were not rerun since: its figures are those of the former ramp an
    than the model's sources, decks or netlists. It compiles the model once into
    `build/sweeps/` and first repeats the model bench's own 200 kHz run with the bench's own
    functions: rej_200k_db, vout_v and eff_stage_pct must come out as the bench printed them
-   (13.778 against 13.78 dB, 2.5017 against 2.5017 V, 61.718 against 61.72%), which shows that the
+   (23.855 against 23.85 dB, 2.5004 against 2.5004 V, 63.643 against 63.64%), which shows that the
    parameters carried over. Then it runs the sweeps below, writes `build/sweeps/model_sweeps.md`
    (generated) and the two plots, and exits non-zero on any failed run or fit.
 3. Copies `model_regulation.png` and `model_rejection.png` to `doc/plots/` (under 100 kB each,
@@ -29,21 +29,17 @@ and the sweeps were not rerun since: its figures are those of the former ramp an
 ## Source of the figures
 
 - Parameters: model bench run
-  `build/signoff/orange-lift.sim.model/spec/model/typical_iload_0.0005_vdd_1.2`, 2026-12-25
-  01:40 UTC (the circuits of commit 242e033, with the 5 fF wire loads on the PWM comparator's
-  and the doubler's nets; schematics, typical), with the core bench's reader of commit
-  24eec57, which takes PH1's charging of each flying capacitor from before the bench's PH2
-  rises (doc/failures.md, section 8). Among them: r_ph1 45.3 ohm, r_ph1_per_v -69 ohm/V,
-  t_cmp 1.96 ns, c_p 0.30 pF, r_f 512 kohm, c_f 4.0 pF, a0_db 67.0.
-- Sweeps: run `build/sweeps`, 2026-12-25 01:41 UTC, 355 s wall on one core beside a CI run,
-  plus the model bench run of step 1.
-- The version before it (2026-12-24 08:36 UTC, the circuits of commit 6b2c6d0, without those
-  wire loads) gave the same VOUT and stage efficiency to the digits below and rejection
-  0.01-0.03 dB higher.
-- The earlier version of these sweeps (2026-12-24 03:39 UTC) ran on the reader before that
-  repair (r_ph1 35.0 ohm, rising with VIN): VOUT within 0.1 mV and the stage efficiency within
-  0.1 point of the figures below, but rejection 41.6 dB at 10 kHz, 24.3 dB at 200 kHz and
-  11.2 dB at 5 MHz.
+  `build/signoff/orange-lift.sim.model/spec/model/typical_iload_0.0005_vdd_1.2`, 2026-12-27
+  16:11 UTC, on the circuits, benches and model of commit cad5335 (schematics, typical, the
+  drawn core as extracted). Among them: r_ph1 47.2 ohm, r_ph1_per_v -73 ohm/V, t_cmp 2.08 ns,
+  c_p 0.30 pF, r_f 512 kohm, c_f 1.00 pF, a0_db 67.0, the ramp's base 113.4 mV, 0.022 V/V
+  settled and 0.223 V/V above VIN lagged by 161 ns.
+- Sweeps: run `build/sweeps`, 2026-12-27 16:11 UTC, 285 s wall on one core beside other runs,
+  plus the model bench run of step 1 (6 min 48 s for the whole target).
+- The version before it (2026-12-25, the circuits of commit 242e033: the ramp's slope and base
+  in proportion to VIN, Cf 4 pF, ideal bias sources in the ramp bench) gave VOUT within 0.1 mV
+  of the figures below, a stage efficiency 1.9-5.5 points lower, and rejection 31.4 dB at
+  10 kHz, 14.9 dB at 200 kHz and 11.5 dB at 5 MHz.
 
 ## Settling
 
@@ -55,7 +51,7 @@ from 20 us it is within 10 uV (the drift column below). A 10 us average from
 regulation, and a sine fit from 4 us sees the settling beside the tone. Every window here
 starts at 20 us (`sweeps.SETTLE`); the drift column (VOUT's mean over the window's second half
 less its first) shows the points settled. The model bench's own rejection fits from 4 us: at
-200 kHz it gives 13.78 dB where the settled fit gives 14.90 dB (the cross in the rejection plot).
+200 kHz it gives 23.85 dB where the settled fit gives 23.86 dB (the cross in the rejection plot).
 
 ## Line and load
 
@@ -67,30 +63,28 @@ efficiency (the schematic's line run gives 45.9% at typical, 1.2 V, 0.5 mA, run 
 
 | VIN (V) | load (mA) | VOUT mean (V) | stage efficiency (%) | VOUT drift (mV) |
 |---|---|---|---|---|
-| 1.08 | 0.1 | 2.5005 | 49.1 | -0.00 |
-| 1.08 | 0.3 | 2.5004 | 64.4 | -0.00 |
-| 1.08 | 0.5 | 2.5003 | 68.8 | +0.00 |
-| 1.14 | 0.1 | 2.5005 | 46.3 | -0.00 |
-| 1.14 | 0.3 | 2.5005 | 60.8 | -0.00 |
-| 1.14 | 0.5 | 2.5003 | 65.0 | -0.00 |
-| 1.20 | 0.1 | 2.5006 | 43.7 | -0.00 |
-| 1.20 | 0.3 | 2.5005 | 57.6 | -0.00 |
-| 1.20 | 0.5 | 2.5005 | 61.6 | -0.00 |
-| 1.26 | 0.1 | 2.5006 | 41.4 | -0.00 |
-| 1.26 | 0.3 | 2.5005 | 54.7 | -0.00 |
-| 1.26 | 0.5 | 2.5005 | 58.6 | -0.00 |
-| 1.32 | 0.1 | 2.5006 | 39.3 | -0.00 |
-| 1.32 | 0.3 | 2.5006 | 52.0 | -0.00 |
-| 1.32 | 0.5 | 2.5005 | 55.8 | -0.00 |
+| 1.08 | 0.1 | 2.5005 | 54.6 | +0.00 |
+| 1.08 | 0.3 | 2.5004 | 67.5 | +0.00 |
+| 1.08 | 0.5 | 2.5004 | 71.0 | +0.00 |
+| 1.14 | 0.1 | 2.5005 | 51.4 | +0.00 |
+| 1.14 | 0.3 | 2.5004 | 63.8 | +0.00 |
+| 1.14 | 0.5 | 2.5004 | 67.1 | +0.00 |
+| 1.20 | 0.1 | 2.5006 | 48.6 | +0.00 |
+| 1.20 | 0.3 | 2.5005 | 60.5 | +0.00 |
+| 1.20 | 0.5 | 2.5004 | 63.6 | +0.00 |
+| 1.26 | 0.1 | 2.5006 | 46.1 | +0.00 |
+| 1.26 | 0.3 | 2.5005 | 57.4 | +0.00 |
+| 1.26 | 0.5 | 2.5004 | 60.5 | +0.00 |
+| 1.32 | 0.1 | 2.5006 | 43.8 | +0.00 |
+| 1.32 | 0.3 | 2.5006 | 54.7 | +0.00 |
+| 1.32 | 0.5 | 2.5005 | 57.7 | -0.00 |
 
-On the model the loop holds VOUT within 0.3 mV over the whole range (2.5003-2.5006 V). The
-divider's ratio gives 2.5000 V; the rest is the amplifier's finite gain (67 dB): COMP sits near
-0.25 V, some 0.35 V below mid-supply, which takes about 0.15 mV at the amplifier's input, near
-0.5 mV at VOUT (the trim is ideal here, the offset cancelled). The stage efficiency falls with
+On the model the loop holds VOUT within 0.2 mV over the whole range (2.5004-2.5006 V). The
+divider's ratio gives 2.5000 V; the rest is the amplifier's finite gain (67 dB) with COMP well
+below mid-supply (the trim is ideal here, the offset cancelled). The stage efficiency falls with
 VIN, as a fixed 3x ratio must (at most 2.5 / (3 VIN): 77% at 1.08 V, 63% at 1.32 V), and falls
 at light load, where the bottom plates' charge, drawn every cycle whatever the load, weighs
-more against the load power. With Cp at 0.1 pF the PWM's pulse pattern at 1.26-1.32 V did not repeat from cycle to cycle
-(VOUT drifts of 0.04-0.12 mV over the window); with 0.3 pF every point's drift is below 0.01 mV.
+more against the load power. Every point's drift is below 0.01 mV.
 
 ![VOUT and stage efficiency over VIN and load, from the model](plots/model_regulation.png)
 
@@ -104,21 +98,20 @@ each half of the window; a run whose halves differ by more than 3 dB fails. They
 
 | tone (kHz) | rejection (dB) | output tone (uV) | window (us) |
 |---|---|---|---|
-| 10 | 31.42 | 268.7 | 200 |
-| 20 | 25.64 | 522.2 | 100 |
-| 50 | 19.08 | 1111.1 | 40 |
-| 100 | 16.06 | 1574.3 | 20 |
-| 200 | 14.90 | 1799.6 | 10 |
-| 500 | 14.96 | 1787.4 | 10 |
-| 1000 | 15.01 | 1775.3 | 10 |
-| 2000 | 13.56 | 2099.4 | 10 |
-| 5000 | 11.52 | 2654.7 | 10 |
+| 10 | 49.89 | 32.0 | 200 |
+| 20 | 43.86 | 64.1 | 100 |
+| 50 | 35.89 | 160.4 | 40 |
+| 100 | 29.85 | 321.9 | 20 |
+| 200 | 23.86 | 641.6 | 10 |
+| 500 | 17.32 | 1360.7 | 10 |
+| 1000 | 14.52 | 1879.7 | 10 |
+| 2000 | 12.06 | 2495.5 | 10 |
+| 5000 | 9.23 | 3456.3 | 10 |
 
-From 10 to 100 kHz the rejection falls by about 15 dB, with the loop gain. From 100 kHz to
-1 MHz it stays near 15-16 dB: the type-II network's zero is near 78 kHz (Rf Cf = 512 kohm x
-4.0 pF), and above it the amplifier's gain stays near Cff / Cp (about 1), so the loop gain
-changes little. Toward the loop's crossover (1.05-3.67 MHz in the model bench run) it falls, to
-11.5 dB at 5 MHz. The stretch row's limit is 26 dB at 200 kHz, which the model misses by 11 dB.
+From 10 to 200 kHz the rejection falls by 20 dB a decade, with the loop gain of the integrator.
+Above the type-II network's zero near 311 kHz (Rf Cf = 512 kohm x 1.0 pF) it falls more slowly,
+and toward the loop's crossover (1.28-3.02 MHz in the model bench run) it reaches 9.2 dB at
+5 MHz. The stretch row's limit is 26 dB at 200 kHz, which the model misses by 2.1 dB at typical.
 
 ![Rejection of a VIN tone over frequency, from the model](plots/model_rejection.png)
 
@@ -130,35 +123,26 @@ compile the bench unchanged beside a probe module (`build/sweeps/cal_residual_pr
 generated) that reads, at each normal case's end, the drawn offset, the final code, the nearest
 code, the bench's own acceptance (`code_accepted`) and the residual by the bench's own
 `trimmed`: the drawn offset plus the code's trim as the loop sees it (with the half-LSB leg).
-The run's figures are the bench's own: failures 84, cases 337, x_outputs 0; the probe's largest
-residual equals the bench's printed 0.597 mV, and its count of unaccepted codes equals the
-bench's FAIL lines for normal draws (42); both are checked.
+The run's figures are the bench's own: failures 0, cases 346, x_outputs 0; the probe's largest
+residual equals the bench's printed largest, and its count of unaccepted codes equals the
+bench's FAIL lines for normal draws (0); both are checked.
 
 | residual (mV) | draws | not the nearest code |
 |---|---|---|
-| -0.65 .. -0.55 | 10 | 10 |
-| -0.55 .. -0.45 | 4 | 4 |
-| -0.45 .. -0.35 | 9 | 8 |
-| -0.35 .. -0.25 | 17 | 0 |
-| -0.25 .. -0.15 | 17 | 0 |
+| -0.45 .. -0.35 | 4 | 0 |
+| -0.35 .. -0.25 | 31 | 0 |
+| -0.25 .. -0.15 | 26 | 0 |
 | -0.15 .. -0.05 | 29 | 0 |
 | -0.05 .. +0.05 | 26 | 0 |
 | +0.05 .. +0.15 | 22 | 0 |
-| +0.15 .. +0.25 | 18 | 0 |
-| +0.25 .. +0.35 | 17 | 0 |
-| +0.35 .. +0.45 | 10 | 5 |
-| +0.45 .. +0.55 | 14 | 14 |
-| +0.55 .. +0.65 | 7 | 7 |
+| +0.15 .. +0.25 | 29 | 0 |
+| +0.25 .. +0.35 | 23 | 0 |
+| +0.35 .. +0.45 | 10 | 0 |
 
-Mean +0.014 mV, standard deviation 0.301 mV, largest 0.597 mV (LSB 0.78 mV, half an LSB
-0.39 mV). 152 draws end on the nearest code, inside half an LSB; 48 end one code away, 6 of
-them within the bench's 20 uV tie band of a midpoint and 42 outside it, the bench's failures:
-the amplifier used as a comparator starts each bit at the rail of the last decision, and an
-input within about 0.2 mV of a threshold does not cross the decision inverter within a bit's 8
-clocks (doc/failures.md, section 7). Those 48 draws sit at 0.39-0.60 mV, the 152 others
-within 0.385 mV. The offsets come from
-the bench's normal draws, not from the offset bench's transistor mismatch, and the error
-amplifier is the model's, with its default trim step.
+Mean -0.002 mV, standard deviation 0.222 mV, largest 0.389 mV (LSB 0.78 mV, half an LSB
+0.39 mV). Every draw ends on the nearest code, inside half an LSB. The offsets come from the
+bench's normal draws (2.02 mV rms), not from the offset bench's transistor mismatch, and the
+error amplifier is the model's, with its default trim step.
 
 ## Not swept
 
