@@ -120,6 +120,12 @@ module orange_lift_model #(
   real comp_old;               // COMP at the step before, for Cp
   real vout_divider_old;       // the divider's top at the step before, for Cff
 
+  // x one step further along a first-order lag toward target, time constant tau (x < 0 is not
+  // yet set, and tau <= 0 is no lag: the target itself)
+  function automatic real follow(input real x, input real target, input real tau);
+    return (x < 0.0 || tau <= 0.0) ? target : x + (target - x) * (1.0 - $exp(-STEP_S / tau));
+  endfunction
+
   // time a phase conducts in [t0, t1]: on from t_on, off from t_off, each maybe inside
   function automatic real overlap(input real t0, input real t1, input real t_on, input real t_off);
     real a, b;
@@ -186,12 +192,10 @@ module orange_lift_model #(
         ph2_off = 1.0;
       end
     end
-    if (vin_ramp < 0.0 || RAMP_TAU_S <= 0.0) vin_ramp = vin;
-    else vin_ramp = vin_ramp + (vin - vin_ramp) * (1.0 - $exp(-STEP_S / RAMP_TAU_S));
+    vin_ramp = follow(vin_ramp, vin, RAMP_TAU_S);
     slope = (RAMP_SLOPE_PER_V * VDD_BENCH + RAMP_GAIN_PER_V * (vin_ramp - VDD_BENCH))
             * (segb ? 1.0 : RAMP_A_SHARE);
-    if (vin_bias < 0.0) vin_bias = vin;
-    else vin_bias = vin_bias + (vin - vin_bias) * (1.0 - $exp(-STEP_S / BIAS_TAU_S));
+    vin_bias = follow(vin_bias, vin, BIAS_TAU_S);
     if (!clk) base = RAMP_BASE_V + RAMP_BASE_PER_V * (vin - VDD_BENCH)
                      + RAMP_BASE_DYN_PER_V * (vin - vin_bias);
     ramp  = clk ? base + slope * (t1 - t_rise) : base;
@@ -277,8 +281,7 @@ module orange_lift_model #(
     end
 
     // ---- segment select --------------------------------------------------------------------------
-    if (vin_seg < 0.0) vin_seg = vin;
-    else vin_seg = vin_seg + (vin - vin_seg) * (1.0 - $exp(-STEP_S / SEG_TAU_S));
+    vin_seg = follow(vin_seg, vin, SEG_TAU_S);
     if (!vin_high && vin_seg > SEG_VIN_OFF) vin_high = 1'b1;
     else if (vin_high && vin_seg < SEG_VIN_ON) vin_high = 1'b0;
     segb = !(SEG_SELECT && vin_high && t1 - t_ss_go >= READY_CLOCKS * T_CLK_S);

@@ -4,8 +4,8 @@ orange-lift model bench: slope and base of the sawtooth
 * segment B off: the ramp's slope follows the active switch width. The third, with B on again,
 * steps VIN by 0.12 V in 100 ns at 0.5 us (the line bench's step), and writes RAMP and VIN from
 * which the runner takes how fast the slope and the base follow VIN.
-* Both blocks take their bias currents from the bias block, as in the top (its other three
-* outputs sink from VIN: their cascodes keep its core's load as in the top). The bias's PMOS gate
+* Both blocks take their bias currents from the bias block, as in the top, its other three
+* outputs loaded by diodes as by their consumers (as in the offset bench). The bias's PMOS gate
 * follows a VIN step with a lag, so the sawtooth's base current, and with it the base, rises for
 * some hundreds of nanoseconds after a step up: in the line runs at 1.2 V the base stood
 * 21-24 mV above its level two cycles after the 0.12 V step and fell back over about 0.3 us, at
@@ -20,7 +20,10 @@ orange-lift model bench: slope and base of the sawtooth
 .csparam supply={vdd}
 VS     vs 0 pwl(0 {vdd} 500n {vdd} 600n {vdd + vstep})
 RS     vs vin 50m
-Xbias  vin vin ib2 ib vin vin vin 0 bias
+Xbias  vin ib_ea ib2 ib ib_dt ib_ss vin 0 bias
+XPea   ib_ea ib_ea vin vin sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPdt   ib_dt ib_dt vin vin sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPss   ib_ss ib_ss vin vin sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Vclk   clk_src 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
 Rclk   clk_src clk 200
 Vsegb  segb_src 0 {segb_v}
