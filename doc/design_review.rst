@@ -152,7 +152,7 @@ name.
      - major
      - Shorter windows, fewer edges and devices in the core; at most 8 CPU-minutes a run, CI at most 45 minutes.
      - run times in the README, CI wall time
-     - open: 8.4-10.2 CPU-minutes a line run with damped trapezoidal integration and 8.5-11.2 a startup run at Gear, with chgtol 1e-13 and KLU's pivot threshold at 1e-2 (one run of each repeated); CI took 369.2 CPU-minutes and 3254 s on 8 cores (CI run of commit cad5335; doc/failures.md, section 13; signoff/pending, sim_cost)
+     - open: 6.2-7.5 CPU-minutes a line run with damped trapezoidal integration and 7.5-9.8 a startup run at Gear, with chgtol 1e-13 and KLU's pivot threshold at 1e-2 (one run of each repeated); CI took 313.9 CPU-minutes and 2732 s on 8 cores (CI run of commit 7ff5aa8; doc/failures.md, section 13; signoff/pending, sim_cost)
    * - FC7
      - Switch wells forward biased: S2b's source-well junction up to 0.24 V (C1T above VBOOT).
      - major
@@ -242,7 +242,7 @@ name.
      - major
      - The whole .ci/run within 240 CPU-minutes; benches in which the logic only holds its outputs take a tie-cell view, so ngspice keeps its analog trtol, once the collapse that stops such a run is mended; the extracted core merged.
      - README: CPU minutes of each bench, the CI's total and wall time
-     - partly: every whole-converter deck keeps ngspice's analog trtol and KLU with a pivot threshold of 1e-2, which ends the kilovolt Newton iterates behind the stops (no run repeated at trtol 1 in the CI run of commit cad5335); the line, loadstep and clock-loss decks take damped trapezoidal integration; every such deck takes chgtol 1e-13; the late-enable start runs beside the converter's configuration. CI's 369.2 CPU-minutes and 3254 s still miss 240 and 45 minutes (README; signoff/pending, sim_cost)
+     - partly: every whole-converter deck keeps ngspice's analog trtol and KLU with a pivot threshold of 1e-2, which ends the kilovolt Newton iterates behind the stops (no run repeated at trtol 1 in the CI run of commit 7ff5aa8); the line, loadstep and clock-loss decks take damped trapezoidal integration; every such deck takes chgtol 1e-13; the late-enable start runs beside the converter's configuration. CI's 313.9 CPU-minutes and 2732 s still miss 240 and 45 minutes (README; signoff/pending, sim_cost)
    * - FR1
      - The feed-forward cancels only a third of the line gain: at fixed COMP the stage moves by about 2.1 V/V with a slope proportional to VIN, and the model rejects a 200 kHz VIN tone by 6.5 / 13.8 / 19.2 dB at 1.08 / 1.2 / 1.32 V.
      - major
@@ -272,7 +272,7 @@ name.
      - minor
      - The specification's 30 minutes on 8 cores (240 CPU-minutes) stays the aim; the ceiling is 45 minutes of wall time alone.
      - the CPU sum and wall time that ``.ci/run`` prints
-     - open: the CI run of commit cad5335 took 369.2 CPU-minutes and 3254 s of wall time on 8 cores, that of commit b43fea0 563.5 CPU-minutes and 4949 s with the same transistor decks on another machine, over both the aim of 240 CPU-minutes and the ceiling of 45 minutes (signoff/pending, sim_cost)
+     - open: the CI run of commit 7ff5aa8 took 313.9 CPU-minutes and 2732 s of wall time on 8 cores, that of commit b43fea0 563.5 CPU-minutes and 4949 s with the same whole-converter decks on another machine, over both the aim of 240 CPU-minutes and the ceiling of 45 minutes (signoff/pending, sim_cost)
    * - FR6
      - The ramp's base is feed-forward that the model lacks: the base (the ramp current through 16 kohm, 0.08 VIN) moves the PWM pulse about as much as the slope, while the model holds it fixed.
      - major

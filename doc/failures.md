@@ -222,4 +222,4 @@ runs are scratch copies of the model bench's decks.
 
 | failure | cause | fix |
 |---|---|---|
-| The model's line step at 1.2 V, 0.5 mA stayed about 40% below the transistors' at slow and fast: 13.2 against 21.5 mV at slow (38.7%) and 12.0 against 19.7 mV at fast (38.9%), 14.7 against 17.3 mV at typical, 20.8 against 20.3 mV at slow_hot (CI run of commit b43fea0; the same at slow and fast in runs ls and ss). At slow the transistors' output rose 11 mV in the step's first cycle and fell 20.5 mV below its reference two cycles later; the model's rose 13 mV and fell 3.5 mV. | In the two cycles after the step up PH1's logic pulse fell from 4.31 ns to 2.37 and 2.04 ns (2.7-3.1 ns settled at 1.32 V) and C1's charge in PH1 to 39% and 30% of its level before (slow). The ramp's base, the level that each ramp starts from, stood 21-24 mV above its settled level two cycles after the step at every corner (slow: 92.9 mV before, 117.2 mV, 98.1 mV 0.75 us later) and so cut about 1 ns off each of those pulses. The bias block's PMOS gate trails a VIN step (ramp bench with the bias block at slow, run pgng: VIN - PG up 10.5 mV, its NMOS gate up 8 mV), so every output sinks more for some hundreds of nanoseconds, and the sawtooth's 4 uA base source, a mirror of that current from VIN, with it (its diode's VSG up 22 mV). The model's ramp bench fed the sawtooth and the comparator from ideal 1 uA sources: its base held still through the step, and stood 2-31 mV off the top's at 1.2 V. The terms listed before as the likely gap were smaller: the core bench with its boot block through the same step at a fixed 4.3 ns pulse put R_PH1 61% of the way to its new level in the first whole cycle at 1.32 V and 85% in the next (VBOOT's lag; slow, run core-step), and PWM comparator plus dead time moved PH1's logic edges by -0.55 and -0.63 ns (rise and fall), 0.08 ns of width. | The ramp bench takes both bias currents from the bias block, as the top does (benches/model/ramp.sp), and the model's base is RAMP_BASE_V + RAMP_BASE_PER_V (VIN - VDD_BENCH) + RAMP_BASE_DYN_PER_V (VIN - VIN lagged by BIAS_TAU_S), fitted by least squares to the base of each cycle of the bench's step run (orange_lift/model.py, base_response; unit test tests/test_model_ramp.py). At slow the bench gives 0.029 V/V, 0.232 V/V and 169 ns, within 0.8 mV rms of its cycles. The model's line step: 20.4 / 23.0 / 17.9 / 23.8 mV at typical / slow / slow_hot / fast against the transistors' 17.3 / 21.5 / 20.3 / 19.7 mV, 18 / 7 / 12 / 21% (model bench's functions on the block benches at each corner, run A). The stretch row rejection on the model fell to 23.9 / 22.7 / 25.3 / 23.1 dB (from 27.9 / 29.7 / 28.2 / 25.7; model bench runs M-typical, M-slow, M-slow_hot, M-fast), loop_pm 70.6 / 65.9 / 70.3 / 61.6 deg. The planted ramp-resistor fault is still caught: loop_pm 37.3 deg at typical, loop_osc 1 at fast (runs F-typical, F-fast). |
+| The model's line step at 1.2 V, 0.5 mA stayed about 40% below the transistors' at slow and fast: 13.2 against 21.5 mV at slow (38.7%) and 12.0 against 19.7 mV at fast (38.9%), 14.7 against 17.3 mV at typical, 20.8 against 20.3 mV at slow_hot (CI run of commit b43fea0; the same at slow and fast in runs ls and ss). At slow the transistors' output rose 11 mV in the step's first cycle and fell 20.5 mV below its reference two cycles later; the model's rose 13 mV and fell 3.5 mV. | In the two cycles after the step up PH1's logic pulse fell from 4.31 ns to 2.37 and 2.04 ns (2.7-3.1 ns settled at 1.32 V) and C1's charge in PH1 to 39% and 30% of its level before (slow). The ramp's base, the level that each ramp starts from, stood 21-24 mV above its settled level two cycles after the step at every corner (slow: 92.9 mV before, 117.2 mV, 98.1 mV 0.75 us later) and so cut about 1 ns off each of those pulses. The bias block's PMOS gate trails a VIN step (ramp bench with the bias block at slow, run pgng: VIN - PG up 10.5 mV, its NMOS gate up 8 mV), so every output sinks more for some hundreds of nanoseconds, and the sawtooth's 4 uA base source, a mirror of that current from VIN, with it (its diode's VSG up 22 mV). The model's ramp bench fed the sawtooth and the comparator from ideal 1 uA sources: its base held still through the step, and stood 2-31 mV off the top's at 1.2 V. The terms listed before as the likely gap were smaller: the core bench with its boot block through the same step at a fixed 4.3 ns pulse put R_PH1 61% of the way to its new level in the first whole cycle at 1.32 V and 85% in the next (VBOOT's lag; slow, run core-step), and PWM comparator plus dead time moved PH1's logic edges by -0.55 and -0.63 ns (rise and fall), 0.08 ns of width. | The ramp bench takes both bias currents from the bias block, as the top does (benches/model/ramp.sp), and the model's base is RAMP_BASE_V + RAMP_BASE_PER_V (VIN - VDD_BENCH) + RAMP_BASE_DYN_PER_V (VIN - VIN lagged by BIAS_TAU_S), fitted by least squares to the base of each cycle of the bench's step run (orange_lift/model.py, base_response; unit test tests/test_model_ramp.py). At slow the bench gives 0.029 V/V, 0.232 V/V and 169 ns, within 0.8 mV rms of its cycles. The model's line step: 20.4 / 23.0 / 17.9 / 23.8 mV at typical / slow / slow_hot / fast against the transistors' 17.3 / 21.5 / 20.3 / 19.7 mV, 18 / 7 / 12 / 21% (model bench's functions on the block benches at each corner, run A); with the bias's three other outputs loaded by diodes as in the offset bench, where run A had tied them to VIN, 20.4 / 23.0 / 17.9 / 23.9 mV, model_agree 17.9 / 6.7 / 11.7 / 21.4% (CI run of commit 7ff5aa8). The stretch row rejection on the model fell to 23.9 / 22.7 / 25.3 / 23.1 dB (from 27.9 / 29.7 / 28.2 / 25.7; model bench runs M-typical, M-slow, M-slow_hot, M-fast), loop_pm 70.6 / 65.9 / 70.3 / 61.6 deg. The planted ramp-resistor fault is still caught: loop_pm 37.3 deg at typical, loop_osc 1 at fast (runs F-typical, F-fast). |

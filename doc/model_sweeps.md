@@ -33,7 +33,10 @@ bias block, whose lag after a VIN step the model carries in the ramp's base.
   16:11 UTC, on the circuits, benches and model of commit cad5335 (schematics, typical, the
   drawn core as extracted). Among them: r_ph1 47.2 ohm, r_ph1_per_v -73 ohm/V, t_cmp 2.08 ns,
   c_p 0.30 pF, r_f 512 kohm, c_f 1.00 pF, a0_db 67.0, the ramp's base 113.4 mV, 0.022 V/V
-  settled and 0.223 V/V above VIN lagged by 161 ns.
+  settled and 0.223 V/V above VIN lagged by 161 ns. The ramp bench of that commit tied the bias
+  block's three unused outputs to VIN; since commit 7ff5aa8 they go into diodes, as in the offset
+  bench, which moved the model bench's rejection at typical from 23.85 to 23.78 dB (CI run of
+  commit 7ff5aa8). The sweeps were not rerun after that.
 - Sweeps: run `build/sweeps`, 2026-12-27 16:11 UTC, 285 s wall on one core beside other runs,
   plus the model bench run of step 1 (6 min 48 s for the whole target).
 - The version before it (2026-12-25, the circuits of commit 242e033: the ramp's slope and base
